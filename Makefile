@@ -1,0 +1,30 @@
+PYTHON ?= python3
+CONFIGS := $(wildcard signoff/*.toml)
+CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
+
+.PHONY: all test pytest signoff convert sizing clean
+
+all: rtl
+
+include rtl/rtl.mk
+
+# MAIN JOB
+convert: rtl
+	signoff sim signoff/hantic.toml convert --corner tt
+
+# TESTS
+test: pytest signoff
+
+pytest:
+	$(PYTHON) -m pytest -q tests
+
+signoff: rtl
+	@set -e; for config in $(CONFIGS); do signoff run $$config; done
+
+# SIZING TABLES
+sizing:
+	$(PYTHON) sizing/gmid.py
+	$(PYTHON) sizing/delay.py
+
+clean:
+	rm -rf build

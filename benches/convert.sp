@@ -1,0 +1,30 @@
+convert: frames into all four cells, read back in order, with the review's edge cases
+.include benches/harness.inc
+
+* CONTROL LEVELS
+VRSTN rst_n 0 pwl(0 0 40n 0 40.05n {vddd})
+VHOLD hold 0 0
+VHC1 hcell1 0 0
+VHC0 hcell0 0 0
+VTEST test 0 0
+
+* FRAMES
+* CLKTS rises at 1 + 4k ns. The first four frames (5.7, 2.3, 3.4 and 4.6 ns) each
+* come 2.5 ns or more after ARM rises, so the four cells fill while cell 0 is still
+* being read. The fifth (3.8 ns) comes just after cell 0 is freed and armed again.
+* Every frame is 300 ps or more clear of a falling CLKTS edge.
+VFRAME frame_src 0 pwl(0 0
++ 595.3n 0 595.33n {vdd} 605.3n {vdd} 605.33n 0
++ 654.7n 0 654.73n {vdd} 664.7n {vdd} 664.73n 0
++ 713.6n 0 713.63n {vdd} 723.6n {vdd} 723.63n 0
++ 772.4n 0 772.43n {vdd} 782.4n {vdd} 782.43n 0
++ 873.2n 0 873.23n {vdd} 883.2n {vdd} 883.23n 0)
+
+.tran 200p 1500n
+.control
+run
+wrdata conv.txt v(frame) v(clkts) v(clkcnt) v(p) v(taken) v(arm) v(run) v(cmp) v(valid)
++ v(code8) v(code7) v(code6) v(code5) v(code4) v(code3) v(code2) v(code1) v(code0) v(cell1) v(cell0) v(timeout) v(tflag) v(tlong) v(test)
++ v(xcore.rbus) v(xcore.xarray.c0) v(xcore.xarray.c1) v(xcore.xarray.c2) v(xcore.xarray.c3)
+.endc
+.end

@@ -1,0 +1,86 @@
+.subckt hantic_bias VDDA VSSA IREF VBP VBPC VBNC VBCMP VREF VRST VCLR
+
+* REFERENCE DIODES
+* Four unit sinks in parallel under a stacked diode. Every NMOS sink below is one
+* unit of w=8u l=8u at IREF/4 on G1. These devices gain about 10% of current from
+* 0.3 V to 0.7 V of VDS, so the VBP sink is cascoded from IREF and sees exactly the
+* diode's VDS.
+XMNRK IREF IREF G1 VSSA sg13_lv_nmos w=32u l=2u ng=4
+XMNREF G1 G1 VSSA VSSA sg13_lv_nmos w=32u l=8u ng=4
+
+* UNIT GATE VBP
+* replica of a current-source unit and its cascode, so the replica sees the units' VSD
+XMNBK VBP IREF NBPS VSSA sg13_lv_nmos w=8u l=2u ng=1
+XMNBP NBPS G1 VSSA VSSA sg13_lv_nmos w=8u l=8u ng=1
+XMPU NBP VBP VDDA VDDA sg13_lv_pmos w=19u l=8u ng=2
+XMPUC VBP VBPC NBP VDDA sg13_lv_pmos w=1u l=0.13u
+
+* PMOS CASCODE GATE VBPC
+* Self-cascode replica at the cascodes' current density. The long device runs in triode
+* and its VSD (0.23 V at ss_cold, 0.34 V at ff_hot) is the VSD that the units get.
+XMNBC VBPC G1 VSSA VSSA sg13_lv_nmos w=8u l=8u ng=1
+XMPCT NBC VBPC VDDA VDDA sg13_lv_pmos w=3u l=8u
+XMPCB VBPC VBPC NBC VDDA sg13_lv_pmos w=1u l=0.13u
+* takes the gate charge of the write cascodes as they are steered
+XCBPC VDDA VBPC cap_cmim w=50u l=50u
+
+* NMOS CASCODE GATE VBNC
+* Self-cascode replica of a read cascode at 2.5 uA; the triode device sets the
+* sink mirror's VDS (0.17 V at ss_cold).
+XMPNC NPNC VBP VDDA VDDA sg13_lv_pmos w=19u l=8u ng=2
+XMPNK VBNC VBPC NPNC VDDA sg13_lv_pmos w=1u l=0.13u
+XMNCB VBNC VBNC NNC VSSA sg13_lv_nmos w=2u l=0.5u
+XMNCT NNC VBNC VSSA VSSA sg13_lv_nmos w=0.6u l=4u
+XCBNC VBNC VSSA cap_cmim w=36u l=36u
+
+* COMPARATOR TAIL BIAS
+* one tail unit of the comparator at 2.5 uA
+XMNCM VBCMP G1 VSSA VSSA sg13_lv_nmos w=8u l=8u ng=1
+XMPCM VBCMP VBCMP VDDA VDDA sg13_lv_pmos w=6u l=1u
+XCCMP VDDA VBCMP cap_cmim w=26u l=26u
+
+* VREF AND VRST
+* Iu into rppd sets VR0 (0.35 V at tt). A diode above it lifts VGR by one VGS, and two
+* followers at the diode's current density bring VREF and VRST back to VR0. They sit
+* 14 mV above it because the diode sees less VDS than the followers.
+XMPR NPR VBP VDDA VDDA sg13_lv_pmos w=19u l=8u ng=2
+XMPRK VGR VBPC NPR VDDA sg13_lv_pmos w=1u l=0.13u
+XMNR VGR VGR VR0 VSSA sg13_lv_nmos w=20u l=2u ng=2
+XRR VR0 VSSA VSSA rppd w=0.5u l=272u b=0
+XCR0 VR0 VSSA cap_cmim w=40u l=40u
+XCGR VGR VSSA cap_cmim w=26u l=26u
+* 40 um2 each, so VREF and VRST agree within 3 mV at 3 sigma
+XMNF1 VDDA VGR VREF VSSA sg13_lv_nmos w=20u l=2u ng=2
+XMNS1 VREF G1 VSSA VSSA sg13_lv_nmos w=8u l=8u ng=1
+XMNF2 VDDA VGR VRST VSSA sg13_lv_nmos w=20u l=2u ng=2
+XMNS2 VRST G1 VSSA VSSA sg13_lv_nmos w=8u l=8u ng=1
+* VREF: 10 pF; the comparator's input still kicks it by up to 1 mV peak to peak
+XCREF1 VREF VSSA cap_cmim w=58u l=58u
+XCREF2 VREF VSSA cap_cmim w=58u l=58u
+* VRST: 20 pF, so a cell 5 mV away moves it by 0.4 mV
+XCRST1 VRST VSSA cap_cmim w=58u l=58u
+XCRST2 VRST VSSA cap_cmim w=58u l=58u
+XCRST3 VRST VSSA cap_cmim w=58u l=58u
+XCRST4 VRST VSSA cap_cmim w=58u l=58u
+
+* VCLR
+* Own diode and resistor, so the follower's gate, which moves with VCLR while a
+* cell is cleared, cannot reach VREF or VRST.
+XMPC NPC VBP VDDA VDDA sg13_lv_pmos w=19u l=8u ng=2
+XMPCK VGC VBPC NPC VDDA sg13_lv_pmos w=1u l=0.13u
+XMNDC VGC VGC VC0 VSSA sg13_lv_nmos w=20u l=2u ng=2
+XRRC VC0 VSSA VSSA rppd w=0.5u l=272u b=0
+XCC0 VC0 VSSA cap_cmim w=40u l=40u
+XCGC VGC VSSA cap_cmim w=36u l=36u
+* five times the diode at five times its current
+XMNFC VDDA VGC VCLR VSSA sg13_lv_nmos w=100u l=2u ng=10
+XMNSC VCLR G1 VSSA VSSA sg13_lv_nmos w=40u l=8u ng=5
+XCCLR1 VCLR VSSA cap_cmim w=58u l=58u
+XCCLR2 VCLR VSSA cap_cmim w=58u l=58u
+
+* WIRE ESTIMATES
+CWBP VBP VSSA 50f
+CWBPC VBPC VSSA 50f
+CWBNC VBNC VSSA 50f
+CWREF VREF VSSA 30f
+.ends

@@ -1,0 +1,135 @@
+Design review
+=============
+
+The plan was reviewed before any design work by reviewers who had only the
+specification, the limits and the plan. Each fault below was shown with a
+failing case. All were accepted, and no limit was eased. A second reading of
+the plan against the specification added R-1 to R-3.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - Fault
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - DR-1
+     - Integer codes: a true LSB of 61.88 ps with a pedestal fraction of 0.85
+       gives nine codes exactly 8 apart, so a fit reads 60.94 ps and fails a
+       circuit that meets the row. An integer test difference is off by up to
+       1.64 LSB.
+     - high
+     - LSB, INL, test mode, cell spread and model agreement use the unrounded
+       code (CMP crossing less the RUN edge, over the counter period). The
+       counter samples CMP on both edges, so codes carry a half bit. Integer
+       codes are printed beside and checked against the unrounded ones.
+     - gain, sweep and cells posts; unit tests of the line fits on staircases
+       of known LSB and phase
+   * - DR-2
+     - The two test pulses land in two cells, and up to 0.5 LSB of cell
+       offset adds to their difference.
+     - medium
+     - Hold mode keeps both pointers on one cell, and both test pulses are
+       written to it, each read before the next.
+     - gain (testmode); logic bench
+   * - DR-3
+     - The nine sweep frames rotate through four cells, so offsets of
+       0, 0.10, 0.04 and 0.50 LSB give 0.92 LSB of INL before any
+       nonlinearity.
+     - high
+     - The sweep and gain benches run in hold mode on one cell. The cells
+       bench alone measures cell offsets.
+     - sweep (inl), cells (cell_spread)
+   * - DR-4
+     - One VRST serves the armed cell and the cells being cleared. A freed
+       cell dumps 40 to 70 fC into it and the armed cell dips 1 to 2 LSB;
+       after a timeout the dip is 10 to 15 LSB.
+     - high
+     - VCLR takes the charge of freed cells and of RBUS. VRST holds only the
+       armed cell, which settles on it for 16 cycles before ARM. A cell is
+       cleared for 64 cycles after a timeout.
+     - convert (a frame just after a cell is freed, a frame after a forced
+       timeout)
+   * - DR-5
+     - The write handshake reads a stale TAKEN, so a blank cell is marked
+       full after every frame; write-done can fire while P is high; the
+       clear can close on a full cell.
+     - high
+     - Four-phase handshake: write-done 3 cycles after TAKEN is seen high,
+       WSEL falls before ARM, ARM low clears TAKEN, and the next cell is
+       selected only once TAKEN is seen low. The hold switch is WSEL and not
+       TAKEN, and CLR is a separate line.
+     - convert (a fifth frame one cycle after re-arm); logic bench
+   * - DR-6
+     - The decision offset D was never measured, and sweep ends 50 ps from
+       the falling CLKTS edge can be caught a period late (6.05 ns instead
+       of 2.05 ns).
+     - high
+     - External intervals stay 150 ps or more clear of the falling edge.
+       Each interval is read on the waveform from the FRAME crossing to the
+       CLKTS edge that ended P, and a post fails if P ended on another edge.
+       The meta bench prints D.
+     - meta (D); gain, sweep and convert posts
+   * - DR-7
+     - The operating point is solved with bridges at an undefined level and a
+       1 ns default delay, so P, TAKEN or a latch can start high and a
+       pedestal-only code appears.
+     - high
+     - WRST from the logic's reset clears the width generator, CLR is high on
+       every cell during reset, and every deck sets out_undef = 0 and the
+       d_cosim delay.
+     - convert (no valid before the first frame); logic reset test
+   * - DR-8
+     - The headroom lines and the mismatch sizing assumed different
+       transistors, and at the assumed saturation voltages the LSB total
+       became 2.7%.
+     - high
+     - Every current device is sized at the gm/ID its headroom allows (PMOS
+       units 11, NMOS pair 15, cascodes 20) with 50 mV of margin, and the
+       areas follow (150 um2 a PMOS unit, 860 um2 a mirror side). C is
+       1.8 pF and VREF about 0.36 V.
+     - gain (lsb at ss_cold with samples)
+   * - DR-9
+     - The CPU budget was half the real cost (6 to 8 minutes per simulated
+       microsecond, not 3).
+     - medium
+     - The gain bench carries lsb, testmode and conversion_time at every
+       corner, the sweep runs at tt alone, and mismatch rows use 3 samples.
+     - CPU time per bench in the README
+   * - DR-10
+     - The conversion-time budget left out comparator offset, switch charge
+       and read start, which bring the total to 244 to 249 ns.
+     - medium
+     - Every term is budgeted (241.5 ns). The comparator must answer a
+       1.26 mV/ns ramp within 10 ns at ss_cold, and VRST is held within
+       5 mV of VREF.
+     - gain (conversion_time at ss_cold); comparator block bench
+   * - R-1
+     - Nothing says which CLKTS edge ended P. With D of +100 ps, a frame
+       50 ps before a falling edge reads 6.05 ns while the timestamp unit
+       latches the coarse count one period early, so the timestamp is 4 ns
+       wrong for 2.5% of frames.
+     - high
+     - The logic gives a STOP strobe a fixed number of counter cycles after
+       the edge that ended P, for latching the coarse count.
+     - logic bench (stop latency); frames on both sides of the decision
+       point are listed as open in signoff/pending
+   * - R-2
+     - A frame just before ARM rises is refused by the width generator but
+       seen by the logic after ARM, so it is neither converted nor counted;
+       a frame racing ARM can start P late and give a short but valid code.
+     - high
+     - A frame whose synchronised edge is seen within a guard after ARM rose
+       is counted as lost and its conversion is discarded.
+     - logic bench (guard); a sweep across ARM's rise on transistors is
+       listed as open in signoff/pending
+   * - R-3
+     - A 16-cycle reset with four charged cells leaves them charged, and the
+       first cell selected dumps its residue into VRST.
+     - high
+     - CLR stays high on all four cells for 256 cycles after reset before
+       the first WSEL.
+     - logic bench (256-cycle clear); a reset with four full cells on
+       transistors is listed as open in signoff/pending

@@ -1,0 +1,71 @@
+Design notes
+============
+
+Each failure met during design, with its cause and the fix. The runs named
+are ``signoff sim`` runs of the benches or the block trials at the corner
+given.
+
+Write cascode too slow to switch at ss_cold
+-------------------------------------------
+
+The first write cascodes were w=96u l=0.25u (gm/ID 20 at 80 uA). Their gate
+is pulled down to VBPC by an NMOS whose source sits at VBPC, so body effect
+leaves it barely on at 1.08 V and -20 C. With 200 fF of gate the cascode took
+1.8 ns to turn on, a 2 ns pulse never reached full current, and a block trial
+of 2, 4 and 6 ns pulses bent by 6 mV at the midpoint (2.2 LSB). The gate edge
+also kicked the cell down by 10 mV through the overlap capacitance.
+
+Fix: the write cascodes are w=32u l=0.13u (gm/ID about 16) with an 8u
+pull-down, which costs 30 mV of headroom that the cell top line has to spare.
+The same trial then bent by under 0.2 mV (0.05 LSB) at tt, ss_cold and
+ff_hot. Unit 33's cascode followed to w=1u l=0.13u to keep the current
+density equal.
+
+Unit current 15% high from the NMOS sinks
+-----------------------------------------
+
+The bias branch that sets VBP first used a plain NMOS sink off the IREF
+diode. At L = 8 um these devices still gain about 10% of current between
+0.3 V and 0.7 V of VDS, and the unit current came out 15% high. The VBP sink
+is now cascoded from IREF over a stacked diode, so it sees the diode's VDS.
+
+VCLR disturbing VREF and VRST
+-----------------------------
+
+A shared follower gate for VREF, VRST and VCLR carried the 40 to 90 mV swings
+of VCLR, while cells are cleared, into the other two. VCLR now has its own
+diode, resistor and follower.
+
+Comparator too slow on the rundown ramp
+---------------------------------------
+
+The first comparator took 14.1 ns to answer a 1.2 mV/ns ramp at ss_cold, set
+by the gate capacitance of a long NMOS mirror. With the mirror at l=1u it
+answers in 8.1 ns.
+
+Transient run time
+------------------
+
+The whole-converter deck at first took 21 CPU minutes per simulated
+microsecond. A 20 ps print step capped the time step, and reltol=1e-4 doubled
+the iterations. With a 200 ps step and gear at reltol=1e-3 a 60 ns piece ran
+in 34 s against 65 s.
+
+Operating point with the width generator set
+--------------------------------------------
+
+ngspice solves the operating point with every d_cosim output at 0, so WRST,
+CLR and BRST were low there. The width generator's latches settled with P
+and TAKEN high, and the cells floated near VDDA. With P high and no cell
+selected, X rose to VDDA and the units left saturation. When reset then
+cleared P, X fell by 0.3 V and pulled the VBP line down by 55 mV through the
+units' gate charge. VBP is held by one 2.5 uA diode against 35 pF of gate,
+so it was still 50 mV off 150 ns later, and VREF and VBNC drifted with it.
+The first whole-converter run at tt read an LSB of 60.9 ps and 1.4 LSB of
+spread between cells, mostly from this.
+
+Fix: WRST, BRST and CLR leave the d_cosim wrapper inverted and pass kit
+inverters (sg13g2_inv_2), so the operating point already holds the width
+generator, RBUS and the cells in reset. VBP and VREF then stay within 0.1 mV
+over the first 150 ns. The slow recovery of VBP remains a property of the
+design to watch: anything that drives X out of its range costs microseconds.
