@@ -13,7 +13,7 @@ convert: rtl
 	signoff sim signoff/hantic.toml convert --corner tt
 
 # TESTS
-test: pytest signoff
+test: pytest logic-test signoff
 
 pytest:
 	$(PYTHON) -m pytest -q tests

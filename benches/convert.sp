@@ -10,17 +10,19 @@ VTEST test 0 0
 
 * FRAMES
 * CLKTS rises at 1 + 4k ns. The first four frames (5.7, 2.3, 3.4 and 4.6 ns) each
-* come 2.5 ns or more after ARM rises, so the four cells fill while cell 0 is still
-* being read. The fifth (3.8 ns) comes just after cell 0 is freed and armed again.
-* Every frame is 300 ps or more clear of a falling CLKTS edge.
+* come 6 ns or more after ARM rises, so the four cells fill while cell 0 is still
+* being read; that margin covers ARM moving by one cycle when TAKEN meets a counter
+* edge. The fifth (3.8 ns) comes after cell 0 is freed and armed again, with 25 ns
+* of margin for the rundown's length at other corners. Every frame is 300 ps or
+* more clear of a falling CLKTS edge.
 VFRAME frame_src 0 pwl(0 0
-+ 595.3n 0 595.33n {vdd} 605.3n {vdd} 605.33n 0
-+ 654.7n 0 654.73n {vdd} 664.7n {vdd} 664.73n 0
-+ 713.6n 0 713.63n {vdd} 723.6n {vdd} 723.63n 0
-+ 772.4n 0 772.43n {vdd} 782.4n {vdd} 782.43n 0
-+ 873.2n 0 873.23n {vdd} 883.2n {vdd} 883.23n 0)
++ 599.3n 0 599.33n {vdd} 609.3n {vdd} 609.33n 0
++ 662.7n 0 662.73n {vdd} 672.7n {vdd} 672.73n 0
++ 725.6n 0 725.63n {vdd} 735.6n {vdd} 735.63n 0
++ 788.4n 0 788.43n {vdd} 798.4n {vdd} 798.43n 0
++ 905.2n 0 905.23n {vdd} 915.2n {vdd} 915.23n 0)
 
-.tran 200p 1500n
+.tran 200p 1540n
 .control
 run
 wrdata conv.txt v(frame) v(clkts) v(clkcnt) v(p) v(taken) v(arm) v(run) v(cmp) v(valid)

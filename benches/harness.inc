@@ -33,5 +33,5 @@ XLOGIC vddd 0 clkcnt rst_n hold hcell1 hcell0 test cmp p taken frame
 + rsel3 rsel2 rsel1 rsel0 valid code8 code7 code6 code5 code4 code3 code2 code1 code0
 + cell1 cell0 timeout tflag tlong stop hantic_logic
 
-* gear at the default reltol: reltol=1e-4 doubled the run time for no change in the codes
+* gear at the default reltol; reltol=1e-4 doubled the run time
 .options method=gear reltol=1e-3

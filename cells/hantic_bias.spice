@@ -18,9 +18,12 @@ XMPUC VBP VBPC NBP VDDA sg13_lv_pmos w=1u l=0.13u
 * PMOS CASCODE GATE VBPC
 * Self-cascode replica at the cascodes' current density. The long device runs in triode
 * and its VSD (0.23 V at ss_cold, 0.34 V at ff_hot) is the VSD that the units get.
-XMNBC VBPC G1 VSSA VSSA sg13_lv_nmos w=8u l=8u ng=1
-XMPCT NBC VBPC VDDA VDDA sg13_lv_pmos w=3u l=8u
-XMPCB VBPC VBPC NBC VDDA sg13_lv_pmos w=1u l=0.13u
+* It runs at 20 uA, eight times the unit, because every write steers about 40 fC of
+* cascode gate charge into VBPC; at 2.5 uA that lifted VBPC by 20 mV at a frame every
+* 60 ns and cut the charge current by 3%.
+XMNBC VBPC G1 VSSA VSSA sg13_lv_nmos w=64u l=8u ng=8
+XMPCT NBC VBPC VDDA VDDA sg13_lv_pmos w=24u l=8u ng=4
+XMPCB VBPC VBPC NBC VDDA sg13_lv_pmos w=8u l=0.13u ng=2
 * takes the gate charge of the write cascodes as they are steered
 XCBPC VDDA VBPC cap_cmim w=50u l=50u
 

@@ -69,3 +69,27 @@ inverters (sg13g2_inv_2), so the operating point already holds the width
 generator, RBUS and the cells in reset. VBP and VREF then stay within 0.1 mV
 over the first 150 ns. The slow recovery of VBP remains a property of the
 design to watch: anything that drives X out of its range costs microseconds.
+
+LSB 2% long at tt (open)
+------------------------
+
+The gain bench at tt with three mismatch samples read an LSB of 63.48 to
+63.92 ps against the limit of 63.75 ps, so the charge delivered per
+nanosecond of interval is about 2.2% short of 32 times the sink current. At
+DC the ratio of the write current to the sink current is 31.9 (block trial
+with the cell held at 0.35 to 0.65 V), so the loss is dynamic.
+
+During a write the cell rises at 42 mV/ns and X follows it through the short
+write cascode at about 0.047 V/V (its drain-induced barrier lowering). X
+carries the drains of the 32 units, about 0.95 pF once their intrinsic
+charge is counted, so 1.9 uA of the 79.6 uA goes into X instead of the cell
+(77.7 uA seen in the trial at the same X and VBP as the DC point). The loss
+is proportional to the cell's swing, so it is a gain error and not a
+pedestal. A w=64u l=0.26u cascode only recovered 0.5%. A second, fixed
+cascode under X would isolate the units, but it needs about 0.1 V that the
+cell top line does not have at ss_cold.
+
+A related effect was also found: every write steers about 40 fC of cascode
+gate charge into VBPC. With the replica at 2.5 uA, VBPC sat 10 to 20 mV high
+at the benches' frame rates. The VBPC replica now runs at 20 uA. This moves
+X, which costs little current, so it does not cure the gain error.
