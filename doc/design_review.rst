@@ -50,8 +50,8 @@ the plan against the specification added R-1 to R-3.
      - VCLR takes the charge of freed cells and of RBUS. VRST holds only the
        armed cell, which settles on it for 16 cycles before ARM. A cell is
        cleared for 64 cycles after a timeout.
-     - convert (a frame just after a cell is freed, a frame after a forced
-       timeout)
+     - convert (a frame just after cell 0 is freed and armed again); a frame
+       after a forced timeout is listed as open in signoff/pending
    * - DR-5
      - The write handshake reads a stale TAKEN, so a blank cell is marked
        full after every frame; write-done can fire while P is high; the
@@ -61,7 +61,9 @@ the plan against the specification added R-1 to R-3.
        WSEL falls before ARM, ARM low clears TAKEN, and the next cell is
        selected only once TAKEN is seen low. The hold switch is WSEL and not
        TAKEN, and CLR is a separate line.
-     - convert (a fifth frame one cycle after re-arm); logic bench
+     - convert (frames 3 to 4 cycles after each re-arm, the earliest that the
+       guard of R-2 accepts, and a fifth frame into a reused cell); logic
+       bench
    * - DR-6
      - The decision offset D was never measured, and sweep ends 50 ps from
        the falling CLKTS edge can be caught a period late (6.05 ns instead
@@ -71,7 +73,7 @@ the plan against the specification added R-1 to R-3.
        Each interval is read on the waveform from the FRAME crossing to the
        CLKTS edge that ended P, and a post fails if P ended on another edge.
        The meta bench prints D.
-     - meta (D); gain, sweep and convert posts
+     - meta (D); gain, sweep, cells and convert posts
    * - DR-7
      - The operating point is solved with bridges at an undefined level and a
        1 ns default delay, so P, TAKEN or a latch can start high and a
@@ -121,8 +123,10 @@ the plan against the specification added R-1 to R-3.
        seen by the logic after ARM, so it is neither converted nor counted;
        a frame racing ARM can start P late and give a short but valid code.
      - high
-     - A frame whose synchronised edge is seen within a guard after ARM rose
-       is counted as lost and its conversion is discarded.
+     - A frame whose synchronised edge is seen within 3 cycles after ARM
+       rose is counted as lost and its conversion is discarded. The width
+       generator also latches its enable while FRAME is high, so an ARM edge
+       inside the frame's set pulse waits for the next frame.
      - logic bench (guard); a sweep across ARM's rise on transistors is
        listed as open in signoff/pending
    * - R-3

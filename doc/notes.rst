@@ -93,3 +93,15 @@ A related effect was also found: every write steers about 40 fC of cascode
 gate charge into VBPC. With the replica at 2.5 uA, VBPC sat 10 to 20 mV high
 at the benches' frame rates. The VBPC replica now runs at 20 uA. This moves
 X, which costs little current, so it does not cure the gain error.
+
+Cell 0 reads high (open)
+------------------------
+
+In the cells bench the four cells take one 4.1 ns interval each, written 80 ns
+apart, and are read back in order. Cell 0 reads 0.4 to 1.1 LSB above the other
+three in all nine runs (three corners, three samples), while cells 1 to 3 agree
+within about 0.4 LSB. The spread reached 1.16 LSB at ss_cold against a limit of
+1 LSB. Cell 0 is the first cell written after 600 ns of idle start, so the
+offset points at a pedestal that depends on history (charge steered into VBPC
+and VRST by earlier writes, or the first write's start on a quiet X) rather
+than at the cell itself. It has not been traced yet.

@@ -1,14 +1,9 @@
 #!/usr/bin/env python3
 """Inverter delay tables of kit-style sg13_lv inverters from ngspice transients."""
 import argparse
-import os
 import pathlib
-import subprocess
-import sys
 
-PDK = pathlib.Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2"
-MODELS = PDK / "libs.tech/ngspice/models"
-OSDI = PDK / "libs.tech/ngspice/osdi"
+from kit import MODELS, run
 
 CORNERS = {"tt": ("mos_tt", 27, 1.2), "ss_cold": ("mos_ss", -20, 1.08), "ff_hot": ("mos_ff", 85, 1.32)}
 
@@ -58,12 +53,7 @@ echo "$&tphl $&tplh" > {table}
 .endc
 .end
 """)
-    init = folder / ".spiceinit"
-    init.write_text("set num_threads=1\n" + "".join(
-        f"osdi {OSDI}/{name}\n" for name in ("psp103.osdi", "psp103_nqs.osdi")))
-    run = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, capture_output=True, text=True)
-    if run.returncode or not table.exists():
-        sys.exit(f"ngspice failed on {deck}:\n{run.stdout[-2000:]}{run.stderr[-2000:]}")
+    run(deck, table)
     fall, rise = (float(value) for value in table.read_text().split())
     table.unlink()
     return fall, rise

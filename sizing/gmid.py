@@ -1,16 +1,11 @@
 #!/usr/bin/env python3
 """gm/ID tables of sg13_lv_nmos and sg13_lv_pmos from ngspice DC sweeps."""
 import argparse
-import os
 import pathlib
-import subprocess
-import sys
 
 import numpy as np
 
-PDK = pathlib.Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2"
-MODELS = PDK / "libs.tech/ngspice/models"
-OSDI = PDK / "libs.tech/ngspice/osdi"
+from kit import MODELS, run
 
 CORNERS = {"tt": ("mos_tt", 27), "ss_cold": ("mos_ss", -20), "ff_hot": ("mos_ff", 85)}
 LENGTHS = [0.13, 0.25, 0.5, 1.0, 2.0, 4.0, 8.0]
@@ -35,12 +30,7 @@ wrdata {table} -i(VD)
 .endc
 .end
 """)
-    init = folder / ".spiceinit"
-    init.write_text("set num_threads=1\n" + "".join(
-        f"osdi {OSDI}/{name}\n" for name in ("psp103.osdi", "psp103_nqs.osdi")))
-    run = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, capture_output=True, text=True)
-    if run.returncode or not table.exists():
-        sys.exit(f"ngspice failed on {deck}:\n{run.stdout[-2000:]}{run.stderr[-2000:]}")
+    run(deck, table)
     data = np.loadtxt(table)
     vgs, current = np.abs(data[:, 0]), np.abs(data[:, 1]) * 1.0
     return vgs, current

@@ -48,4 +48,6 @@ The tests, which CI runs (pytest on the measurement code, then `signoff run` on 
 
 ## Speed
 
+Every transistor bench simulates the whole converter, about 560 devices with the logic interface's kit cells, in ngspice on one thread. The clocks force about 25 time points a nanosecond, and one device evaluation costs about 7 us, so a simulated microsecond costs minutes of CPU.
+
 SPEED_TABLE
