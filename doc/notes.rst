@@ -98,10 +98,41 @@ Cell 0 reads high (open)
 ------------------------
 
 In the cells bench the four cells take one 4.1 ns interval each, written 80 ns
-apart, and are read back in order. Cell 0 reads 0.4 to 1.1 LSB above the other
-three in all nine runs (three corners, three samples), while cells 1 to 3 agree
-within about 0.4 LSB. The spread reached 1.16 LSB at ss_cold against a limit of
+apart, and are read back in order. Cell 0 reads 0.3 to 1.2 LSB above the lowest
+of the other three in all nine runs (three corners, three samples), while cells
+1 to 3 agree within about 0.5 LSB. The spread reached 1.16 LSB at ss_cold against a limit of
 1 LSB. Cell 0 is the first cell written after 600 ns of idle start, so the
 offset points at a pedestal that depends on history (charge steered into VBPC
 and VRST by earlier writes, or the first write's start on a quiet X) rather
 than at the cell itself. It has not been traced yet.
+
+Width generator
+---------------
+
+- The stop latch's input pass gate had its drain and gate swapped, which held
+  the frame flip-flop reset. The pin order was corrected.
+- The synchroniser loop was first closed by a pass gate sitting at
+  mid-supply, which is nearly off at 1.08 V. Its regeneration time constant
+  was about 500 ps at ss_cold. The loop switches now sit at the rails of a
+  clocked inverter, and the time constant is 98 ps (meta bench, ss_cold).
+- D was about 240 ps at ss_cold with a 3-high set stack, the q inverter and a
+  pass gate in the path. A 2-high stack driving the loop from qb through a
+  clocked inverter brought it to 112 ps, still over the 100 ps budget. The
+  benches keep frames 150 ps clear of the falling CLKTS edge, so 38 ps of
+  margin remains.
+- A first ARM latch had a keeper strong enough to hold its node at 0.4 V, so
+  frames were taken with ARM low. That latch was replaced.
+- ARM rising during the frame's set pulse started P up to the pulse width
+  late. The enable is now latched while FRAME is high, so such an ARM edge
+  waits for the next frame. A band of about 30 ps per ARM edge remains where
+  P starts up to 1 LSB late (raw deck at tt). Those frames reach the logic
+  inside its 3-cycle guard after ARM, so they are counted as lost and their
+  conversion is discarded.
+
+d_cosim port width
+------------------
+
+A wrapper with one 43-bit output vector hung every transient. The Icarus shim
+of d_cosim handles at most 32 bits a port (32 bits ran, 33 hung, in a
+toggling test). The wrapper has one input vector and two output vectors, kept
+in pin order.

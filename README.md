@@ -19,7 +19,25 @@ A current I charges one of four cap_cmim storage cells for the length of the int
 
 ## Results
 
-RESULTS_TABLE
+Every figure below comes from one run: the clean-clone CI run of commit bda7877 on 2026-12-21 (`bash .ci/run`, which runs `signoff run signoff/hantic.toml`). All are on the schematic (transistors with estimated wire loads), none yet from the model or an extracted layout. Rows with mismatch give the range over three fixed-seed samples at each corner.
+
+| Row | Limit | tt | ss_cold | ff_hot | Status |
+|---|---|---|---|---|---|
+| LSB (gain) | 61.25 to 63.75 ps | 63.50 to 63.95 | 63.79 to 64.27 | 64.47 to 64.91 | unmet, pending |
+| Cell spread (cells) | at most 1 LSB | 0.60 to 0.78 | 0.56 to 1.16 | 0.33 to 0.85 | unmet at ss_cold, pending |
+| INL, 2.15 to 5.85 ns (sweep) | at most 1 LSB | 0.021 to 0.026 | | | met |
+| Metastable window (meta) | at most 15 ps | 3e-8 ps | 0.012 ps | 4e-13 ps, extrapolated | met |
+| Decision offset D (meta) | budget 100 ps | 72 ps | 112 ps | 54 ps | over budget at ss_cold |
+| Full-scale conversion (gain) | at most 250 ns | 222.3 to 224.2 | 228.2 to 230.2 | 218.1 to 220.1 | met |
+| Test-mode difference (gain) | at most 1 LSB | 0.01 to 0.17 | 0.21 to 0.59 | 0.04 to 0.25 | met |
+| Analog power at 1 MS/s (power) | at most 0.5 mW | 0.203 mW | | | met |
+| Whole converter, five frames (convert) | at most 2 LSB | 0.46 | 0.86 | 0.86 | met |
+| Logic outputs unknown after reset (logic) | 0 | 0 | | | met |
+| Single-shot noise, .noise estimate (noise, stretch) | at most 0.4 LSB | 0.119 | 0.114 | 0.125 | met |
+| Model INL, model agreement, logic bench around the model, flow | | | | | not built yet, pending |
+| DNL from code density (model, stretch) | at most 0.2 LSB | | | | not built yet |
+
+The convert bench writes frames of 5.7, 2.3, 3.4 and 4.6 ns into the four cells while cell 0 is still being read, and a fifth of 3.8 ns into cell 0 soon after it is freed and armed again. Its figure is the worst distance of the integer codes from a line of 16 codes/ns with a free offset. At tt the codes were 96.0, 42.5, 60.0, 78.5 and 66.0, with no code before the first frame. The meta window is femtoseconds because the synchroniser regenerates with a time constant of 27 to 98 ps. signoff/pending lists every row and part that is still open, with its reason.
 
 ## Running it
 
@@ -30,6 +48,8 @@ The main job, the whole converter on transistors at the typical corner, printing
 The tests, which CI runs (pytest on the measurement code, then `signoff run` on every configuration in signoff/):
 
     make test
+
+The comparator's block bench (delay on the rundown ramp, offset, recovery, power, and the bias voltages) runs alone with `signoff sim signoff/hantic.toml cmp --corner tt`, and `make sizing` rebuilds the gm/ID and inverter delay tables.
 
 `signoff` is a tool that the project needs; it is installed on the machine and is not part of this repository. It judges the benches against the specification's limits over corners and mismatch, and its last line is its verdict. Only SIGNOFF PASS is signed off. Until then it ends SIGNOFF OPEN, and signoff/pending lists every row and part that is not met or not built yet, with its reason and best figure.
 
@@ -50,4 +70,15 @@ The tests, which CI runs (pytest on the measurement code, then `signoff run` on 
 
 Every transistor bench simulates the whole converter, about 560 devices with the logic interface's kit cells, in ngspice on one thread. The clocks force about 25 time points a nanosecond, and one device evaluation costs about 7 us, so a simulated microsecond costs minutes of CPU.
 
-SPEED_TABLE
+CPU seconds per simulated microsecond, from the same CI run (each run on one thread, eight at a time on 8 cores):
+
+| Bench | Simulated | tt | ss_cold | ff_hot |
+|---|---|---|---|---|
+| gain | 2.1 us | 740 | 750 | 780 |
+| cells | 1.45 us | 720 | 740 | 690 |
+| sweep | 3.35 us | 590 | | |
+| convert | 1.54 us | 610 | 620 | 620 |
+| power | 1.6 us | 580 | | |
+| meta | 48 short runs | 115 s a run | 107 s a run | 107 s a run |
+
+The whole CI took 78 minutes of wall time on 8 cores (520 CPU minutes), against an aim of 30 and a hard limit of 120. A fifth to two fifths of each whole-converter run is the 512 ns start-up clear of the four cells after reset, which the logic keeps for a reset that finds the cells charged.
