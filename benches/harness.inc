@@ -1,5 +1,4 @@
-* Whole-converter harness shared by the transistor benches. The deck drives
-* frame_src, rst_n, hold, hcell1, hcell0 and test, and sets .param tstart_ns.
+* The including deck drives frame_src, rst_n, hold, hcell1, hcell0 and test.
 
 .include cells/hantic_core.spice
 .include benches/hantic_logic.spice
