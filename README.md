@@ -45,7 +45,7 @@ The main job, the whole converter on transistors at the typical corner, printing
 
     make convert
 
-The tests, which CI runs (pytest on the measurement code, then `signoff run` on every configuration in signoff/):
+The tests, which CI runs (pytest on the measurement code, the Icarus benches of the logic, then `signoff run` on every configuration in signoff/):
 
     make test
 
@@ -68,9 +68,9 @@ The comparator's block bench (delay on the rundown ramp, offset, recovery, power
 
 ## Speed
 
-Every transistor bench simulates the whole converter, about 560 devices with the logic interface's kit cells, in ngspice on one thread. The clocks force about 25 time points a nanosecond, and one device evaluation costs about 7 us, so a simulated microsecond costs minutes of CPU.
+Every transistor bench simulates the whole converter, about 360 transistors in the five blocks and 120 more in the logic interface's 24 kit cells, in ngspice on one thread. The clocks force about 25 time points a nanosecond, and one device evaluation costs about 7 us, so a simulated microsecond costs minutes of CPU.
 
-CPU seconds per simulated microsecond, from the same CI run (each run on one thread, eight at a time on 8 cores):
+Seconds per simulated microsecond, from the same CI run. Each run is one ngspice thread, eight at a time on 8 cores, and the time is taken from its run folder's timestamps, which matches its CPU time to within a few percent:
 
 | Bench | Simulated | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
