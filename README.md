@@ -70,7 +70,7 @@ The comparator's block bench (delay on the rundown ramp, offset, recovery, power
 
 Every transistor bench simulates the whole converter, about 360 transistors in the five blocks and 120 more in the logic interface's 24 kit cells, in ngspice on one thread. The clocks force about 25 time points a nanosecond, and one device evaluation costs about 7 us, so a simulated microsecond costs minutes of CPU.
 
-Seconds per simulated microsecond, from the same CI run. Each run is one ngspice thread, eight at a time on 8 cores, and the time is taken from its run folder's timestamps, which matches its CPU time to within a few percent:
+Seconds per simulated microsecond, from the same CI run. Each run is one ngspice thread, eight at a time on 8 cores, and the time is taken from its run folder's timestamps, which was within about 10% of its CPU time where both were read (the gain runs at tt):
 
 | Bench | Simulated | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
