@@ -1,9 +1,10 @@
 Design notes
 ============
 
-Each failure met during design, with its cause and the fix. The runs named
-are ``signoff sim`` runs of the benches or the block trials at the corner
-given.
+Each failure met during design, with its cause and the fix. Figures from a
+bench are ``signoff sim`` runs of that bench at the corner given. Figures
+called a block trial come from short scratch ngspice decks of the named
+blocks, which were not kept in the repository.
 
 Write cascode too slow to switch at ss_cold
 -------------------------------------------
