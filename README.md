@@ -81,4 +81,4 @@ Seconds per simulated microsecond, from the same CI run. Each run is one ngspice
 | power | 1.6 us | 580 | | |
 | meta | 48 short runs | 115 s a run | 107 s a run | 107 s a run |
 
-The whole CI took 78 minutes of wall time on 8 cores (520 CPU minutes), against an aim of 30 and a hard limit of 120. A fifth to two fifths of each whole-converter run is the 512 ns start-up clear of the four cells after reset, which the logic keeps for a reset that finds the cells charged.
+The whole CI took 78 minutes of wall time on 8 cores (520 CPU minutes) in that run, with one more simulation sharing the machine, and 58 minutes alone in the clean-clone run of commit da1385f, which gave the same figures and ended SIGNOFF OPEN. The aim is 30 minutes and the hard limit 120. A fifth to two fifths of each whole-converter run is the 512 ns start-up clear of the four cells after reset, which the logic keeps for a reset that finds the cells charged.
