@@ -1,4 +1,4 @@
-.subckt hantic_isrc VDDA VSSA VBP VBPC VBNC P RUN X Y
+.subckt hantic_isrc VDDA VSSA VBP VBPC VBNC P RUN X Y VGW
 
 * UNITS 1 TO 32 ONTO X
 * gm/ID 11 at 2.5 uA; 152 um2 each so unit 33 against the mean of 32 stays within 0.6% at 3 sigma
@@ -65,13 +65,14 @@ XMO8 NO5 NIN NO6 VSSA sg13_lv_nmos w=11u l=8.7u
 XMO9 NO6 NIN VSSA VSSA sg13_lv_nmos w=11u l=8.7u
 
 * WRITE DUMMY CASCODE
-* Takes the 80 uA whenever P is low, so X never leaves VBPC + VSG.
-XMWD VSSA GWD X VDDA sg13_lv_pmos w=32u l=0.13u ng=4
+* Takes the 80 uA whenever P is low
+XMWD DD GWD X VDDA sg13_lv_pmos w=32u l=0.13u ng=4
+XMDD DD DD VSSA VSSA sg13_lv_nmos w=40u l=0.13u ng=4
 XIWP PB P VDDA VDDA sg13_lv_pmos w=1u l=0.13u
 XIWN PB P VSSA VSSA sg13_lv_nmos w=0.5u l=0.13u
 * driver output swings VBPC..VDDA; the pull-up is kept weak so the dummy lets go after the cell cascode has taken over
 XDWP GWD PB VDDA VDDA sg13_lv_pmos w=0.6u l=0.13u
-XDWN GWD PB VBPC VSSA sg13_lv_nmos w=8u l=0.13u
+XDWN GWD PB VGW VSSA sg13_lv_nmos w=8u l=0.13u
 
 * READ DUMMY CASCODE
 * Feeds the sink from VDDA whenever RUN is low.
@@ -82,6 +83,22 @@ XIRN RB RUN VSSA VSSA sg13_lv_nmos w=0.5u l=0.13u
 XDRN GRD RB VBNC VSSA sg13_lv_nmos w=1u l=0.13u
 XDRP GRD RUN VBNC VDDA sg13_lv_pmos w=2u l=0.13u
 XDRD GRD RUN VSSA VSSA sg13_lv_nmos w=0.3u l=0.5u
+
+* X REGULATION AMPLIFIER
+* Holds X on unit 33's drain through whichever write cascode conducts: its output VGW is
+* the low level of every write cascode gate.
+XMAB NAB VBP VDDA VDDA sg13_lv_pmos w=19u l=8u ng=2
+XMABN NAB NAB VSSA VSSA sg13_lv_nmos w=4u l=2u
+XMA5 T1 NAB VSSA VSSA sg13_lv_nmos w=8u l=2u ng=2
+XMA1 O1 U33 T1 VSSA sg13_lv_nmos w=20u l=0.5u ng=4
+XMA2 D2 X T1 VSSA sg13_lv_nmos w=20u l=0.5u ng=4
+XMA3 D2 D2 VDDA VDDA sg13_lv_pmos w=4u l=0.5u
+XMA4 O1 D2 VDDA VDDA sg13_lv_pmos w=4u l=0.5u
+XMA6 VGW O1 VDDA VDDA sg13_lv_pmos w=64u l=0.5u ng=8
+XMA7 VGW NAB VSSA VSSA sg13_lv_nmos w=64u l=2u ng=16
+XCL VGW VSSA cap_cmim w=26u l=26u
+XRZ O1 NZ VSSA rppd w=0.5u l=3u b=0
+XCC NZ VGW cap_cmim w=14u l=14u
 
 * WIRE ESTIMATES
 CWX X VSSA 60f
