@@ -1,0 +1,196 @@
+"""Layout primitives for IHP SG13G2: sg13_lv MOS, taps, cap_cmim, vias and labels, drawn with gdstk."""
+
+import gdstk
+
+GRID = 0.005
+
+# LAYERS
+ACTIV = (1, 0)
+GATPOLY = (5, 0)
+CONT = (6, 0)
+METAL1 = (8, 0)
+PSD = (14, 0)
+VIA1 = (19, 0)
+METAL2 = (10, 0)
+VIA2 = (29, 0)
+METAL3 = (30, 0)
+NWELL = (31, 0)
+MIM = (36, 0)
+VIA3 = (49, 0)
+METAL4 = (50, 0)
+VIA4 = (66, 0)
+METAL5 = (67, 0)
+TOPVIA1 = (125, 0)
+TOPMETAL1 = (126, 0)
+VMIM = (129, 0)
+
+METALS = {1: METAL1, 2: METAL2, 3: METAL3, 4: METAL4, 5: METAL5, 6: TOPMETAL1}
+VIAS = {1: VIA1, 2: VIA2, 3: VIA3, 4: VIA4, 5: TOPVIA1}
+TEXT_DATATYPE = 25
+
+# RULES
+CONT_SIZE = 0.16
+CONT_SPACE = 0.18
+CONT_IN_ACTIV = 0.07
+CONT_TO_GATE = 0.11
+CONT_ON_POLY_TO_ACTIV = 0.14
+POLY_ENDCAP = 0.18
+POLY_OVER_CONT = 0.07
+M1_ENDCAP = 0.05
+VIA_SIZE = 0.19
+VIA_ENDCAP = 0.05
+TOPVIA_SIZE = 0.42
+TOPVIA_IN_M5 = 0.10
+TOPVIA_IN_TM1 = 0.42
+TM1_MIN = 1.64
+PSD_OVER_ACTIV = 0.18
+PSD_OVER_GATE = 0.30
+NWELL_OVER_ACTIV = 0.31
+MIM_IN_M5 = 0.60
+VMIM_IN_MIM = 0.36
+VMIM_SPACE = 0.84
+
+
+def snap(value):
+    return round(round(value / GRID) * GRID, 6)
+
+
+def rect(cell, layer, x0, y0, x1, y1):
+    x0, x1 = sorted((snap(x0), snap(x1)))
+    y0, y1 = sorted((snap(y0), snap(y1)))
+    cell.add(gdstk.rectangle((x0, y0), (x1, y1), layer=layer[0], datatype=layer[1]))
+    return (x0, y0, x1, y1)
+
+
+def label(cell, metal, text, x, y):
+    """A port label on the metal's own layer with datatype 25, which Magic reads as a port."""
+    layer = METALS[metal][0]
+    cell.add(gdstk.Label(text, (snap(x), snap(y)), layer=layer, texttype=TEXT_DATATYPE))
+
+
+def contact_column(cell, x, y0, y1):
+    """Contacts centred on x along an Activ span [y0, y1], as the kit's PCells space them."""
+    pitch = CONT_SIZE + CONT_SPACE
+    count = max(1, int((y1 - y0 - 2 * CONT_IN_ACTIV + CONT_SPACE) / pitch + 1e-6))
+    first = y0 + CONT_IN_ACTIV + snap((y1 - y0 - 2 * CONT_IN_ACTIV - count * CONT_SIZE - (count - 1) * CONT_SPACE) / 2)
+    for index in range(count):
+        y = first + index * pitch
+        rect(cell, CONT, x - CONT_SIZE / 2, y, x + CONT_SIZE / 2, y + CONT_SIZE)
+
+
+def contact_row(cell, y, x0, x1):
+    pitch = CONT_SIZE + CONT_SPACE
+    count = max(1, int((x1 - x0 - 2 * CONT_IN_ACTIV + CONT_SPACE) / pitch + 1e-6))
+    first = x0 + CONT_IN_ACTIV + snap((x1 - x0 - 2 * CONT_IN_ACTIV - count * CONT_SIZE - (count - 1) * CONT_SPACE) / 2)
+    for index in range(count):
+        x = first + index * pitch
+        rect(cell, CONT, x, y - CONT_SIZE / 2, x + CONT_SIZE, y + CONT_SIZE / 2)
+
+
+def via(cell, x, y, metal):
+    """One via from metal to metal + 1 with a pad on both, the pads wide enough for the endcap rule both ways."""
+    if metal == 5:
+        half = TOPVIA_SIZE / 2
+        rect(cell, TOPVIA1, x - half, y - half, x + half, y + half)
+        rect(cell, METAL5, x - half - TOPVIA_IN_M5 - 0.1, y - half - TOPVIA_IN_M5 - 0.1,
+             x + half + TOPVIA_IN_M5 + 0.1, y + half + TOPVIA_IN_M5 + 0.1)
+        tm1 = max(TM1_MIN, TOPVIA_SIZE + 2 * TOPVIA_IN_TM1) / 2
+        rect(cell, TOPMETAL1, x - tm1, y - tm1, x + tm1, y + tm1)
+        return
+    half = VIA_SIZE / 2
+    rect(cell, VIAS[metal], x - half, y - half, x + half, y + half)
+    pad = half + VIA_ENDCAP
+    # Metal2 to Metal5 need 0.144 um2, so their pads are longer than square
+    for layer in (metal, metal + 1):
+        long = pad if layer == 1 else 0.38
+        rect(cell, METALS[layer], x - pad, y - long, x + pad, y + long)
+
+
+def via_stack(cell, x, y, bottom, top):
+    for metal in range(bottom, top):
+        via(cell, x, y, metal)
+
+
+class Mos:
+    """An sg13_lv nmos or pmos with vertical gates, after the kit's nmos_code.py and pmos_code.py.
+
+    The Activ spans [y, y + w/ng]. Gates leave the Activ on the side `gate_side` (-1 below, +1
+    above), where a poly bar joins them to a contacted pad at `gate_x`, one column right of the last
+    strip. `strips` are the centres of the source and drain Metal1 strips, left to right.
+    """
+
+    def __init__(self, cell, kind, x, y, w, l, ng=1, gate_side=-1, implants=True):
+        self.kind, self.w, self.l, self.ng = kind, w, l, ng
+        finger = snap(w / ng)
+        self.y0, self.y1 = y, y + finger
+        pitch = CONT_SIZE + 2 * CONT_TO_GATE + l
+        self.strips = [snap(x + index * pitch) for index in range(ng + 1)]
+        self.gates = [snap(x + CONT_SIZE / 2 + CONT_TO_GATE + index * pitch) for index in range(ng)]
+        self.gate_x = snap(self.strips[-1] + 0.55)
+        self.gate_side = gate_side
+
+        # ACTIVE AND STRIPS
+        x0 = self.strips[0] - CONT_SIZE / 2 - CONT_IN_ACTIV
+        x1 = self.strips[-1] + CONT_SIZE / 2 + CONT_IN_ACTIV
+        self.activ = rect(cell, ACTIV, x0, self.y0, x1, self.y1)
+        for strip in self.strips:
+            contact_column(cell, strip, self.y0, self.y1)
+            rect(cell, METAL1, strip - CONT_SIZE / 2, self.y0, strip + CONT_SIZE / 2, self.y1)
+
+        # GATES, BAR AND PAD
+        edge = self.y0 if gate_side < 0 else self.y1
+        far = self.y1 + POLY_ENDCAP if gate_side < 0 else self.y0 - POLY_ENDCAP
+        pad_near = edge + gate_side * 0.15
+        pad_far = edge + gate_side * 0.45
+        for gate in self.gates:
+            rect(cell, GATPOLY, gate, far, gate + l, pad_far)
+        rect(cell, GATPOLY, self.gates[0], pad_near, self.gate_x + 0.15, pad_far)
+        rect(cell, GATPOLY, self.gate_x - 0.15, pad_near, self.gate_x + 0.15, pad_far)
+        self.gate_y = snap((pad_near + pad_far) / 2)
+        rect(cell, CONT, self.gate_x - 0.08, self.gate_y - 0.08, self.gate_x + 0.08, self.gate_y + 0.08)
+        rect(cell, METAL1, self.gate_x - 0.13, self.gate_y - 0.13, self.gate_x + 0.13, self.gate_y + 0.13)
+
+        if kind == "pmos" and implants:
+            low = min(self.y0 - PSD_OVER_GATE, pad_far - 0.1)
+            high = max(self.y1 + PSD_OVER_GATE, pad_far + 0.1)
+            rect(cell, PSD, x0 - PSD_OVER_ACTIV, low, max(x1 + PSD_OVER_ACTIV, self.gate_x + 0.35), high)
+            rect(cell, NWELL, x0 - NWELL_OVER_ACTIV, self.y0 - NWELL_OVER_ACTIV,
+                 x1 + NWELL_OVER_ACTIV, self.y1 + NWELL_OVER_ACTIV)
+
+    def far_edge(self):
+        return self.y1 if self.gate_side < 0 else self.y0
+
+    def near_edge(self):
+        return self.y0 if self.gate_side < 0 else self.y1
+
+
+def tap(cell, kind, x0, x1, y, height=0.36):
+    """A substrate (ptap) or n-well (ntap) tie strip centred on y with one contact row and Metal1 over it.
+    An ntap needs its NWell from the caller, 0.24 um or more beyond the strip."""
+    rect(cell, ACTIV, x0, y - height / 2, x1, y + height / 2)
+    contact_row(cell, y, x0, x1)
+    rect(cell, METAL1, x0, y - height / 2, x1, y + height / 2)
+    if kind == "ptap":
+        rect(cell, PSD, x0 - PSD_OVER_ACTIV, y - height / 2 - PSD_OVER_ACTIV,
+             x1 + PSD_OVER_ACTIV, y + height / 2 + PSD_OVER_ACTIV)
+
+
+def cmim(cell, x, y, w, l):
+    """A cap_cmim of w by l with its corner at (x, y), after the kit's cmim_code.py.
+    Returns the TopMetal1 (first terminal) and Metal5 boxes."""
+    pitch = TOPVIA_SIZE + VMIM_SPACE
+    count_x = int((w - 2 * VMIM_IN_MIM + VMIM_SPACE) / pitch + 1e-6)
+    count_y = int((l - 2 * VMIM_IN_MIM + VMIM_SPACE) / pitch + 1e-6)
+    offset_x = snap((w - (count_x * pitch - VMIM_SPACE + 2 * VMIM_IN_MIM)) / 2)
+    offset_y = snap((l - (count_y * pitch - VMIM_SPACE + 2 * VMIM_IN_MIM)) / 2)
+    for row in range(count_y):
+        for column in range(count_x):
+            vx = x + VMIM_IN_MIM + offset_x + column * pitch
+            vy = y + VMIM_IN_MIM + offset_y + row * pitch
+            rect(cell, VMIM, vx, vy, vx + TOPVIA_SIZE, vy + TOPVIA_SIZE)
+    rect(cell, MIM, x, y, x + w, y + l)
+    bottom = rect(cell, METAL5, x - MIM_IN_M5, y - MIM_IN_M5, x + w + MIM_IN_M5, y + l + MIM_IN_M5)
+    reach = VMIM_IN_MIM - TOPVIA_IN_TM1
+    top = rect(cell, TOPMETAL1, x + reach + offset_x, y + reach + offset_y,
+               x + w - reach - offset_x, y + l - reach - offset_y)
+    return top, bottom
