@@ -1,4 +1,4 @@
-.subckt hantic_array VDDA VSSA X Y VBPC VBNC VRST VCLR RBUS P TAKEN RUN BRST
+.subckt hantic_array VDDA VSSA X Y VGW VBNC VRST VCLR RBUS P TAKEN RUN BRST
 + WSEL3 WSEL2 WSEL1 WSEL0 CLR3 CLR2 CLR1 CLR0 RSEL3 RSEL2 RSEL1 RSEL0
 
 * SHARED
@@ -8,8 +8,6 @@ XIBP BB BRST VDDA VDDA sg13_lv_pmos w=0.6u l=0.13u
 XIBN BB BRST VSSA VSSA sg13_lv_nmos w=0.3u l=0.13u
 XSBN RBUS BRST VCLR VSSA sg13_lv_nmos w=1u l=0.13u
 XSBP RBUS BB VCLR VDDA sg13_lv_pmos w=2u l=0.13u
-* shielded RBUS run past four cells to the comparator
-CWR RBUS VSSA 40f
 
 * CELL 0
 * 34.6 um square, 1.8 pF: 0.267 V at 6 ns of 80 uA leaves 80 mV to the write cascode at ss_cold
@@ -22,9 +20,9 @@ XWAN1_0 NW0 P WA0 VSSA sg13_lv_nmos w=0.7u l=0.13u
 XWAN2_0 WA0 WSEL0 VSSA VSSA sg13_lv_nmos w=0.7u l=0.13u
 XWIP0 EW0 NW0 VDDA VDDA sg13_lv_pmos w=0.6u l=0.13u
 XWIN0 EW0 NW0 VSSA VSSA sg13_lv_nmos w=0.3u l=0.13u
-* gate driver swings VDDA..VBPC; strong pull-down, weak pull-up, so steering on X is make-before-break
+* gate driver swings VDDA..VGW; strong pull-down, weak pull-up, so steering on X is make-before-break
 XWDP0 GW0 EW0 VDDA VDDA sg13_lv_pmos w=0.6u l=0.13u
-XWDN0 GW0 EW0 VBPC VSSA sg13_lv_nmos w=8u l=0.13u
+XWDN0 GW0 EW0 VGW VSSA sg13_lv_nmos w=8u l=0.13u
 * read cascode, gm/ID 20 at 2.5 uA
 XMR0 C0 GR0 Y VSSA sg13_lv_nmos w=2u l=0.5u
 XRAP1_0 NR0 RUN VDDA VDDA sg13_lv_pmos w=0.5u l=0.13u
@@ -56,9 +54,6 @@ XCIP0 CB0 CLR0 VDDA VDDA sg13_lv_pmos w=0.6u l=0.13u
 XCIN0 CB0 CLR0 VSSA VSSA sg13_lv_nmos w=0.3u l=0.13u
 XCSN0 C0 CLR0 VCLR VSSA sg13_lv_nmos w=1u l=0.13u
 XCSP0 C0 CB0 VCLR VDDA sg13_lv_pmos w=2u l=0.13u
-* wire estimates
-CWC0 C0 VSSA 20f
-CWG0 GW0 VSSA 10f
 
 * CELL 1
 * 34.6 um square, 1.8 pF: 0.267 V at 6 ns of 80 uA leaves 80 mV to the write cascode at ss_cold
@@ -71,9 +66,9 @@ XWAN1_1 NW1 P WA1 VSSA sg13_lv_nmos w=0.7u l=0.13u
 XWAN2_1 WA1 WSEL1 VSSA VSSA sg13_lv_nmos w=0.7u l=0.13u
 XWIP1 EW1 NW1 VDDA VDDA sg13_lv_pmos w=0.6u l=0.13u
 XWIN1 EW1 NW1 VSSA VSSA sg13_lv_nmos w=0.3u l=0.13u
-* gate driver swings VDDA..VBPC; strong pull-down, weak pull-up, so steering on X is make-before-break
+* gate driver swings VDDA..VGW; strong pull-down, weak pull-up, so steering on X is make-before-break
 XWDP1 GW1 EW1 VDDA VDDA sg13_lv_pmos w=0.6u l=0.13u
-XWDN1 GW1 EW1 VBPC VSSA sg13_lv_nmos w=8u l=0.13u
+XWDN1 GW1 EW1 VGW VSSA sg13_lv_nmos w=8u l=0.13u
 * read cascode, gm/ID 20 at 2.5 uA
 XMR1 C1 GR1 Y VSSA sg13_lv_nmos w=2u l=0.5u
 XRAP1_1 NR1 RUN VDDA VDDA sg13_lv_pmos w=0.5u l=0.13u
@@ -105,9 +100,6 @@ XCIP1 CB1 CLR1 VDDA VDDA sg13_lv_pmos w=0.6u l=0.13u
 XCIN1 CB1 CLR1 VSSA VSSA sg13_lv_nmos w=0.3u l=0.13u
 XCSN1 C1 CLR1 VCLR VSSA sg13_lv_nmos w=1u l=0.13u
 XCSP1 C1 CB1 VCLR VDDA sg13_lv_pmos w=2u l=0.13u
-* wire estimates
-CWC1 C1 VSSA 20f
-CWG1 GW1 VSSA 10f
 
 * CELL 2
 * 34.6 um square, 1.8 pF: 0.267 V at 6 ns of 80 uA leaves 80 mV to the write cascode at ss_cold
@@ -120,9 +112,9 @@ XWAN1_2 NW2 P WA2 VSSA sg13_lv_nmos w=0.7u l=0.13u
 XWAN2_2 WA2 WSEL2 VSSA VSSA sg13_lv_nmos w=0.7u l=0.13u
 XWIP2 EW2 NW2 VDDA VDDA sg13_lv_pmos w=0.6u l=0.13u
 XWIN2 EW2 NW2 VSSA VSSA sg13_lv_nmos w=0.3u l=0.13u
-* gate driver swings VDDA..VBPC; strong pull-down, weak pull-up, so steering on X is make-before-break
+* gate driver swings VDDA..VGW; strong pull-down, weak pull-up, so steering on X is make-before-break
 XWDP2 GW2 EW2 VDDA VDDA sg13_lv_pmos w=0.6u l=0.13u
-XWDN2 GW2 EW2 VBPC VSSA sg13_lv_nmos w=8u l=0.13u
+XWDN2 GW2 EW2 VGW VSSA sg13_lv_nmos w=8u l=0.13u
 * read cascode, gm/ID 20 at 2.5 uA
 XMR2 C2 GR2 Y VSSA sg13_lv_nmos w=2u l=0.5u
 XRAP1_2 NR2 RUN VDDA VDDA sg13_lv_pmos w=0.5u l=0.13u
@@ -154,9 +146,6 @@ XCIP2 CB2 CLR2 VDDA VDDA sg13_lv_pmos w=0.6u l=0.13u
 XCIN2 CB2 CLR2 VSSA VSSA sg13_lv_nmos w=0.3u l=0.13u
 XCSN2 C2 CLR2 VCLR VSSA sg13_lv_nmos w=1u l=0.13u
 XCSP2 C2 CB2 VCLR VDDA sg13_lv_pmos w=2u l=0.13u
-* wire estimates
-CWC2 C2 VSSA 20f
-CWG2 GW2 VSSA 10f
 
 * CELL 3
 * 34.6 um square, 1.8 pF: 0.267 V at 6 ns of 80 uA leaves 80 mV to the write cascode at ss_cold
@@ -169,9 +158,9 @@ XWAN1_3 NW3 P WA3 VSSA sg13_lv_nmos w=0.7u l=0.13u
 XWAN2_3 WA3 WSEL3 VSSA VSSA sg13_lv_nmos w=0.7u l=0.13u
 XWIP3 EW3 NW3 VDDA VDDA sg13_lv_pmos w=0.6u l=0.13u
 XWIN3 EW3 NW3 VSSA VSSA sg13_lv_nmos w=0.3u l=0.13u
-* gate driver swings VDDA..VBPC; strong pull-down, weak pull-up, so steering on X is make-before-break
+* gate driver swings VDDA..VGW; strong pull-down, weak pull-up, so steering on X is make-before-break
 XWDP3 GW3 EW3 VDDA VDDA sg13_lv_pmos w=0.6u l=0.13u
-XWDN3 GW3 EW3 VBPC VSSA sg13_lv_nmos w=8u l=0.13u
+XWDN3 GW3 EW3 VGW VSSA sg13_lv_nmos w=8u l=0.13u
 * read cascode, gm/ID 20 at 2.5 uA
 XMR3 C3 GR3 Y VSSA sg13_lv_nmos w=2u l=0.5u
 XRAP1_3 NR3 RUN VDDA VDDA sg13_lv_pmos w=0.5u l=0.13u
@@ -203,7 +192,4 @@ XCIP3 CB3 CLR3 VDDA VDDA sg13_lv_pmos w=0.6u l=0.13u
 XCIN3 CB3 CLR3 VSSA VSSA sg13_lv_nmos w=0.3u l=0.13u
 XCSN3 C3 CLR3 VCLR VSSA sg13_lv_nmos w=1u l=0.13u
 XCSP3 C3 CB3 VCLR VDDA sg13_lv_pmos w=2u l=0.13u
-* wire estimates
-CWC3 C3 VSSA 20f
-CWG3 GW3 VSSA 10f
 .ends
