@@ -2,7 +2,7 @@ PYTHON ?= python3
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all test pytest signoff convert sizing clean
+.PHONY: all test pytest signoff convert sizing layout clean
 
 all: rtl
 
@@ -20,6 +20,12 @@ pytest:
 
 signoff: rtl
 	@set -e; for config in $(CONFIGS); do signoff run $$config; done
+
+# LAYOUT
+layout: build/layout/hantic_array.gds
+
+build/layout/%.gds: layout/%.py layout/prims.py
+	$(PYTHON) $< $@
 
 # SIZING TABLES
 sizing:

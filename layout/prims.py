@@ -87,28 +87,38 @@ def contact_row(cell, y, x0, x1):
         rect(cell, CONT, x, y - CONT_SIZE / 2, x + CONT_SIZE, y + CONT_SIZE / 2)
 
 
-def via(cell, x, y, metal):
-    """One via from metal to metal + 1 with a pad on both, the pads wide enough for the endcap rule both ways."""
+def via(cell, x, y, metal, lower=True, across=False):
+    """One via from metal to metal + 1 with its pads. The pads of Metal2 and up are long enough for their
+    0.144 um2 and run along y, or along x with across=True; lower=False leaves the lower pad to a wire."""
     if metal == 5:
         half = TOPVIA_SIZE / 2
         rect(cell, TOPVIA1, x - half, y - half, x + half, y + half)
-        rect(cell, METAL5, x - half - TOPVIA_IN_M5 - 0.1, y - half - TOPVIA_IN_M5 - 0.1,
-             x + half + TOPVIA_IN_M5 + 0.1, y + half + TOPVIA_IN_M5 + 0.1)
+        m5 = half + TOPVIA_IN_M5 + 0.1
+        if lower:
+            rect(cell, METAL5, x - m5, y - m5, x + m5, y + m5)
         tm1 = max(TM1_MIN, TOPVIA_SIZE + 2 * TOPVIA_IN_TM1) / 2
         rect(cell, TOPMETAL1, x - tm1, y - tm1, x + tm1, y + tm1)
         return
     half = VIA_SIZE / 2
     rect(cell, VIAS[metal], x - half, y - half, x + half, y + half)
     pad = half + VIA_ENDCAP
-    # Metal2 to Metal5 need 0.144 um2, so their pads are longer than square
     for layer in (metal, metal + 1):
+        if layer == metal and not lower:
+            continue
         long = pad if layer == 1 else 0.38
-        rect(cell, METALS[layer], x - pad, y - long, x + pad, y + long)
+        dx, dy = (long, pad) if across else (pad, long)
+        rect(cell, METALS[layer], x - dx, y - dy, x + dx, y + dy)
 
 
-def via_stack(cell, x, y, bottom, top):
+def cut(cell, x, y, metal):
+    """A bare via square, for a via whose pads are wires already."""
+    half = VIA_SIZE / 2
+    rect(cell, VIAS[metal], x - half, y - half, x + half, y + half)
+
+
+def via_stack(cell, x, y, bottom, top, lower=True, across=False):
     for metal in range(bottom, top):
-        via(cell, x, y, metal)
+        via(cell, x, y, metal, lower=lower or metal > bottom, across=across)
 
 
 class Mos:
