@@ -2,7 +2,7 @@ PYTHON ?= python3
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all test pytest signoff convert sizing layout clean
+.PHONY: all test pytest signoff convert sizing layout layout-plots clean
 
 all: rtl
 
@@ -26,6 +26,9 @@ layout: build/layout/hantic_array.gds
 
 build/layout/%.gds: layout/%.py layout/prims.py
 	$(PYTHON) $< $@
+
+layout-plots: layout
+	$(PYTHON) layout/plot.py build/layout/hantic_array.gds doc/hantic_array.png
 
 # SIZING TABLES
 sizing:
