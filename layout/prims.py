@@ -204,3 +204,95 @@ def cmim(cell, x, y, w, l):
     top = rect(cell, TOPMETAL1, x + reach + offset_x, y + reach + offset_y,
                x + w - reach - offset_x, y + l - reach - offset_y)
     return top, bottom
+
+
+class Rows:
+    """A pmos row over a channel of Metal2 tracks over an nmos row, each row with its rail and tap.
+
+    Pmos terminals drop to their track on Metal3 and nmos ones rise on Metal1, so the two rows never
+    cross. VDDA strips of the pmos row run up to its rail and VSSA strips of the nmos row down to theirs.
+    `spans` gathers the x extent of every (scope, net) that reached a track.
+    """
+
+    TRACK_WIDTH = 0.26
+    RAIL_WIDTH = 1.0
+    GAP = 0.55          # gate column to the next device's first strip
+
+    def __init__(self, y_vss, nmos_depth, tracks, pmos_height, pitch=0.5):
+        self.pitch = pitch
+        self.y_vss = y_vss
+        self.y_nmos = y_vss + self.RAIL_WIDTH / 2 + 1.0 + nmos_depth     # top edge of every nmos
+        self.y_track = self.y_nmos + 1.2
+        self.y_stack = self.y_track + (tracks - 1) * pitch + 0.9         # pmos Metal1 to Metal3 drops
+        self.y_pmos = self.y_stack + 1.0                                  # bottom edge of every pmos
+        self.pmos_height = pmos_height
+        self.y_vdd = self.y_pmos + pmos_height + 0.9
+        self.spans = {}
+
+    def track_y(self, index):
+        return self.y_track + index * self.pitch
+
+    def reach(self, key, x):
+        low, high = self.spans.get(key, (x, x))
+        self.spans[key] = (min(low, x), max(high, x))
+
+    @classmethod
+    def width(cls, devices):
+        return sum(fingers * (2 * CONT_TO_GATE + CONT_SIZE + l) + 2 * cls.GAP for _, _, l, fingers, _, _ in devices)
+
+    def place(self, cell, devices, x, kind, scope, track_of):
+        """Devices are (name, w, l, fingers, nets of the strips left to right, gate net)."""
+        for name, w, l, fingers, nets, gate in devices:
+            if kind == "pmos":
+                device = Mos(cell, "pmos", x, self.y_pmos, w, l, fingers, gate_side=-1, implants=False)
+            else:
+                device = Mos(cell, "nmos", x, self.y_nmos - w / fingers, w, l, fingers, gate_side=+1)
+            columns = list(zip(device.strips, nets)) + [(device.gate_x, gate)]
+            for column, (cx, net) in enumerate(columns):
+                is_gate = column == len(columns) - 1
+                start = device.gate_y if is_gate else (device.y0 if kind == "pmos" else device.y1)
+                if net is None:
+                    continue
+                if kind == "pmos" and net == "VDDA":
+                    rect(cell, METAL1, cx - 0.08, device.y1, cx + 0.08, self.y_vdd)
+                    continue
+                if kind == "nmos" and net == "VSSA":
+                    rect(cell, METAL1, cx - 0.08, self.y_vss, cx + 0.08, device.y0)
+                    continue
+                y = self.track_y(track_of(net))
+                if kind == "pmos":
+                    rect(cell, METAL1, cx - 0.08, self.y_stack, cx + 0.08, start)
+                    self.drop(cell, cx, y)
+                else:
+                    self.rise(cell, cx, start, y)
+                self.reach((scope(net), net), cx)
+            x = device.gate_x + self.GAP
+        return x
+
+    def drop(self, cell, x, y):
+        """Metal1 to Metal3 under the pmos row, then Metal3 down to the track at y."""
+        rect(cell, METAL1, x - 0.105, self.y_stack - 0.145, x + 0.105, self.y_stack + 0.145)
+        cut(cell, x, self.y_stack, 1)
+        rect(cell, METAL2, x - 0.13, self.y_stack - 0.445, x + 0.13, self.y_stack + 0.145)
+        cut(cell, x, self.y_stack - 0.30, 2)
+        rect(cell, METAL3, x - 0.10, y - 0.145, x + 0.10, self.y_stack - 0.155)
+        cut(cell, x, y, 2)
+
+    def rise(self, cell, x, start, y):
+        """Metal1 up from an nmos terminal (or the substrate rail) to the track at y."""
+        rect(cell, METAL1, x - 0.08, start, x + 0.08, y)
+        rect(cell, METAL1, x - 0.105, y - 0.145, x + 0.105, y + 0.145)
+        cut(cell, x, y, 1)
+
+    def track(self, cell, index, x0, x1):
+        y = self.track_y(index)
+        x1 = max(x1, x0 + 0.6)                                # Metal2 area
+        rect(cell, METAL2, x0, y - self.TRACK_WIDTH / 2, x1, y + self.TRACK_WIDTH / 2)
+
+    def rails(self, cell, x0, x1):
+        tap(cell, "ptap", x0, x1, self.y_vss)
+        rect(cell, METAL1, x0, self.y_vss - self.RAIL_WIDTH / 2, x1, self.y_vss + self.RAIL_WIDTH / 2)
+        tap(cell, "ntap", x0, x1, self.y_vdd)
+        rect(cell, METAL1, x0, self.y_vdd - self.RAIL_WIDTH / 2, x1, self.y_vdd + self.RAIL_WIDTH / 2)
+        rect(cell, PSD, x0 - 0.3, self.y_pmos - 0.6, x1 + 0.3, self.y_pmos + self.pmos_height + 0.3)
+        rect(cell, NWELL, x0 - 0.3, self.y_pmos - 0.6, x1 + 0.3, self.y_vdd + 0.8)
