@@ -22,13 +22,14 @@ signoff: rtl
 	@set -e; for config in $(CONFIGS); do signoff run $$config; done
 
 # LAYOUT
-layout: build/layout/hantic_array.gds
+layout: build/layout/hantic_array.gds build/layout/hantic_isrc.gds
 
 build/layout/%.gds: layout/%.py layout/prims.py
 	$(PYTHON) $< $@
 
 layout-plots: layout
 	$(PYTHON) layout/plot.py build/layout/hantic_array.gds doc/hantic_array.png
+	$(PYTHON) layout/plot.py build/layout/hantic_isrc.gds doc/hantic_isrc.png
 
 # SIZING TABLES
 sizing:

@@ -254,10 +254,10 @@ class Rows:
                 if net is None:
                     continue
                 if kind == "pmos" and net == "VDDA":
-                    rect(cell, METAL1, cx - 0.08, device.y1, cx + 0.08, self.y_vdd)
+                    rect(cell, METAL1, cx - 0.08, start if is_gate else device.y1, cx + 0.08, self.y_vdd)
                     continue
                 if kind == "nmos" and net == "VSSA":
-                    rect(cell, METAL1, cx - 0.08, self.y_vss, cx + 0.08, device.y0)
+                    rect(cell, METAL1, cx - 0.08, self.y_vss, cx + 0.08, start if is_gate else device.y0)
                     continue
                 y = self.track_y(track_of(net))
                 if kind == "pmos":
