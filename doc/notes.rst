@@ -137,3 +137,44 @@ A wrapper with one 43-bit output vector hung every transient. The Icarus shim
 of d_cosim handles at most 32 bits a port (32 bits ran, 33 hung, in a
 toggling test). The wrapper has one input vector and two output vectors, kept
 in pin order.
+
+Layout of the array and the current source
+------------------------------------------
+
+Both blocks are drawn by hand-placed gdstk scripts (``layout/hantic_array.py``,
+``layout/hantic_isrc.py``) on a small set of primitives in ``layout/prims.py``.
+``make layout`` writes the GDS under ``build/layout``. The logic of both blocks
+sits in a pmos row over a channel of horizontal Metal2 tracks over an nmos row.
+Pmos terminals drop to their track on Metal3 and nmos terminals rise on Metal1,
+so the two rows never cross.
+
+In the array the four cells are translated copies at a 37 um pitch, with a
+10 um dummy MIM at each end whose plates are both on VSSA. The left dummy column
+also holds the shared TAKEN and BRST inverters and the RBUS reset gate. X, Y and
+RBUS each run between two grounded tracks. The top plate leaves each capacitor
+on a TopMetal1 tab and comes down on Metal3 to the cell's C track.
+
+In the current source the 33 units fill a 5 by 7 core with unit 33 in the middle
+and the two spare core sites and a one-site ring as dummies (gate, drain and
+source on VDDA). The sink mirror is two rows of three-device strings, input and
+output cross-coupled between the rows, with a dummy string at each row end.
+The room for the regulation amplifier is the 40 um of logic rows right of the
+write dummy cascode (x 16.4 to 56.4 um, y 33.4 to 63.4 um), where the X, Y and
+VSSA tracks already reach.
+
+Wiring capacitance from ``signoff extract`` (Magic, capacitance only) is much
+more than the old estimates:
+
+=========================  ===========  ==========
+Net                        Extracted    Estimate
+=========================  ===========  ==========
+array C0 to C3             41.1-41.3 fF  20 fF
+array GW0 to GW3           8.7 fF       10 fF
+array X                    99 fF        (60 fF in isrc)
+array RBUS                 96 fF        40 fF
+isrc X                     193 fF       60 fF
+isrc Y                     87 fF        30 fF
+isrc NIN                   251 fF       20 fF
+=========================  ===========  ==========
+
+The end cells' C nodes read 0.16 fF above the inner ones.
