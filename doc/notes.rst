@@ -165,16 +165,16 @@ VSSA tracks already reach.
 Wiring capacitance from ``signoff extract`` (Magic, capacitance only) is much
 more than the old estimates:
 
-=========================  ===========  ==========
-Net                        Extracted    Estimate
-=========================  ===========  ==========
-array C0 to C3             41.1-41.3 fF  20 fF
-array GW0 to GW3           8.7 fF       10 fF
-array X                    99 fF        (60 fF in isrc)
-array RBUS                 96 fF        40 fF
-isrc X                     193 fF       60 fF
-isrc Y                     87 fF        30 fF
-isrc NIN                   251 fF       20 fF
-=========================  ===========  ==========
+====================  =================  ==========
+Net                   Extracted          Estimate
+====================  =================  ==========
+array C0 to C3        41.1 to 41.3 fF    20 fF
+array GW0 to GW3      8.7 fF             10 fF
+array X               99 fF              none
+array RBUS            96 fF              40 fF
+isrc X                193 fF             60 fF
+isrc Y                87 fF              30 fF
+isrc NIN              251 fF             20 fF
+====================  =================  ==========
 
 The end cells' C nodes read 0.16 fF above the inner ones.
