@@ -162,8 +162,8 @@ The room for the regulation amplifier is the 40 um of logic rows right of the
 write dummy cascode (x 16.4 to 56.4 um, y 33.4 to 63.4 um), where the X, Y and
 VSSA tracks already reach.
 
-Wiring capacitance from ``signoff extract`` (Magic, capacitance only) is much
-more than the old estimates:
+Wiring capacitance from ``signoff extract`` (Magic, capacitance only) is mostly
+well above the schematics' old estimates:
 
 ====================  =================  ==========
 Net                   Extracted          Estimate
