@@ -18,7 +18,7 @@ test: pytest logic-test signoff
 pytest:
 	$(PYTHON) -m pytest -q tests
 
-signoff: rtl
+signoff: rtl layout
 	@set -e; for config in $(CONFIGS); do signoff run $$config; done
 
 # LAYOUT
