@@ -8,8 +8,6 @@ XIBP BB BRST VDDA VDDA sg13_lv_pmos w=0.6u l=0.13u
 XIBN BB BRST VSSA VSSA sg13_lv_nmos w=0.3u l=0.13u
 XSBN RBUS BRST VCLR VSSA sg13_lv_nmos w=1u l=0.13u
 XSBP RBUS BB VCLR VDDA sg13_lv_pmos w=2u l=0.13u
-* shielded RBUS run past four cells to the comparator
-CWR RBUS VSSA 40f
 
 * CELL 0
 * 34.6 um square, 1.8 pF: 0.267 V at 6 ns of 80 uA leaves 80 mV to the write cascode at ss_cold
@@ -56,9 +54,6 @@ XCIP0 CB0 CLR0 VDDA VDDA sg13_lv_pmos w=0.6u l=0.13u
 XCIN0 CB0 CLR0 VSSA VSSA sg13_lv_nmos w=0.3u l=0.13u
 XCSN0 C0 CLR0 VCLR VSSA sg13_lv_nmos w=1u l=0.13u
 XCSP0 C0 CB0 VCLR VDDA sg13_lv_pmos w=2u l=0.13u
-* wire estimates
-CWC0 C0 VSSA 20f
-CWG0 GW0 VSSA 10f
 
 * CELL 1
 * 34.6 um square, 1.8 pF: 0.267 V at 6 ns of 80 uA leaves 80 mV to the write cascode at ss_cold
@@ -105,9 +100,6 @@ XCIP1 CB1 CLR1 VDDA VDDA sg13_lv_pmos w=0.6u l=0.13u
 XCIN1 CB1 CLR1 VSSA VSSA sg13_lv_nmos w=0.3u l=0.13u
 XCSN1 C1 CLR1 VCLR VSSA sg13_lv_nmos w=1u l=0.13u
 XCSP1 C1 CB1 VCLR VDDA sg13_lv_pmos w=2u l=0.13u
-* wire estimates
-CWC1 C1 VSSA 20f
-CWG1 GW1 VSSA 10f
 
 * CELL 2
 * 34.6 um square, 1.8 pF: 0.267 V at 6 ns of 80 uA leaves 80 mV to the write cascode at ss_cold
@@ -154,9 +146,6 @@ XCIP2 CB2 CLR2 VDDA VDDA sg13_lv_pmos w=0.6u l=0.13u
 XCIN2 CB2 CLR2 VSSA VSSA sg13_lv_nmos w=0.3u l=0.13u
 XCSN2 C2 CLR2 VCLR VSSA sg13_lv_nmos w=1u l=0.13u
 XCSP2 C2 CB2 VCLR VDDA sg13_lv_pmos w=2u l=0.13u
-* wire estimates
-CWC2 C2 VSSA 20f
-CWG2 GW2 VSSA 10f
 
 * CELL 3
 * 34.6 um square, 1.8 pF: 0.267 V at 6 ns of 80 uA leaves 80 mV to the write cascode at ss_cold
@@ -203,7 +192,4 @@ XCIP3 CB3 CLR3 VDDA VDDA sg13_lv_pmos w=0.6u l=0.13u
 XCIN3 CB3 CLR3 VSSA VSSA sg13_lv_nmos w=0.3u l=0.13u
 XCSN3 C3 CLR3 VCLR VSSA sg13_lv_nmos w=1u l=0.13u
 XCSP3 C3 CB3 VCLR VDDA sg13_lv_pmos w=2u l=0.13u
-* wire estimates
-CWC3 C3 VSSA 20f
-CWG3 GW3 VSSA 10f
 .ends
