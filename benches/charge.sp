@@ -1,5 +1,7 @@
 charge: cell 0 written for three intervals and run down, current source, bias, array and comparator alone
 .include sg13g2_stdcell.spice
+.include cells/hantic_bias.spice
+.include cells/hantic_cmp.spice
 
 * SUPPLIES
 VDDA vdda 0 {vdd}

@@ -34,8 +34,8 @@ XCELL cell 0 cap_cmim w=34.6u l=34.6u
 
 * CURRENT SOURCE WRITING AND RUNNING DOWN
 * P and RUN high: one write cascode takes the 32 units, one read cascode feeds the sink.
-XSRC vdda 0 vbp vbpc vbnc vdda vdda x y hantic_isrc
-XMW cw vbpc x vdda sg13_lv_pmos w=32u l=0.13u ng=4
+XSRC vdda 0 vbp vbpc vbnc vdda vdda x y vgw hantic_isrc
+XMW cw vgw x vdda sg13_lv_pmos w=32u l=0.13u ng=4
 VSW cw cws 0
 VCW cws 0 0.5
 XMR cr vbnc y 0 sg13_lv_nmos w=2u l=0.5u
