@@ -99,10 +99,4 @@ XMA7 VGW NAB VSSA VSSA sg13_lv_nmos w=64u l=2u ng=16
 XCL VGW VSSA cap_cmim w=26u l=26u
 XRZ O1 NZ VSSA rppd w=0.5u l=3u b=0
 XCC NZ VGW cap_cmim w=14u l=14u
-
-* WIRE ESTIMATES
-CWX X VSSA 60f
-CWY Y VSSA 30f
-CWN NIN VSSA 20f
-CWB VBP VSSA 100f
 .ends

@@ -155,26 +155,56 @@ RBUS each run between two grounded tracks. The top plate leaves each capacitor
 on a TopMetal1 tab and comes down on Metal3 to the cell's C track.
 
 In the current source the 33 units fill a 5 by 7 core with unit 33 in the middle
-and the two spare core sites and a one-site ring as dummies (gate, drain and
-source on VDDA). The sink mirror is two rows of three-device strings, input and
-output cross-coupled between the rows, with a dummy string at each row end.
-The room for the regulation amplifier is the 40 um of logic rows right of the
-write dummy cascode (x 16.4 to 56.4 um, y 33.4 to 63.4 um), where the X, Y and
-VSSA tracks already reach.
+and the right spare core site and a one-site ring as dummies (gate, drain and
+source on VDDA). The sink mirror
+is two rows of three-device strings, input and output cross-coupled between the
+rows, with a dummy string at each row end. The block is 171.2 by 169.8 um
+(29,068 um2). It was 163.8 um tall before the amplifier went in: the logic nmos
+row is 2 um deeper for XMDD's 10 um fingers and the track channel holds eight
+more tracks.
+
+The regulation amplifier sits in the logic rows right of the cascode logic
+(x 20.6 to 86.5 um, y 33.4 to 69.4 um):
+
+- XMA1 and XMA2 are two-finger segments in the order A B B A, with a one-finger
+  dummy of the same size on VSSA at each end. Their sources (T1) are the outer
+  strips of every segment, so the drains O1 and D2 see equal diffusion and metal.
+- XMA3 and XMA4 are the two fingers of one Activ that share the VDDA strip,
+  between pmos dummies on VDDA, above the pair.
+- XMAB is the left spare site of the unit core's middle row, so it is a unit in
+  every respect. Its drain NAB comes down to the logic rows on Metal3.
+- XMA7, XMABN and XMA5 fill the nmos row left of XRZ and the pair, with XMA6
+  above XMA7. XMDD is directly below the write dummy cascode.
+- XCL and XCC lie over the output stage. Their VGW plates meet in the gap between
+  them over the VGW track, and XCC's top plate comes down on XRZ's lower head.
+
+The amplifier inputs U33 and X each run between two grounded tracks, and each
+gate of the pair rises straight from its segment to its track. VGW also runs
+between grounded tracks. XDWN is the last logic nmos, so the VGW track leaves it
+towards the amplifier without passing any P, PB, RUN or RB gate, and a grounded
+Metal1 column separates XDRD's RUN gate from XDWN's VGW strip (it cut the
+RUN to VGW capacitance from 0.25 fF to 0.01 fF). The only switching gate next to
+VGW is PB on XDWN itself, at 0.10 fF.
+
+We draw XRZ after the kit's rppd PCell with b=0, one square contact in each head
+instead of the contact bar, and EXTBlock over the body and both heads.
 
 Wiring capacitance from ``signoff extract`` (Magic, capacitance only) is mostly
-well above the schematics' old estimates:
+well above the schematics' old estimates. The isrc figures are the total to
+every other net, with the part to VSSA and VDDA in parentheses:
 
-====================  =================  ==========
-Net                   Extracted          Estimate
-====================  =================  ==========
-array C0 to C3        41.1 to 41.3 fF    20 fF
-array GW0 to GW3      8.7 fF             10 fF
-array X               99 fF              none
-array RBUS            96 fF              40 fF
-isrc X                193 fF             60 fF
-isrc Y                87 fF              30 fF
-isrc NIN              251 fF             20 fF
-====================  =================  ==========
+====================  =====================  ==========
+Net                   Extracted              Estimate
+====================  =====================  ==========
+array C0 to C3        41.1 to 41.3 fF        20 fF
+array GW0 to GW3      8.7 fF                 10 fF
+array X               99 fF                  none
+array RBUS            96 fF                  40 fF
+isrc X                200.6 fF (116.4 fF)    60 fF
+isrc U33              46.0 fF (38.4 fF)      none
+isrc VGW              43.0 fF (34.1 fF)      none
+isrc Y                69.3 fF (9.5 fF)       30 fF
+isrc NIN              252.2 fF (196.7 fF)    20 fF
+====================  =====================  ==========
 
 The end cells' C nodes read 0.16 fF above the inner ones.

@@ -296,3 +296,38 @@ class Rows:
         rect(cell, METAL1, x0, self.y_vdd - self.RAIL_WIDTH / 2, x1, self.y_vdd + self.RAIL_WIDTH / 2)
         rect(cell, PSD, x0 - 0.3, self.y_pmos - 0.6, x1 + 0.3, self.y_pmos + self.pmos_height + 0.3)
         rect(cell, NWELL, x0 - 0.3, self.y_pmos - 0.6, x1 + 0.3, self.y_vdd + 0.8)
+
+
+# RPPD LAYERS AND RULES
+SALBLOCK = (28, 0)
+EXTBLOCK = (111, 0)
+POLYRES = (128, 0)
+SAL_OVER_POLY = 0.20
+SAL_TO_CONT = 0.20
+RPPD_PSD_OVER = 0.18
+
+
+def rppd(cell, x, y, w, l):
+    """A straight rppd (b=0) with its body [x, x + w] by [y, y + l], after the kit's rppd_code.py.
+
+    Each head gets one square contact rather than the PCell's contact bar (CntB.h1). EXTBlock is
+    drawn over the body and both heads. Returns the Metal1 boxes of the bottom and top heads.
+    """
+    head = SAL_TO_CONT + CONT_SIZE + POLY_OVER_CONT
+    rect(cell, POLYRES, x, y, x + w, y + l)
+    rect(cell, SALBLOCK, x - SAL_OVER_POLY, y, x + w + SAL_OVER_POLY, y + l)
+    rect(cell, EXTBLOCK, x - SAL_OVER_POLY, y, x + w + SAL_OVER_POLY, y + l)
+    rect(cell, PSD, x - RPPD_PSD_OVER, y, x + w + RPPD_PSD_OVER, y + l)
+    heads = []
+    for edge, direction in ((y, -1), (y + l, +1)):
+        far = edge + direction * head
+        rect(cell, GATPOLY, x, edge, x + w, far)
+        cover = far + direction * RPPD_PSD_OVER
+        rect(cell, PSD, x - RPPD_PSD_OVER, edge, x + w + RPPD_PSD_OVER, cover)
+        rect(cell, EXTBLOCK, x - RPPD_PSD_OVER, edge, x + w + RPPD_PSD_OVER, cover)
+        near = edge + direction * SAL_TO_CONT
+        centre = x + w / 2
+        rect(cell, CONT, centre - CONT_SIZE / 2, near, centre + CONT_SIZE / 2, near + direction * CONT_SIZE)
+        heads.append(rect(cell, METAL1, x + POLY_OVER_CONT - M1_ENDCAP, near - direction * POLY_OVER_CONT,
+                          x + w - POLY_OVER_CONT + M1_ENDCAP, near + direction * (CONT_SIZE + POLY_OVER_CONT)))
+    return heads
