@@ -2,7 +2,7 @@ PYTHON ?= python3
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all test pytest signoff convert sizing layout layout-plots clean
+.PHONY: all test pytest signoff convert sizing layout layout-plots crossings $(CROSSING_RUNS) clean
 
 all: rtl
 
@@ -30,6 +30,20 @@ build/layout/%.gds: layout/%.py layout/prims.py
 layout-plots: layout
 	$(PYTHON) layout/plot.py build/layout/hantic_array.gds doc/hantic_array.png
 	$(PYTHON) layout/plot.py build/layout/hantic_isrc.gds doc/hantic_isrc.png
+
+# CROSSINGS
+# Each block's shortest bench once at each crossing, outside CI (make -j4 crossings). Every
+# run's figures land in build/crossings/BENCH-CORNER/spec/values.csv for doc/crossings.rst.
+CROSSING_CORNERS := ss_cold_hv ff_hot_lv ss_cold_bcs ff_hot_wcs
+CROSSING_BENCHES := cmp charge cellcharge xloop meta
+CROSSING_RUNS := $(foreach bench,$(CROSSING_BENCHES),$(foreach corner,$(CROSSING_CORNERS),crossing-$(bench)-$(corner)))
+
+crossings: $(CROSSING_RUNS)
+
+$(CROSSING_RUNS): crossing-%: rtl layout
+	@mkdir -p build/crossings
+	signoff sim crossings/crossings.toml $(word 1,$(subst -, ,$*)) --corner $(word 2,$(subst -, ,$*)) --samples 0 --out build/crossings/$* > build/crossings/$*.log 2>&1 || (cat build/crossings/$*.log; exit 1)
+	@head -n 1 build/crossings/$*.log | cut -c 1-200
 
 # SIZING TABLES
 sizing:
