@@ -4,7 +4,10 @@ Design review
 The plan was reviewed before any design work by reviewers who had only the
 specification, the limits and the plan. Each fault below was shown with a
 failing case. All were accepted, and no limit was eased. A second reading of
-the plan against the specification added R-1 to R-3.
+the plan against the specification added R-1 to R-3. The first cut was then
+reviewed by reading its netlists, benches and posts, re-running its CI on a
+clean clone, a probed run of the cells bench and whole-converter runs at two
+crossings, which gave RV-1 to RV-8.
 
 .. list-table::
    :header-rows: 1
@@ -137,3 +140,73 @@ the plan against the specification added R-1 to R-3.
        the first WSEL.
      - logic bench (256-cycle clear); a reset with four full cells on
        transistors is listed as open in signoff/pending
+   * - RV-1
+     - X moves: it steps 25 mV up as a write begins and then follows the cell
+       at 0.086 V/V, so the LSB reads 63.50 to 64.91 ps at the three corners
+       and 64.07 and 64.72 ps at two crossings.
+     - high
+     - An amplifier in the current source holds X on unit 33's drain through
+       the conducting write cascode (VGW), the write dummy drains into a diode
+       near a cell's level, and VBPC no longer takes the steering charge. X
+       is held within 1 mV at rest, but peaks 10 to 18 mV at the start of a
+       write (design notes, "LSB 2% long at tt").
+     - lsb at every corner with samples; charge.lsb_ps on the drawn current
+       source; xloop (x_loop_margin); ff_hot_lv in make crossings
+   * - RV-2
+     - The four cells read 71.10, 70.97, 70.92 and 70.78 codes at tt without
+       mismatch, and the spread reaches 1.16 LSB at ss_cold.
+     - high
+     - VBPC, which unit 33's cascode takes, is no longer kicked by the
+       steering. The first read after an idle start still reads about 0.6 LSB
+       high and the first write about 0.4 LSB; three attempts are recorded in
+       the design notes and the row stays open.
+     - cell_spread at every corner with samples; cellcharge.spread_lsb on the
+       drawn array
+   * - RV-3
+     - The comparator decides 8 ns after RBUS crosses VREF at tt on a
+       1.2 mV/ns ramp, with about 10 mV of overdrive.
+     - medium
+     - See the comparator section of the design notes.
+     - conversion_time; the comparator's block bench
+   * - RV-4
+     - D is 112 ps at ss_cold against a 100 ps budget, and no transistor bench
+       shows that STOP and the code come from the same decision.
+     - medium
+     - The benches keep frames 150 ps clear of the falling CLKTS edge, which
+       covers D at every corner (meta prints D). The transistor check of STOP
+       and the code on both sides of the decision point is not built yet and
+       stands in signoff/pending as stop_edge.
+     - meta (D); stop_edge (open)
+   * - RV-5
+     - The fourth cell of a full-scale burst waits about 650 ns behind three
+       rundowns, which no bench exercised.
+     - medium
+     - The hold bench writes four 6 ns intervals and reads cell 3 after
+       three full-scale rundowns, 684 ns after its write. Its droop is 0.09
+       to 0.11 LSB at the three corners (limit 0.25 LSB), measured on that
+       cell in that run as its change from the end of P to RSEL, in codes of
+       the run's own rundown slope.
+     - hold at every corner
+   * - RV-6
+     - Once X is held, what is left of RV-1 scales with X's capacitance,
+       which the layout sets.
+     - medium
+     - X runs between grounded tracks in both drawn blocks; it extracts to
+       99 fF in the array and 201 fF in the current source. Every bench runs
+       the extracted blocks.
+     - charge.lsb_ps and lsb on the extracted netlists
+   * - RV-7
+     - CI took 31.5 minutes and 186 CPU minutes on 8 cores, and a later
+       machine may have 2.
+     - medium
+     - The block rows run on benches without the counter clock and the
+       logic, and the whole-converter benches other than convert start from
+       a shorter clear (README, Speed).
+     - the README's speed table and the CI wall time
+   * - RV-8
+     - hantic_bias holds about 55 pF of MIM against 7.2 pF in the four
+       cells.
+     - low
+     - The README gives each block's area. The decoupling has not been
+       resized yet.
+     - the README's area table

@@ -71,41 +71,100 @@ generator, RBUS and the cells in reset. VBP and VREF then stay within 0.1 mV
 over the first 150 ns. The slow recovery of VBP remains a property of the
 design to watch: anything that drives X out of its range costs microseconds.
 
-LSB 2% long at tt (open)
-------------------------
+LSB 2% long at tt
+-----------------
 
-The gain bench at tt with three mismatch samples read an LSB of 63.48 to
-63.92 ps against the limit of 63.75 ps, so the charge delivered per
-nanosecond of interval is about 2.2% short of 32 times the sink current. At
-DC the ratio of the write current to the sink current is 31.9 (block trial
-with the cell held at 0.35 to 0.65 V), so the loss is dynamic.
+The first cut read an LSB of 63.50 to 64.91 ps in CI (three corners, three
+samples each), so the charge delivered per nanosecond of interval was 2 to 4%
+short of 32 times the sink current. Probed on the charge block bench at tt
+(current source, bias, array and comparator, with P, RUN and the selects from
+bench sources through kit buffers), X sat 15 mV below unit 33's drain at rest,
+stepped up as a write began and then followed the cell at about 0.09 V/V through
+the short write cascode, so the units gave less current than unit 33 and some
+charge went into X's own capacitance. The bench read 63.87 ps there, the figure
+of the first cut.
 
-During a write the cell rises at 42 mV/ns and X follows it through the short
-write cascode at about 0.047 V/V (its drain-induced barrier lowering). X
-carries the drains of the 32 units, about 0.95 pF once their intrinsic
-charge is counted, so 1.9 uA of the 79.6 uA goes into X instead of the cell
-(77.7 uA seen in the trial at the same X and VBP as the DC point). The loss
-is proportional to the cell's swing, so it is a gain error and not a
-pedestal. A w=64u l=0.26u cascode only recovered 0.5%. A second, fixed
-cascode under X would isolate the units, but it needs about 0.1 V that the
-cell top line does not have at ss_cold.
+Fix: an amplifier in hantic_isrc holds X on unit 33's drain. It compares X with
+U33 (nmos pair, pmos mirror, pmos common-source output with Miller
+compensation) and drives VGW, the low level of every write cascode gate and of
+the write dummy's gate, so the cascode that conducts is the one in the loop.
+VBPC no longer takes the gate charge of the steering, so unit 33's cascode,
+which still sits on VBPC, stays quiet. The write dummy drains into an nmos diode
+(DD, about 0.41 V at tt) instead of VSSA, so its VSD is near a cell's and X
+moves less at the handover. VGW carries 1 pF, because without it the cell
+gate's charge lifted VGW by 0.2 V at every write and the dummy let go before
+the cell cascode had taken over, which sent X up by 90 mV.
 
-A related effect was also found: every write steers about 40 fC of cascode
-gate charge into VBPC. With the replica at 2.5 uA, VBPC sat 10 to 20 mV high
-at the benches' frame rates. The VBPC replica now runs at 20 uA. This moves
-X, which costs little current, so it does not cure the gain error.
+Figures of the charge bench, three intervals into cell 0, unrounded codes,
+no mismatch (`signoff sim signoff/isrc.toml charge --samples 0`, extracted
+blocks, 2026-12-22):
+
+==========  ========  ==========  ================================
+Corner      LSB ps    bend LSB    X less U33, rest / peak in write
+==========  ========  ==========  ================================
+tt          62.33     0.17        0.5 mV / 14.7 mV
+ss_cold     62.78     0.14        0.7 mV / 11.8 mV
+ff_hot      63.02     0.14        0.5 mV / 18.3 mV
+ff_hot_lv   63.74     0.15        0.6 mV / 18.1 mV
+==========  ========  ==========  ================================
+
+ff_hot_lv is the crossing ff, 85 C, 1.08 V. The loop has 49 dB of gain, a
+unity-gain frequency of 26 MHz and 55 degrees of phase margin at tt (xloop
+bench, schematic).
+
+X is held within 1 mV at rest but not through the write: each write still
+starts with a 10 to 18 mV excursion that the 26 MHz loop has not removed by
+the end of a 6 ns pulse. What is left of the gain error therefore depends on
+how fast the loop settles, and trials of the loading at tt on the extracted
+blocks (scratch decks, not kept) show it:
+
+- VGW at 4 pF (slower loop): 63.85 ps, the first cut's figure again.
+- VGW at 0.17 pF (faster loop, larger kick): 61.12 ps with 0.65 LSB of bend.
+- A capacitor of 33 to 72 fF from VGW to the inverted P, to cancel the gate
+  charge at the start of a write: 64.2 to 66.8 ps, because it doubles the kick
+  when P falls and the loop is still recovering from it.
+- Without VGW's capacitor and with a smaller Miller capacitor, with and without
+  the cancelling capacitor: 58.9 to 66.5 ps.
+
+The row is met at the three corners, but the margin rests on the loop's
+settling. Holding X within 2 mV through the write needs the steering itself
+to stop kicking VGW (complementary low-swing drivers for the cell and dummy
+cascodes, or a replica that takes the same charge), which is the next attempt.
 
 Cell 0 reads high (open)
 ------------------------
 
 In the cells bench the four cells take one 4.1 ns interval each, written 80 ns
-apart, and are read back in order. Cell 0 reads 0.3 to 1.2 LSB above the lowest
-of the other three in all nine runs (three corners, three samples), while cells
-1 to 3 agree within about 0.5 LSB. The spread reached 1.16 LSB at ss_cold against a limit of
-1 LSB. Cell 0 is the first cell written after 600 ns of idle start, so the
-offset points at a pedestal that depends on history (charge steered into VBPC
-and VRST by earlier writes, or the first write's start on a quiet X) rather
-than at the cell itself. It has not been traced yet.
+apart, and are read back in order. In the first cut cell 0 read 0.3 to 1.2 LSB
+above the lowest of the other three in all nine CI runs, and the spread reached
+1.16 LSB at ss_cold.
+
+The cellcharge block bench (four cells written 60 ns apart, read from 260 ns in
+order, extracted blocks) reads 0.46, 1.17 and 0.69 LSB at tt over three
+samples, and the high cell is again the first written and read. Traced on
+sample 2 (scratch decks at tt, not kept):
+
+- With the read order reversed, the first cell read (cell 3) reads 0.6 LSB
+  above its normal figure and cell 0, read last, 0.6 LSB below. With the write
+  order reversed, cell 0, still read first, stays high. Most of the offset
+  belongs to the first read after the idle start, the rest to cell 0.
+- The comparator's delay (12.5 ns from RBUS crossing VREF to CMP) is the same
+  in every read within 0.04 ns.
+- In the first read the rundown is 0.5% slower, and cell 0 sat 1.3 mV higher
+  after its write.
+
+Three attempts that did not move it:
+
+1. Read cascodes of 4 and 16 um2 instead of 1 um2 (less Y offset between
+   cells): spread 0.39 to 1.56 and 0.47 to 1.66 LSB (schematic, three samples).
+2. VBNC with four times the decoupling and a four-times replica current, which
+   cut its kick at each read from 15 mV to 4 mV: 1.03 and 1.11 LSB against
+   1.17.
+3. The read dummy drained into VCLR instead of VDDA, so Y does not step when
+   RUN rises and the sink mirror's gate no longer moves: 1.11 LSB.
+
+The row stays open. The slower first rundown and the higher first cell are
+still untraced.
 
 Width generator
 ---------------
