@@ -1,22 +1,24 @@
 cells: one 4.1 ns interval into each cell, written back to back, then read
 .include benches/harness.inc
+.include benches/hantic_ctrl_short.spice
 
 * CONTROL LEVELS
-VRSTN rst_n 0 pwl(0 0 40n 0 40.05n {vddd})
+* Short start (8 ns reset, bench build of the logic): every event comes 512 ns before the product sequence
+VRSTN rst_n 0 pwl(0 0 8n 0 8.05n {vddd})
 VHOLD hold 0 0
 VHC1 hcell1 0 0
 VHC0 hcell0 0 0
 VTEST test 0 0
 
 * FRAMES
-* 4.1 ns, ended by the CLKTS rises at 609, 689, 769 and 849 ns
+* 4.1 ns, ended by the CLKTS rises at 97, 177, 257 and 337 ns
 VFRAME frame_src 0 pwl(0 0
-+ 604.9n 0 604.93n {vdd} 614.9n {vdd} 614.93n 0
-+ 684.9n 0 684.93n {vdd} 694.9n {vdd} 694.93n 0
-+ 764.9n 0 764.93n {vdd} 774.9n {vdd} 774.93n 0
-+ 844.9n 0 844.93n {vdd} 854.9n {vdd} 854.93n 0)
++ 92.9n 0 92.93n {vdd} 102.9n {vdd} 102.93n 0
++ 172.9n 0 172.93n {vdd} 182.9n {vdd} 182.93n 0
++ 252.9n 0 252.93n {vdd} 262.9n {vdd} 262.93n 0
++ 332.9n 0 332.93n {vdd} 342.9n {vdd} 342.93n 0)
 
-.tran 200p 1450n
+.tran 200p 938n
 .control
 run
 wrdata conv.txt v(frame) v(clkts) v(clkcnt) v(p) v(taken) v(arm) v(run) v(cmp) v(valid)

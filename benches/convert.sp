@@ -1,5 +1,6 @@
 convert: frames into all four cells, read back in order, with the review's edge cases
 .include benches/harness.inc
+.include benches/hantic_ctrl.spice
 
 * CONTROL LEVELS
 VRSTN rst_n 0 pwl(0 0 40n 0 40.05n {vddd})

@@ -1,21 +1,23 @@
 gain: held cell, three external intervals, then the test-mode pair
 .include benches/harness.inc
+.include benches/hantic_ctrl_short.spice
 
 * CONTROL LEVELS
-VRSTN rst_n 0 pwl(0 0 40n 0 40.05n {vddd})
+* Short start (8 ns reset, bench build of the logic): every event comes 512 ns before the product sequence
+VRSTN rst_n 0 pwl(0 0 8n 0 8.05n {vddd})
 VHOLD hold 0 {vddd}
 VHC1 hcell1 0 0
 VHC0 hcell0 0 0
-VTEST test 0 pwl(0 0 1460n 0 1460.05n {vddd})
+VTEST test 0 pwl(0 0 948n 0 948.05n {vddd})
 
 * FRAMES
-* 2.2, 4.0 and 5.8 ns, each ended by the CLKTS rise at 609, 861 and 1169 ns
+* 2.2, 4.0 and 5.8 ns, each ended by the CLKTS rise at 97, 349 and 657 ns
 VFRAME frame_src 0 pwl(0 0
-+ 606.8n 0 606.83n {vdd} 616.8n {vdd} 616.83n 0
-+ 857n 0 857.03n {vdd} 867n {vdd} 867.03n 0
-+ 1163.2n 0 1163.23n {vdd} 1173.2n {vdd} 1173.23n 0)
++ 94.8n 0 94.83n {vdd} 104.8n {vdd} 104.83n 0
++ 345n 0 345.03n {vdd} 355n {vdd} 355.03n 0
++ 651.2n 0 651.23n {vdd} 661.2n {vdd} 661.23n 0)
 
-.tran 200p 2100n
+.tran 200p 1588n
 .control
 run
 wrdata conv.txt v(frame) v(clkts) v(clkcnt) v(p) v(taken) v(arm) v(run) v(cmp) v(valid)

@@ -13,14 +13,13 @@ Aadc [clk_b RST_N HOLD HCELL1 HCELL0 TEST cmp_b p_b taken_b frame_b]
 .model to_logic adc_bridge in_low={0.5*vddd} in_high={0.5*vddd} rise_delay=1p fall_delay=1p
 
 * CONTROL LOGIC
-* The output delay stands for a flip-flop's clock-to-output, so it is set here rather than left at 1 ns.
+* The model hantic_ctrl is the d_cosim build, given by the including deck.
 Actrl [d_clk d_rstn d_hold d_hcell1 d_hcell0 d_test d_cmp d_p d_taken d_frame]
 + [d_wrst_n d_arm d_tmode d_tstart d_tstop d_run d_brst_n d_wsel3 d_wsel2 d_wsel1 d_wsel0
 + d_clr3_n d_clr2_n d_clr1_n d_clr0_n d_rsel3 d_rsel2 d_rsel1 d_rsel0
 + d_valid d_code8 d_code7 d_code6 d_code5 d_code4 d_code3 d_code2 d_code1 d_code0
 + d_cell1 d_cell0 d_timeout d_tflag d_tlong d_stop
 + d_lost7 d_lost6 d_lost5 d_lost4 d_lost3 d_lost2 d_lost1 d_lost0] hantic_ctrl
-.model hantic_ctrl d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/hantic_ctrl.vvp"] delay=100p
 
 * TO ANALOG BLOCKS
 * WRST, BRST and CLR arrive inverted from the wrapper and pass inverting drivers.

@@ -1,4 +1,5 @@
-* The including deck drives frame_src, rst_n, hold, hcell1, hcell0 and test.
+* The including deck drives frame_src, rst_n, hold, hcell1, hcell0 and test, and includes one build of the
+* control logic: benches/hantic_ctrl.spice (product start) or benches/hantic_ctrl_short.spice.
 
 .include cells/hantic_core.spice
 .include benches/hantic_logic.spice

@@ -1,6 +1,7 @@
 hantic_logic smoke test: reset, one frame, one rundown
 .include sg13g2_stdcell.spice
 .include benches/hantic_logic.spice
+.include benches/hantic_ctrl.spice
 
 * SUPPLY AND CLOCK
 VDDD vddd 0 {vddd}

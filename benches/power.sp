@@ -1,24 +1,26 @@
 power: one full-scale conversion in a 1 us frame, the rate of one million conversions a second
 .include benches/harness.inc
+.include benches/hantic_ctrl_short.spice
 
 * CONTROL LEVELS
-VRSTN rst_n 0 pwl(0 0 40n 0 40.05n {vddd})
+* Short start (8 ns reset, bench build of the logic): every event comes 512 ns before the product sequence
+VRSTN rst_n 0 pwl(0 0 8n 0 8.05n {vddd})
 VHOLD hold 0 0
 VHC1 hcell1 0 0
 VHC0 hcell0 0 0
 VTEST test 0 0
 
 * FRAME
-* 5.85 ns, ended by the CLKTS rise at 609 ns
-VFRAME frame_src 0 pwl(0 0 603.15n 0 603.18n {vdd} 613.15n {vdd} 613.18n 0)
+* 5.85 ns, ended by the CLKTS rise at 97 ns
+VFRAME frame_src 0 pwl(0 0 91.15n 0 91.18n {vdd} 101.15n {vdd} 101.18n 0)
 
-.tran 200p 1600n
+.tran 200p 1088n
 .control
 run
-meas tran idda avg i(VDDA) from=600n to=1600n
-meas tran iddd avg i(VDDD) from=600n to=1600n
-meas tran vdda_v avg v(vdda) from=600n to=1600n
-meas tran vddd_v avg v(vddd) from=600n to=1600n
+meas tran idda avg i(VDDA) from=88n to=1088n
+meas tran iddd avg i(VDDD) from=88n to=1088n
+meas tran vdda_v avg v(vdda) from=88n to=1088n
+meas tran vddd_v avg v(vddd) from=88n to=1088n
 let analog_mw = -idda*vdda_v*1e3
 let logic_mw = -iddd*vddd_v*1e3
 print analog_mw logic_mw

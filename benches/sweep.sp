@@ -1,8 +1,10 @@
 sweep: held cell, nine external intervals from 2.15 to 5.85 ns
 .include benches/harness.inc
+.include benches/hantic_ctrl_short.spice
 
 * CONTROL LEVELS
-VRSTN rst_n 0 pwl(0 0 40n 0 40.05n {vddd})
+* Short start (8 ns reset, bench build of the logic): every event comes 512 ns before the product sequence
+VRSTN rst_n 0 pwl(0 0 8n 0 8.05n {vddd})
 VHOLD hold 0 {vddd}
 VHC1 hcell1 0 0
 VHC0 hcell0 0 0
@@ -11,17 +13,17 @@ VTEST test 0 0
 * FRAMES
 * 2.15 + 0.4625 k ns, each ended by a CLKTS rise at 1 + 4m ns
 VFRAME frame_src 0 pwl(0 0
-+ 606.85n 0 606.88n {vdd} 616.85n {vdd} 616.88n 0
-+ 858.3875n 0 858.4175n {vdd} 868.3875n {vdd} 868.4175n 0
-+ 1121.925n 0 1121.955n {vdd} 1131.925n {vdd} 1131.955n 0
-+ 1401.4625n 0 1401.4925n {vdd} 1411.4625n {vdd} 1411.4925n 0
-+ 1697n 0 1697.03n {vdd} 1707n {vdd} 1707.03n 0
-+ 2004.5375n 0 2004.5675n {vdd} 2014.5375n {vdd} 2014.5675n 0
-+ 2328.075n 0 2328.105n {vdd} 2338.075n {vdd} 2338.105n 0
-+ 2667.6125n 0 2667.6425n {vdd} 2677.6125n {vdd} 2677.6425n 0
-+ 3023.15n 0 3023.18n {vdd} 3033.15n {vdd} 3033.18n 0)
++ 94.85n 0 94.88n {vdd} 104.85n {vdd} 104.88n 0
++ 346.3875n 0 346.4175n {vdd} 356.3875n {vdd} 356.4175n 0
++ 609.925n 0 609.955n {vdd} 619.925n {vdd} 619.955n 0
++ 889.4625n 0 889.4925n {vdd} 899.4625n {vdd} 899.4925n 0
++ 1185n 0 1185.03n {vdd} 1195n {vdd} 1195.03n 0
++ 1492.5375n 0 1492.5675n {vdd} 1502.5375n {vdd} 1502.5675n 0
++ 1816.075n 0 1816.105n {vdd} 1826.075n {vdd} 1826.105n 0
++ 2155.6125n 0 2155.6425n {vdd} 2165.6125n {vdd} 2165.6425n 0
++ 2511.15n 0 2511.18n {vdd} 2521.15n {vdd} 2521.18n 0)
 
-.tran 200p 3350n
+.tran 200p 2838n
 .control
 run
 wrdata conv.txt v(frame) v(clkts) v(clkcnt) v(p) v(taken) v(arm) v(run) v(cmp) v(valid)

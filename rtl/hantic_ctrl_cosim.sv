@@ -4,7 +4,9 @@
 
 // The Icarus shim of d_cosim handles at most 32 bits a port (a change above bit 31 hangs
 // the transient), so the outputs are split in two vectors, kept in this order.
-module hantic_ctrl_cosim (
+module hantic_ctrl_cosim #(
+  parameter int STARTUP = 256       // benches build a shorter clear with iverilog -P
+) (
   input  wire [9:0]  pins_in,       // clk rst_n hold hcell[1:0] test cmp p taken frame
   output wire [18:0] pins_analog,   // to the analog blocks
   output wire [23:0] pins_bench     // read by the testbench
@@ -16,7 +18,7 @@ module hantic_ctrl_cosim (
   wire [1:0] code_cell;
   wire [7:0] lost;
 
-  hantic_ctrl ctrl (
+  hantic_ctrl #(.STARTUP(STARTUP)) ctrl (
     .clk      (pins_in[9]),
     .rst_n    (pins_in[8]),
     .hold     (pins_in[7]),
