@@ -68,17 +68,51 @@ The comparator's block bench (delay on the rundown ramp, offset, recovery, power
 
 ## Speed
 
-Every transistor bench simulates the whole converter, about 360 transistors in the five blocks and 120 more in the logic interface's 24 kit cells, in ngspice on one thread. The clocks force about 25 time points a nanosecond, and one device evaluation costs about 7 us, so a simulated microsecond costs minutes of CPU.
+Every transistor bench simulates the whole converter, about 360 transistors in the five blocks and 120 more in the logic interface's 24 kit cells, in ngspice on one thread. The clocks force about 28 time points a nanosecond, and one device evaluation costs about 7 us, so a simulated microsecond costs minutes of CPU.
 
-Seconds per simulated microsecond, from the same CI run. Each run is one ngspice thread, eight at a time on 8 cores, and the time is taken from its run folder's timestamps, which was within about 10% of its CPU time where both were read (the gain runs at tt):
+The gain, cells, sweep and power benches start from a short sequence: an 8 ns reset and a second build of the logic, build/rtl/hantic_ctrl_short.vvp (`make rtl`), whose startup clear lasts 16 cycles instead of 256. The operating point already holds the cells on VCLR, so the product's clear has nothing to do in a bench, and every event comes 512 ns earlier at the same phase of CLKTS. The bias does not move over the time removed. VBP, VBPC, VBNC, VREF and VRST at the first frame agreed within 0.1 uV between the two sequences (0.705986, 0.422242, 0.552643, 0.357942 and 0.357932 V at tt), and none moved by more than 0.03 uV over the first 550 ns of the product sequence. The convert bench keeps the product's reset and 256-cycle clear.
 
-| Bench | Simulated | tt | ss_cold | ff_hot |
+We timed each bench once at tt without mismatch, before (commit 1565b93) and after (commit 5db458d) the short start, on 2026-12-22 with `signoff sim signoff/hantic.toml BENCH --corner tt --samples 0 -j 1`, three of our runs at a time on the 8-core machine beside other simulations. CPU time is the user and system time of the whole command (ngspice and the post), taken with `/usr/bin/time`, and wall time was within 3% of it:
+
+| Bench | Simulated | CPU s | CPU s per us | Wall time |
 |---|---|---|---|---|
-| gain | 2.1 us | 740 | 750 | 780 |
-| cells | 1.45 us | 720 | 740 | 690 |
-| sweep | 3.35 us | 590 | | |
-| convert | 1.54 us | 610 | 620 | 620 |
-| power | 1.6 us | 580 | | |
-| meta | 48 short runs | 115 s a run | 107 s a run | 107 s a run |
+| gain, before | 2.1 us | 734 | 349 | 12.3 min |
+| gain, after | 1.588 us | 507 | 319 | 8.6 min |
+| cells, before | 1.45 us | 508 | 350 | 8.5 min |
+| cells, after | 0.938 us | 321 | 342 | 5.5 min |
+| sweep, before | 3.35 us | 1133 | 338 | 19.2 min |
+| sweep, after | 2.838 us | 806 | 284 | 13.5 min |
+| power, before | 1.6 us | 470 | 294 | 7.9 min |
+| power, after | 1.088 us | 298 | 274 | 5.0 min |
 
-The whole CI took 78 minutes of wall time on 8 cores (520 CPU minutes) in that run, with one more simulation sharing the machine, and 58 minutes alone in the clean-clone run of commit da1385f, which gave the same figures and ended SIGNOFF OPEN. The aim is 30 minutes and the hard limit 120. A fifth to two fifths of each whole-converter run is the 512 ns start-up clear of the four cells after reset, which the logic keeps for a reset that finds the cells charged.
+The figures moved by no more than the integration noise of today's time step, which is about 0.015 LSB on one unrounded code (a shifted write landed on another sequence of time points):
+
+| Figure | Before | After |
+|---|---|---|
+| gain lsb_ps | 63.7541 | 63.7639 |
+| gain pedestal_codes | 6.6185 | 6.6330 |
+| gain testmode_error_lsb | 0.2410 | 0.2314 |
+| gain testmode_difference | 62.5 | 62.5 |
+| gain conversion_ns | 222.238 | 222.237 |
+| cells spread_lsb | 0.3174 | 0.3020 |
+| cells integer_spread_lsb | 0.5 | 0.0 |
+| sweep inl_lsb | 0.0247 | 0.0175 |
+| sweep lsb_ps | 63.7979 | 63.8039 |
+| sweep integer_inl_lsb | 0.1390 | 0.1388 |
+| power analog_mw | 0.2025 | 0.2025 |
+| power logic_mw | 0.008279 | 0.008278 |
+
+The integer spread of the cells changed because cell 3's unrounded code (70.778 before, 70.793 after) lies close to a half-code boundary.
+
+We also tried a looser time step on the gain bench after the change, with `set xtrtol=N` ahead of `run`, against the run above at the trtol of 1 that d_cosim forces. No setting kept the codes within 0.02 LSB and the LSB within 0.05 ps of that run, so the benches keep trtol at 1. Each trial was one run at tt without mismatch, at commit 5db458d with the line added, on 2026-12-22:
+
+| xtrtol | CPU s | lsb_ps | pedestal_codes | Unrounded codes (2.2, 4.0, 5.8 ns; test 2 and 6 ns) | testmode_error_lsb | conversion_ns |
+|---|---|---|---|---|---|---|
+| none (trtol 1) | 507 | 63.7639 | 6.6330 | 41.131, 69.441, 97.589; 35.515, 98.235 | 0.2314 | 222.237 |
+| 2 | 457 | 63.7562 | 6.6817 | 41.184, 69.510, 97.649; 35.532, 98.272 | 0.2390 | 222.239 |
+| 3 | 381 | 63.6821 | 6.6408 | 41.183, 69.542, 97.714; 35.607, 98.326 | 0.1880 | 222.243 |
+| 7 | 313 | 63.5800 | 6.5202 | 41.118, 69.439, 97.739; 35.453, 98.397 | 0.0871 | 222.266 |
+
+At xtrtol 2 the LSB held, but every code rose by 0.02 to 0.07 LSB. At 3 and 7 the LSB fell by 0.08 and 0.18 ps and the test-mode difference became 63.0 codes instead of 62.5.
+
+The earlier CI run, eight runs at a time on 8 cores of a busier machine, ran the whole-converter benches at 580 to 780 s per us, about twice the rates above. The whole CI took 78 minutes of wall time (520 CPU minutes) in that run, and 58 minutes alone in the clean-clone run of commit da1385f. The aim is 30 minutes and the hard limit 120.

@@ -66,4 +66,4 @@ TEST is taken over only while ARM is low, and TMODE follows it then. In test mod
 
 hantic_ctrl_cosim wraps the block for d_cosim with one input vector and two output vectors, in the pin order of benches/hantic_logic.spice. Icarus keeps the declared port order, so the vectors map in order, each with its highest bit on the first node. The outputs are split because the Icarus shim of d_cosim handles at most 32 bits a port: a change above bit 31 of a 33-bit port hangs the transient (seen here with ngspice 45).
 
-`make rtl` builds build/rtl/hantic_ctrl.vvp. `make logic-test` runs the self-checking testbench (tests/rtl/tb_hantic_ctrl.sv, last line `failures = N`) and the reset test of the wrapper (tests/rtl/tb_hantic_ctrl_reset.sv, last line `unknowns = N`). Either target fails unless the figure is 0, and a bench that does not finish leaves no such line.
+`make rtl` builds build/rtl/hantic_ctrl.vvp, and build/rtl/hantic_ctrl_short.vvp with a 16-cycle startup clear (the wrapper's STARTUP parameter, set by rtl/rtl.mk) for the benches that start from the operating point. `make logic-test` runs the self-checking testbench (tests/rtl/tb_hantic_ctrl.sv, last line `failures = N`) and the reset test of the wrapper (tests/rtl/tb_hantic_ctrl_reset.sv, last line `unknowns = N`). Either target fails unless the figure is 0, and a bench that does not finish leaves no such line.
