@@ -18,7 +18,7 @@ $(RTL_BUILD)/hantic_ctrl.vvp: rtl/hantic_ctrl_cosim.sv $(RTL_SOURCES) | $(RTL_BU
 	$(IVERILOG) -g2012 -Wall -s hantic_ctrl_cosim -o $@ $^
 
 # Short startup clear for the benches that need no product start. The operating point
-# already holds the cells on VCLR, so the 256 cycles of the product clear nothing there.
+# already holds the cells on VCLR, so a bench gains nothing from the product's 256 cycles.
 $(RTL_BUILD)/hantic_ctrl_short.vvp: rtl/hantic_ctrl_cosim.sv $(RTL_SOURCES) | $(RTL_BUILD)
 	$(IVERILOG) -g2012 -Wall -s hantic_ctrl_cosim -P hantic_ctrl_cosim.STARTUP=$(SHORT_STARTUP) -o $@ $^
 

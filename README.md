@@ -70,7 +70,7 @@ The comparator's block bench (delay on the rundown ramp, offset, recovery, power
 
 Every transistor bench simulates the whole converter, about 360 transistors in the five blocks and 120 more in the logic interface's 24 kit cells, in ngspice on one thread. The clocks force about 28 time points a nanosecond, and one device evaluation costs about 7 us, so a simulated microsecond costs minutes of CPU.
 
-The gain, cells, sweep and power benches start from a short sequence: an 8 ns reset and a second build of the logic, build/rtl/hantic_ctrl_short.vvp (`make rtl`), whose startup clear lasts 16 cycles instead of 256. The operating point already holds the cells on VCLR, so the product's clear has nothing to do in a bench, and every event comes 512 ns earlier at the same phase of CLKTS. The bias does not move over the time removed. VBP, VBPC, VBNC, VREF and VRST at the first frame agreed within 0.1 uV between the two sequences (0.705986, 0.422242, 0.552643, 0.357942 and 0.357932 V at tt), and none moved by more than 0.03 uV over the first 550 ns of the product sequence. The convert bench keeps the product's reset and 256-cycle clear.
+The gain, cells, sweep and power benches start from a short sequence: an 8 ns reset and a second build of the logic, build/rtl/hantic_ctrl_short.vvp (`make rtl`), whose startup clear lasts 16 cycles instead of 256. The operating point already holds the cells on VCLR, so the product's clear has nothing to do in a bench, and every event comes 512 ns earlier at the same phase of CLKTS. The bias does not move over the time removed. VBP, VBPC, VBNC, VREF and VRST at the first frame agreed within 0.1 uV between the two sequences (0.705986, 0.422242, 0.552643, 0.357942 and 0.357932 V at tt), and none moved by more than 0.03 uV over the first 550 ns of the product sequence. The convert bench keeps the product's reset and 256-cycle clear. It read the same five codes as before (96.0, 42.5, 60.0, 78.5 and 66.0) with the control model now given by the deck, in 411 CPU s for 1.54 us (267 s per us) at commit 5db458d.
 
 We timed each bench once at tt without mismatch, before (commit 1565b93) and after (commit 5db458d) the short start, on 2026-12-22 with `signoff sim signoff/hantic.toml BENCH --corner tt --samples 0 -j 1`, three of our runs at a time on the 8-core machine beside other simulations. CPU time is the user and system time of the whole command (ngspice and the post), taken with `/usr/bin/time`, and wall time was within 3% of it:
 
