@@ -126,6 +126,14 @@ blocks (scratch decks, not kept) show it:
 - Without VGW's capacitor and with a smaller Miller capacitor, with and without
   the cancelling capacitor: 58.9 to 66.5 ps.
 
+- Write cascodes of half the width (16 um, half the gate charge): 62.85 ps,
+  with X still 10 mV high at the end of the write.
+- A two-step turn-on of cell 0's cascode, its gate first pulled to a
+  pre-charge rail (4 pF, tied to VGW through 50 kOhm) and then to VGW, so the
+  kick lands on the rail: 53.0 ps. The series pull-downs in this first sizing
+  were too weak, the cascode was not on until 1.5 ns into the write, and X
+  rose by 82 mV.
+
 The row is met at the three corners, but the margin rests on the loop's
 settling. Holding X within 2 mV through the write needs the steering itself
 to stop kicking VGW (complementary low-swing drivers for the cell and dummy
