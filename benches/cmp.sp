@@ -29,7 +29,8 @@ CLOAD outd 0 5f
 
 * STORAGE CELLS
 * Cell A starts 0.30 V above VREF and is run down by one unit of current; cell B
-* starts 89 mV above VREF, the smallest interval (2 ns of 80 uA).
+* starts 89 mV above VREF, the smallest interval (2 ns of 80 uA), and is run down
+* by two units, so the delay is also seen on a ramp twice as steep.
 XCA cella 0 cap_cmim w=34.6u l=34.6u
 XCB cellb 0 cap_cmim w=34.6u l=34.6u
 EPA pa 0 vref 0 1
@@ -41,6 +42,7 @@ VPRE pre 0 pwl(0 1 5n 1 5.1n 0)
 SPA cella pa2 pre 0 preset
 SPB cellb pb2 pre 0 preset
 IRUN cella 0 pwl(0 0 42n 0 42.2n 2.5u)
+IRUNB cellb 0 pwl(0 0 362n 0 362.2n 5u)
 
 * RBUS, SENSE AND CLEAR SWITCHES
 * transmission gates as in the array, driven by kit buffers on VDDD
@@ -54,7 +56,7 @@ XCLP rbus brstb vclr vdda sg13_lv_pmos w=2u l=0.13u
 
 * CONTROL
 * BRST clears RBUS until 40 ns; cell A is read from 42 ns to 320 ns, RBUS is
-* cleared again until 350 ns, and cell B is connected at 352 ns.
+* cleared again until 350 ns, cell B is connected at 352 ns and run down from 362 ns.
 VRA rsa 0 pwl(0 0 42n 0 42.05n {vddd} 320n {vddd} 320.05n 0)
 VRB rsb 0 pwl(0 0 352n 0 352.05n {vddd})
 VBR bra 0 pwl(0 {vddd} 40n {vddd} 40.05n 0 322n 0 322.05n {vddd} 350n {vddd} 350.05n 0)
@@ -78,7 +80,7 @@ EHALF half 0 vddc 0 0.5
 ENINE ninety 0 vddc 0 0.9
 
 .control
-save vbp vbpc vbnc vbcmp vref vrst vclr rbus out out2 cella rsela rselb half ninety vddc vdda#branch vddc#branch
+save vbp vbpc vbnc vbcmp vref vrst vclr rbus out out2 cella cellb rsela rselb half ninety vddc vdda#branch vddc#branch
 op
 let vbp = v(vbp)
 let vbpc = v(vbpc)
@@ -92,12 +94,12 @@ let vrst_mv = (v(vrst)-v(vref))*1e3
 let vclr_mv = (v(vclr)-v(vref))*1e3
 print vbp vbpc vbnc vbcmp vref vrst vclr bias_ua vrst_mv vclr_mv
 
-dc VOS -3m 3m 10u
+dc VOS -10m 10m 10u
 meas dc trip when v(out2)=v(half)
 let offset_mv = trip*1e3
 print offset_mv
 
-tran 0.1n 400n
+tran 0.1n 420n
 let dvin = v(rbus)-v(vref)
 meas tran tcross when dvin=0 fall=1 td=100n
 meas tran tout when v(out)=v(half) fall=1 td=100n
@@ -105,12 +107,29 @@ let delay_ns = (tout-tcross)*1e9
 meas tran va1 find v(cella) at=100n
 meas tran va2 find v(cella) at=200n
 let slope_mv_ns = (va1-va2)*10
+let overdrive_mv = delay_ns*slope_mv_ns
+meas tran tcrossb when dvin=0 fall=1 td=362n
+meas tran toutb when v(out)=v(half) fall=1 td=362n
+let delay_fast_ns = (toutb-tcrossb)*1e9
+meas tran vb1 find v(cellb) at=370n
+meas tran vb2 find v(cellb) at=380n
+let slope_fast_mv_ns = (vb1-vb2)*100
+
+* RECOVERY
+* From each connection to the last time OUT is below 90% of the supply in the
+* next 30 ns; zero if OUT never leaves the high level.
 meas tran tja when v(rsela)=v(half) rise=1
-meas tran tha when v(out)=v(ninety) rise=last from=40n to=100n
-let rec_a = (tha-tja)*1e9
 meas tran tjb when v(rselb)=v(half) rise=1
-meas tran thb when v(out)=v(ninety) rise=last from=330n to=400n
-let rec_b = (thb-tjb)*1e9
+let lowa = (time gt tja) * (time lt tja+30n) * (v(out) lt v(ninety))
+let lowb = (time gt tjb) * (time lt tjb+30n) * (v(out) lt v(ninety))
+let rec_a = 0
+let rec_b = 0
+if vecmax(lowa) gt 0
+  let rec_a = (vecmax(lowa * time) - tja)*1e9
+end
+if vecmax(lowb) gt 0
+  let rec_b = (vecmax(lowb * time) - tjb)*1e9
+end
 let recovery_ns = rec_a
 if rec_b > rec_a
   let recovery_ns = rec_b
@@ -121,6 +140,6 @@ let power_uw = -ivddc*vsup*1e6
 meas tran iref_max max v(vref) from=10n to=400n
 meas tran iref_min min v(vref) from=10n to=400n
 let vref_pp_mv = (iref_max-iref_min)*1e3
-print delay_ns slope_mv_ns rec_a rec_b recovery_ns power_uw vref_pp_mv
+print delay_ns slope_mv_ns overdrive_mv delay_fast_ns slope_fast_mv_ns rec_a rec_b recovery_ns power_uw vref_pp_mv
 .endc
 .end
