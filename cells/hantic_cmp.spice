@@ -5,14 +5,14 @@
 XMT CS VBCMP VDDA VDDA sg13_lv_pmos w=42u l=1u ng=7
 * 20 um2 each for 2.1 mV of pair offset at 3 sigma; bulk on CS in its own n-well.
 * L is 0.5 um because at 1 um the slower channel and the lower gm/ID added 0.3 ns
-* to the delay and 0.4 mV to the offset sigma of the whole comparator.
+* to the delay and 0.35 mV to the offset sigma of the whole comparator.
 XM1 P1 INP CS CS sg13_lv_pmos w=40u l=0.5u ng=8
 XM2 P2 INN CS CS sg13_lv_pmos w=40u l=0.5u ng=8
 * Cascodes with their gates on VSSA keep the pair's 20 fF of drain off A and B.
 * P1 and P2 sit one VSG above ground (0.62 V at ss_cold), inside the pair's saturation.
 XMC1 A VSSA P1 P1 sg13_lv_pmos w=2u l=0.13u
 XMC2 B VSSA P2 P2 sg13_lv_pmos w=2u l=0.13u
-* 30 kohm, 0.29 V at 10 uA, which leaves the next tail 0.24 V at ss_cold; gain 6
+* 30 kohm, 0.29 V at 10 uA, which leaves the next tail 0.24 V at ss_cold; gain 6 to 7
 XRA A VSSA VSSA rppd w=0.5u l=57.8u b=0
 XRB B VSSA VSSA rppd w=0.5u l=57.8u b=0
 

@@ -42,7 +42,91 @@ Comparator too slow on the rundown ramp
 
 The first comparator took 14.1 ns to answer a 1.2 mV/ns ramp at ss_cold, set
 by the gate capacitance of a long NMOS mirror. With the mirror at l=1u it
-answers in 8.1 ns.
+answered in 8.1 ns, which still left about 10 mV of overdrive at the decision
+(four codes of pedestal) and a delay that moves with the slope.
+
+The cause was the structure. The two-stage comparator had a mirror-loaded
+first stage, so its output node rested at ground while the cell was above
+VREF. After the crossing that node had to climb about 0.45 V to the output
+device's threshold on the pair's differential current, which itself grows
+only with the ramp. Such an integration from the rail takes a time that goes
+as the square root of C / (gm x slope), and more current in the first stage
+buys little. The same design also had a much larger offset than its comment
+claimed. The 1.9 um2 NMOS mirror dominated it, and the offset spread bench
+(30 copies, each with its own mismatch draw) read a sigma of 3.2 and 4.3 mV
+at tt, about 11 mV at 3 sigma.
+
+Near the decision only one internal node now swings from a rail:
+
+- The input pair (w=40u l=0.5u, 20 um2 each) works through PMOS cascodes
+  with their gates on VSSA into 30 kohm rppd loads. The cascodes keep the
+  pair's drain capacitance off the loads, and the stage gains 6.
+- A second PMOS pair (w=3u l=0.25u) into 42 kohm gains 3.5.
+- A third PMOS pair with a 1 um2 NMOS mirror drives the high-impedance node E,
+  the only node that starts from the rail.
+- The output stage compares E with the mirror's diode node F through two
+  matched NMOS and a PMOS mirror. OUT switches where E equals F, so the
+  systematic offset stays under 0.1 mV at every corner, and OUT swings rail
+  to rail.
+
+Three choices were measured against the alternative in scratch trials. A
+pair at l=1u (w=20u) was 0.3 ns slower and had an offset sigma of 1.46 mV
+instead of 1.1 mV, because of its slower channel and lower gm/ID. A third
+resistor-loaded stage added more lag than its gain saved (3.7 ns). A short
+third-stage pair (l=0.13u against 0.25u) saved 0.16 ns at ss_cold, because its
+gate-drain capacitance appears multiplied by the gain on C and D.
+
+The cmp bench (``signoff sim signoff/hantic.toml cmp --corner C``) gave:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - First cut tt / ss_cold / ff_hot
+     - Now tt / ss_cold / ff_hot
+   * - Delay on the 1x ramp (delay_ns)
+     - 7.92 / 8.11 / 7.81 ns
+     - 2.90 / 2.91 / 2.97 ns
+   * - Overdrive at the decision (overdrive_mv)
+     - 10.4 / 9.8 / 11.3 mV
+     - 3.7 / 3.4 / 4.2 mV
+   * - Delay on the 2x ramp (delay_fast_ns)
+     - 6.71 / 6.77 / 6.63 ns
+     - 2.57 / 2.58 / 2.64 ns
+   * - Recovery after a cell is connected (recovery_ns)
+     - 3.36 / 3.39 / 3.54 ns
+     - 1.86 / 3.18 / 1.65 ns
+   * - Comparator power (power_uw)
+     - 23.6 / 18.4 / 28.6 uW
+     - 60.3 / 46.8 / 76.0 uW
+   * - VREF disturbance, peak to peak (vref_pp_mv)
+     - 0.81 / 0.57 / 1.03 mV
+     - 1.58 / 1.09 / 2.02 mV
+
+The bench's ramp at ss_cold is 1.18 mV/ns, slower than the 1.26 mV/ns of the
+plan, so its delay there is on the safe side. The steeper ramp (2.3 to 2.8
+mV/ns) is cell B, run down by two units. The delay now hardly depends on the
+corner, and ff_hot is the slowest by 0.06 ns because the rppd loads are 10%
+low and gm/ID falls with temperature.
+
+The larger pair disturbs VREF more. At tt it kicked VREF up by 0.85 mV (0.6 mV
+before) when the charged cell was connected, and its gate capacitance, driven
+by the tail node that follows the ramp, pulled VREF down by 1.2 mV over the
+rundown (0.8 mV before). At the decision VREF sat 0.38 mV (0.14 LSB) below
+its level before the connection, against 0.21 mV for the first cut.
+
+The offset spread bench (``signoff sim signoff/hantic.toml cmp_offset
+--corner C --samples 2``, 30 copies a sample) read a sigma of 0.88 and 1.03 mV
+at tt and 0.78 and 0.95 mV at ss_cold, about 3 mV at 3 sigma. The input pair
+alone gives 2.1 mV at 3 sigma, and the second and third pairs most of the
+rest. With mismatch each copy's offset moves its delay by about 0.85 ns per
+mV. Three samples of the cmp bench at ss_cold (``--samples 3``) gave delays of
+2.06, 3.22 and 4.08 ns.
+
+The noise bench at tt read 115 uV of comparator noise against 193 uV before,
+and 0.105 LSB in all against 0.119 LSB. It still integrates the comparator up
+to 50 MHz, the band of a 10 ns decision. A scratch trial with the 170 MHz band
+of a 3 ns decision gave 207 uV and 0.122 LSB.
 
 Transient run time
 ------------------

@@ -49,7 +49,7 @@ The tests, which CI runs (pytest on the measurement code, the Icarus benches of 
 
     make test
 
-The comparator's block bench (delay on the rundown ramp, offset, recovery, power, and the bias voltages) runs alone with `signoff sim signoff/hantic.toml cmp --corner tt`, and `make sizing` rebuilds the gm/ID and inverter delay tables.
+The comparator's block bench (delay on two rundown ramps, offset, recovery, power, and the bias voltages) runs alone with `signoff sim signoff/hantic.toml cmp --corner tt`. Its offset spread over 30 copies needs mismatch, so it runs with samples: `signoff sim signoff/hantic.toml cmp_offset --corner tt --samples 2`. `make sizing` rebuilds the gm/ID and inverter delay tables.
 
 `signoff` is a tool that the project needs; it is installed on the machine and is not part of this repository. It judges the benches against the specification's limits over corners and mismatch, and its last line is its verdict. Only SIGNOFF PASS is signed off. Until then it ends SIGNOFF OPEN, and signoff/pending lists every row and part that is not met or not built yet, with its reason and best figure.
 
