@@ -78,9 +78,10 @@ XLOAD2 outd2 out2 vddd 0 sg13g2_buf_1
 * MEASUREMENT LEVELS
 EHALF half 0 vddc 0 0.5
 ENINE ninety 0 vddc 0 0.9
+ETEN ten 0 vddc 0 0.1
 
 .control
-save vbp vbpc vbnc vbcmp vref vrst vclr rbus out out2 cella cellb rsela rselb half ninety vddc vdda#branch vddc#branch
+save vbp vbpc vbnc vbcmp vref vrst vclr rbus out out2 cella cellb rsela rselb half ninety ten vddc vdda#branch vddc#branch
 op
 let vbp = v(vbp)
 let vbpc = v(vbpc)
@@ -104,6 +105,9 @@ let dvin = v(rbus)-v(vref)
 meas tran tcross when dvin=0 fall=1 td=100n
 meas tran tout when v(out)=v(half) fall=1 td=100n
 let delay_ns = (tout-tcross)*1e9
+meas tran tfall90 when v(out)=v(ninety) fall=1 td=100n
+meas tran tfall10 when v(out)=v(ten) fall=1 td=100n
+let fall_ns = (tfall10-tfall90)*1e9
 meas tran va1 find v(cella) at=100n
 meas tran va2 find v(cella) at=200n
 let slope_mv_ns = (va1-va2)*10
@@ -140,6 +144,6 @@ let power_uw = -ivddc*vsup*1e6
 meas tran iref_max max v(vref) from=10n to=400n
 meas tran iref_min min v(vref) from=10n to=400n
 let vref_pp_mv = (iref_max-iref_min)*1e3
-print delay_ns slope_mv_ns overdrive_mv delay_fast_ns slope_fast_mv_ns rec_a rec_b recovery_ns power_uw vref_pp_mv
+print delay_ns fall_ns slope_mv_ns overdrive_mv delay_fast_ns slope_fast_mv_ns rec_a rec_b recovery_ns power_uw vref_pp_mv
 .endc
 .end

@@ -87,6 +87,9 @@ The cmp bench (``signoff sim signoff/hantic.toml cmp --corner C``) gave:
    * - Delay on the 1x ramp (delay_ns)
      - 7.92 / 8.11 / 7.81 ns
      - 2.90 / 2.91 / 2.97 ns
+   * - OUT fall, 90% to 10% (fall_ns)
+     - 4.45 / 4.08 / 5.14 ns
+     - 0.87 / 0.69 / 1.19 ns
    * - Overdrive at the decision (overdrive_mv)
      - 10.4 / 9.8 / 11.3 mV
      - 3.7 / 3.4 / 4.2 mV
