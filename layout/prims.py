@@ -68,22 +68,21 @@ def label(cell, metal, text, x, y):
     cell.add(gdstk.Label(text, (snap(x), snap(y)), layer=layer, texttype=TEXT_DATATYPE))
 
 
-def contact_column(cell, x, y0, y1):
-    """Contacts centred on x along an Activ span [y0, y1], as the kit's PCells space them."""
+def contact_positions(low, high):
+    """Starts of the contacts along an Activ span [low, high], as the kit's PCells space them."""
     pitch = CONT_SIZE + CONT_SPACE
-    count = max(1, int((y1 - y0 - 2 * CONT_IN_ACTIV + CONT_SPACE) / pitch + 1e-6))
-    first = y0 + CONT_IN_ACTIV + snap((y1 - y0 - 2 * CONT_IN_ACTIV - count * CONT_SIZE - (count - 1) * CONT_SPACE) / 2)
-    for index in range(count):
-        y = first + index * pitch
+    count = max(1, int((high - low - 2 * CONT_IN_ACTIV + CONT_SPACE) / pitch + 1e-6))
+    first = low + CONT_IN_ACTIV + snap((high - low - 2 * CONT_IN_ACTIV - count * CONT_SIZE - (count - 1) * CONT_SPACE) / 2)
+    return [first + index * pitch for index in range(count)]
+
+
+def contact_column(cell, x, y0, y1):
+    for y in contact_positions(y0, y1):
         rect(cell, CONT, x - CONT_SIZE / 2, y, x + CONT_SIZE / 2, y + CONT_SIZE)
 
 
 def contact_row(cell, y, x0, x1):
-    pitch = CONT_SIZE + CONT_SPACE
-    count = max(1, int((x1 - x0 - 2 * CONT_IN_ACTIV + CONT_SPACE) / pitch + 1e-6))
-    first = x0 + CONT_IN_ACTIV + snap((x1 - x0 - 2 * CONT_IN_ACTIV - count * CONT_SIZE - (count - 1) * CONT_SPACE) / 2)
-    for index in range(count):
-        x = first + index * pitch
+    for x in contact_positions(x0, x1):
         rect(cell, CONT, x, y - CONT_SIZE / 2, x + CONT_SIZE, y + CONT_SIZE / 2)
 
 
