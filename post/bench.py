@@ -32,8 +32,8 @@ def vdd():
     return float(value)
 
 
-def waves(name="conv.txt"):
-    return load(run_folder() / name, SIGNALS)
+def waves(name="conv.txt", names=SIGNALS):
+    return load(run_folder() / name, names)
 
 
 def first_rise(signals, name, supply):

@@ -109,3 +109,19 @@ def check_floor(read, slack=1.0):
     if abs(read.code - read.unrounded) > slack:
         raise MeasureError(f"rundown at {read.run_ns:.1f} ns: integer code {read.code} is not the floor of "
                            f"{read.unrounded:.3f} within {slack} count")
+
+
+LOST_BITS = 8
+
+
+def lost_at(waves, vdd, when_ns):
+    """Value of the LOST counter at the given times (ns), from its bridged bits lost7 to lost0."""
+    time, mid = waves["time"], vdd / 2
+    when = np.asarray(when_ns, float) * 1e-9
+    total = np.zeros_like(when, dtype=int)
+    for bit in range(LOST_BITS):
+        name = f"lost{bit}"
+        if name not in waves:
+            raise MeasureError(f"no {name} in the waveform")
+        total += (level_at(time, waves[name], when) > mid).astype(int) << bit
+    return total

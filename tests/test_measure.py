@@ -1,7 +1,9 @@
+import dataclasses
+
 import numpy as np
 import pytest
 
-from post import conversions, linearity, waves
+from post import conversions, linearity, sequence, waves
 from post.waves import MeasureError
 
 VDD = 1.2
@@ -159,3 +161,97 @@ def test_reads_ignore_a_crossing_inside_the_blanking():
     assert np.isnan(read.unrounded)
     with pytest.raises(MeasureError):
         conversions.check_floor(read)
+
+
+# SEQUENCES
+
+def lost_bits(time, steps):
+    """LOST counter bits that step up by one at each given time."""
+    count = np.searchsorted(np.asarray(steps), time, side="right")
+    return {f"lost{bit}": VDD * ((count >> bit) & 1).astype(float) for bit in range(8)}
+
+
+def test_lost_at_reads_the_counter():
+    time = np.arange(0, 100e-9, 10e-12)
+    signals = {"time": time, **lost_bits(time, [10e-9, 20e-9, 30e-9, 40e-9, 50e-9])}
+    assert list(conversions.lost_at(signals, VDD, [5, 25, 60])) == [0, 2, 5]
+
+
+def test_lost_at_fails_without_a_bit():
+    time = np.arange(0, 100e-9, 10e-12)
+    signals = {"time": time, **lost_bits(time, [10e-9])}
+    del signals["lost3"]
+    with pytest.raises(MeasureError, match="lost3"):
+        conversions.lost_at(signals, VDD, [50])
+
+
+def sequence_waves():
+    # a frame at 5.3 ns that LOST takes, then one at 30.3 ns ended by the CLKTS edge at 33 ns
+    # and read as 25.3 counter periods (code 53, 25.0 after the 1.5-cycle latency)
+    signals = rundown_waves(40.0, 90.6, 53, 1, 100.0)
+    time = signals["time"]
+    signals["clkts"] = square(time, np.arange(1e-9, 400e-9, 2e-9))
+    signals["frame"] = square(time, [5.3e-9, 8e-9, 30.3e-9, 32e-9])
+    signals["p"] = square(time, [30.4e-9, 33.05e-9])
+    signals.update(lost_bits(time, [12e-9]))
+    return signals
+
+
+def test_frames_sort_lost_and_converted():
+    first, second = sequence.frames(sequence_waves(), VDD)
+    assert first.lost and first.write is None and first.read is None
+    assert not second.lost and second.read.cell == 1
+    assert second.write.interval_ns == pytest.approx(2.7, abs=1e-3)
+    assert second.read.code == pytest.approx(25.0)
+
+
+def test_frames_fail_when_a_counted_frame_is_also_read():
+    signals = sequence_waves()
+    signals.update(lost_bits(signals["time"], [12e-9, 35e-9]))
+    with pytest.raises(MeasureError, match="rundowns ran"):
+        sequence.frames(signals, VDD)
+
+
+def converted(interval_ns, code):
+    return sequence.Frame(0.0, conversions.Write(0.0, interval_ns, interval_ns, 0.0),
+                          conversions.Read(10.0, 50.0, code, code, 0, False, 60.0))
+
+
+def test_offset_and_wrong_codes():
+    clean = [converted(2.8, 51.5), converted(2.8, 52.0)]
+    line = sequence.offset(clean)
+    assert line == pytest.approx(51.75 - 44.8)
+    assert not sequence.wrong(converted(3.3, 60.0), line)            # 0.25 LSB off
+    assert sequence.wrong(converted(3.3, 57.5), line)                # a late P, 2.25 LSB short
+    assert not sequence.wrong(sequence.Frame(0.0, lost=True), line)
+    assert sequence.wrong(sequence.Frame(0.0), line)                 # neither read nor counted
+    assert sequence.wrong(dataclasses.replace(converted(3.3, 60.0), lost=True), line)
+
+
+def test_offset_fails_without_a_clean_code():
+    with pytest.raises(MeasureError):
+        sequence.offset([])
+    with pytest.raises(MeasureError):
+        sequence.offset([sequence.Frame(0.0)])
+
+
+def test_stop_and_code_must_name_one_edge():
+    assert not sequence.disagrees(89.0, 89.0, 6.2)
+    assert sequence.disagrees(89.0, 93.0, 2.2)                       # STOP from the other edge
+    assert sequence.disagrees(89.0, 89.0, 8.2)                       # one cycle late
+    assert sequence.disagrees(89.0, np.nan, np.nan)                  # no STOP
+
+
+def test_stop_edge_on_a_waveform():
+    signals = sequence_waves()
+    signals["stop"] = square(signals["time"], [39.2e-9, 41.2e-9])
+    first, second = sequence.frames(signals, VDD)
+    by_code, by_stop, latency = sequence.stop_edge(signals, VDD, second, 25.0 - 16 * 2.7)
+    assert by_code == pytest.approx(33.0, abs=0.02) and by_stop == by_code
+    assert latency == pytest.approx(6.2, abs=0.02)
+
+
+def test_finished_drops_a_read_cut_short():
+    cut = conversions.Read(10.0, np.nan, np.nan, 40.0, 0, False, 300.0)
+    done = conversions.Read(200.0, 280.0, 40.0, 40.0, 0, False, 300.0)
+    assert sequence.finished([cut, done]) == [done]
