@@ -19,18 +19,19 @@ def body():
     # ARM RACE
     arm = crossings(signals["time"], signals["arm"], supply / 2, "rise") * 1e9
     print(f"{'frame ns':>9} {'role':>5} {'from ARM ns':>11} {'P':>2} {'lost':>4} {'interval ns':>11} "
-          f"{'cell':>4} {'code':>6} {'error':>6}")
+          f"{'cell':>4} {'code':>6} {'unrounded':>9} {'error':>6}")
     wrong = 0
     for frame, role in zip(found, ROLES):
         if role == "edge":
             continue
-        from_arm = frame.start_ns - sequence.nearest(arm, frame.start_ns)
+        from_arm = frame.start_ns - arm[arm <= frame.start_ns + 2.0][-1]
         interval = frame.write.interval_ns if frame.write else np.nan
         code = frame.read.code if frame.read else np.nan
         cell = frame.read.cell if frame.read else -1
+        unrounded = frame.read.unrounded if frame.read else np.nan
         error = sequence.error_lsb(frame, line) if frame.read else np.nan
         print(f"{frame.start_ns:9.3f} {role:>5} {from_arm:11.3f} {int(frame.write is not None):2d} "
-              f"{int(frame.lost):4d} {interval:11.4f} {cell:4d} {code:6.1f} {error:6.2f}")
+              f"{int(frame.lost):4d} {interval:11.4f} {cell:4d} {code:6.1f} {unrounded:9.3f} {error:6.2f}")
         wrong += sequence.wrong(frame, line)
     print(f"lost_total = {int(sequence.conversions.lost_at(signals, supply, [signals['time'][-1] * 1e9])[0])}")
     print(f"wrong_frames = {wrong}")
