@@ -119,8 +119,8 @@ crossings, which gave RV-1 to RV-8.
      - high
      - The logic gives a STOP strobe a fixed number of counter cycles after
        the edge that ended P, for latching the coarse count.
-     - logic bench (stop latency); frames on both sides of the decision
-       point are listed as open in signoff/pending
+     - logic bench (stop latency); races (stop_edge, a frame 48 ps before
+       and one 42 ps after the decision point at tt)
    * - R-2
      - A frame just before ARM rises is refused by the width generator but
        seen by the logic after ARM, so it is neither converted nor counted;
@@ -130,16 +130,15 @@ crossings, which gave RV-1 to RV-8.
        rose is counted as lost and its conversion is discarded. The width
        generator also latches its enable while FRAME is high, so an ARM edge
        inside the frame's set pulse waits for the next frame.
-     - logic bench (guard); a sweep across ARM's rise on transistors is
-       listed as open in signoff/pending
+     - logic bench (guard); races (arm_race, frames 1 ns before to 3 ns
+       after ARM's rise at tt)
    * - R-3
      - A 16-cycle reset with four charged cells leaves them charged, and the
        first cell selected dumps its residue into VRST.
      - high
      - CLR stays high on all four cells for 256 cycles after reset before
        the first WSEL.
-     - logic bench (256-cycle clear); a reset with four full cells on
-       transistors is listed as open in signoff/pending
+     - logic bench (256-cycle clear); restart (reset_full_cells at tt)
    * - RV-1
      - X moves: it steps 25 mV up as a write begins and then follows the cell
        at 0.086 V/V, so the LSB reads 63.50 to 64.91 ps at the three corners
@@ -173,10 +172,9 @@ crossings, which gave RV-1 to RV-8.
        shows that STOP and the code come from the same decision.
      - medium
      - The benches keep frames 150 ps clear of the falling CLKTS edge, which
-       covers D at every corner (meta prints D). The transistor check of STOP
-       and the code on both sides of the decision point is not built yet and
-       stands in signoff/pending as stop_edge.
-     - meta (D); stop_edge (open)
+       covers D at every corner (meta prints D). The races bench checks STOP
+       and the code together on both sides of the decision point at tt.
+     - meta (D); races (stop_edge)
    * - RV-5
      - The fourth cell of a full-scale burst waits about 650 ns behind three
        rundowns, which no bench exercised.
