@@ -165,7 +165,11 @@ crossings, which gave RV-1 to RV-8.
      - The comparator decides 8 ns after RBUS crosses VREF at tt on a
        1.2 mV/ns ramp, with about 10 mV of overdrive.
      - medium
-     - See the comparator section of the design notes.
+     - A cascoded input pair into two resistor-loaded gain stages and a
+       matched push-pull output. It decides 2.90, 2.91 and 2.97 ns after the
+       crossing at tt, ss_cold and ff_hot with 3.4 to 4.2 mV of overdrive,
+       for 60 uW at tt (design notes, "Comparator too slow on the rundown
+       ramp").
      - conversion_time; the comparator's block bench
    * - RV-4
      - D is 112 ps at ss_cold against a 100 ps budget, and no transistor bench
