@@ -184,7 +184,7 @@ the cell cascode had taken over, which sent X up by 90 mV.
 
 Figures of the charge bench, three intervals into cell 0, unrounded codes,
 no mismatch (`signoff sim signoff/isrc.toml charge --samples 0`, extracted
-blocks, 2026-12-22):
+blocks, commit 1325f46, with the first cut's comparator, 2026-12-22):
 
 ==========  ========  ==========  ================================
 Corner      LSB ps    bend LSB    X less U33, rest / peak in write
@@ -195,9 +195,10 @@ ff_hot      63.02     0.14        0.5 mV / 18.3 mV
 ff_hot_lv   63.74     0.15        0.6 mV / 18.1 mV
 ==========  ========  ==========  ================================
 
-ff_hot_lv is the crossing ff, 85 C, 1.08 V. The loop has 49 dB of gain, a
-unity-gain frequency of 26 MHz and 55 degrees of phase margin at tt (xloop
-bench, schematic).
+ff_hot_lv is the crossing ff, 85 C, 1.08 V, which read 63.62 ps with the new
+comparator in the crossings run. The loop has 49 dB of gain, a unity-gain
+frequency of 26 MHz and 55 degrees of phase margin at tt (xloop bench,
+schematic, commit a62fdd0).
 
 X is held within 1 mV at rest but not through the write: each write still
 starts with a 10 to 18 mV excursion that the 26 MHz loop has not removed by
@@ -212,7 +213,6 @@ blocks (scratch decks, not kept) show it:
   when P falls and the loop is still recovering from it.
 - Without VGW's capacitor and with a smaller Miller capacitor, with and without
   the cancelling capacitor: 58.9 to 66.5 ps.
-
 - Write cascodes of half the width (16 um, half the gate charge): 62.85 ps,
   with X still 10 mV high at the end of the write.
 - A two-step turn-on of cell 0's cascode, its gate first pulled to a
@@ -235,8 +235,8 @@ above the lowest of the other three in all nine CI runs, and the spread reached
 1.16 LSB at ss_cold.
 
 The cellcharge block bench (four cells written 60 ns apart, read from 260 ns in
-order, extracted blocks) reads 0.46, 1.17 and 0.69 LSB at tt over three
-samples, and the high cell is again the first written and read. Traced on
+order, extracted blocks, commit 1325f46) reads 0.46, 1.17 and 0.69 LSB at tt
+over three samples, and the high cell is again the first written and read. Traced on
 sample 2 (scratch decks at tt, not kept):
 
 - With the read order reversed, the first cell read (cell 3) reads 0.6 LSB

@@ -2,10 +2,12 @@
 
 HANTIC is a time-to-charge interval converter for the packet-timestamp unit of an Ethernet switch on IHP SG13G2. It measures the interval between a port's frame-start edge and the 250 MHz timestamp clock with a 62.5 ps LSB, which gives the coarse counter sub-clock precision.
 
-A current I charges one of four cap_cmim storage cells for the length of the interval. The cell is later run down by I/32 while the 500 MHz counter clock is counted, until a comparator sees the cell back at its start level. The LSB is Tcnt × (I/32) / I = 2 ns / 32, so it is set by a current ratio, and neither the capacitor nor the absolute current enters it. Four cells let frames arrive while an earlier one is still being read. Every analog block is hand-written SPICE on sg13_lv devices and the kit's cap_cmim, and the control logic is synthesisable SystemVerilog that runs inside ngspice through d_cosim.
+A current I charges one of four cap_cmim storage cells for the length of the interval. The cell is later run down by I/32 while the 500 MHz counter clock is counted, until a comparator sees the cell back at its start level. The LSB is Tcnt × (I/32) / I = 2 ns / 32, so it is set by a current ratio, and neither the capacitor nor the absolute current enters it. Four cells let frames arrive while an earlier one is still being read. The gain holds only if the 32 units see the same drain voltage as unit 33, which sets the sink, so an amplifier in the current source drives the gate of whichever write cascode conducts and holds their common drain X on unit 33's drain. Every analog block is hand-written SPICE on sg13_lv devices and the kit's cap_cmim, and the control logic is synthesisable SystemVerilog that runs inside ngspice through d_cosim. The current source and the storage array are drawn with gdstk, and every bench simulates their extracted netlists.
 
 ```
   IREF -> [hantic_bias] --VBP,VBPC--> [hantic_isrc] 32 units --X--> write cascodes --+
+                |                      |  amplifier holds X on unit 33's drain  |     |
+                |                      |  --VGW--> gate of the conducting cascode+     |
                 |         --VBNC----->     unit 33 -> NMOS 1:1 --Y--> read cascodes -+
                 |--VREF (quiet)-------------------------------------+                |
                 |--VRST (armed cell only)-------------+             |       [hantic_array]
@@ -19,25 +21,49 @@ A current I charges one of four cap_cmim storage cells for the length of the int
 
 ## Results
 
-Every figure below comes from one run: the clean-clone CI run of commit bda7877 on 2026-12-21 (`bash .ci/run`, which runs `signoff run signoff/hantic.toml`). All are on the schematic (transistors with estimated wire loads), none yet from the model or an extracted layout. Rows with mismatch give the range over three fixed-seed samples at each corner.
+The figures below come from the clean-clone CI run of commit c0ae733 on 2026-12-22 (`bash .ci/run`, which runs `signoff run` on signoff/array.toml, signoff/hantic.toml and signoff/isrc.toml). The run of commit d55430c before it, without the sequence benches, gave the same figures for every other row. Every figure is on transistors, with the current source and the storage array extracted from their drawn layouts and the bias, comparator and width generator on their schematics with estimated wire loads. None comes from a model yet. Rows with mismatch give the range over three fixed-seed samples at each corner.
 
 | Row | Limit | tt | ss_cold | ff_hot | Status |
 |---|---|---|---|---|---|
-| LSB (gain) | 61.25 to 63.75 ps | 63.50 to 63.95 | 63.79 to 64.27 | 64.47 to 64.91 | unmet, pending |
-| Cell spread (cells) | at most 1 LSB | 0.60 to 0.78 | 0.56 to 1.16 | 0.33 to 0.85 | unmet at ss_cold, pending |
-| INL, 2.15 to 5.85 ns (sweep) | at most 1 LSB | 0.021 to 0.026 | | | met |
+| LSB, whole converter (gain) | 61.25 to 63.75 ps | 62.15 to 62.38 | 62.59 to 62.99 | 62.73 to 62.93 | met |
+| LSB, drawn current source (isrc, charge) | 61.25 to 63.75 ps | 62.23 to 62.51 | 62.61 to 63.00 | 62.93 to 63.11 | met |
+| Cell spread (cells, per-cell charge and rundown) | at most 1 LSB | 0.34 to 1.11 | 0.54 to 1.12 | 0.56 to 1.12 | unmet, pending |
+| Cell spread, drawn array (array, cellcharge) | at most 1 LSB | 0.38 to 1.13 | 0.51 to 1.02 | 0.55 to 1.14 | unmet, pending |
+| INL, 2.15 to 5.85 ns (sweep) | at most 1 LSB | 0.10 to 0.17 | | | met |
 | Metastable window (meta) | at most 15 ps | 3e-8 ps | 0.012 ps | 4e-13 ps, extrapolated | met |
-| Decision offset D (meta) | budget 100 ps | 72 ps | 112 ps | 54 ps | over budget at ss_cold |
-| Full-scale conversion (gain) | at most 250 ns | 222.3 to 224.2 | 228.2 to 230.2 | 218.1 to 220.1 | met |
-| Test-mode difference (gain) | at most 1 LSB | 0.01 to 0.17 | 0.21 to 0.59 | 0.04 to 0.25 | met |
-| Analog power at 1 MS/s (power) | at most 0.5 mW | 0.203 mW | | | met |
-| Whole converter, five frames (convert) | at most 2 LSB | 0.46 | 0.86 | 0.86 | met |
+| Decision offset D (meta) | budget 100 ps | 72 ps | 112 ps | 54 ps | over budget at ss_cold, inside the benches' 150 ps keep-out |
+| Full-scale conversion (gain) | at most 250 ns | 224.4 to 226.4 | 230.4 to 232.4 | 218.3 to 220.3 | met |
+| Test-mode difference (gain) | at most 1 LSB | 0.14 to 0.38 | 0.09 to 0.50 | 0.18 to 0.44 | met |
+| Analog power at 1 MS/s (power) | at most 0.5 mW | 0.296 mW | | | met |
+| Whole converter, five frames (convert) | at most 2 LSB | 0.46 | 0.36 | 0.56 | met |
 | Logic outputs unknown after reset (logic) | 0 | 0 | | | met |
-| Single-shot noise, .noise estimate (noise, stretch) | at most 0.4 LSB | 0.119 | 0.114 | 0.125 | met |
+| Single-shot noise, .noise estimate (noise, stretch) | at most 0.4 LSB | 0.112 | 0.109 | 0.118 | met |
+| Droop of the fourth cell of a full-scale burst (hold, own row) | at most 0.25 LSB | 0.109 | 0.106 | 0.086 | met |
+| Phase margin of the X loop (xloop, own row) | at least 45 degrees | 53.8 | 54.9 | 52.8 | met |
+| STOP and code from different decisions (races, stop_edge, own row) | 0 | 0 | | | met |
+| Frames racing ARM with a wrong code (races, arm_race, own row) | 0 | 0 | | | met |
+| Frame after a 16-cycle reset with four full cells (restart, own row) | at most 1 LSB | 0.50 | | | met |
+| Frame after a forced timeout | at most 1 LSB | | | | not built, pending |
 | Model INL, model agreement, logic bench around the model, flow | | | | | not built yet, pending |
 | DNL from code density (model, stretch) | at most 0.2 LSB | | | | not built yet |
 
-The convert bench writes frames of 5.7, 2.3, 3.4 and 4.6 ns into the four cells while cell 0 is still being read, and a fifth of 3.8 ns into cell 0 soon after it is freed and armed again. Its figure is the worst distance of the integer codes from a line of 16 codes/ns with a free offset. At tt the codes were 96.0, 42.5, 60.0, 78.5 and 66.0, with no code before the first frame. The meta window is femtoseconds because the synchroniser regenerates with a time constant of 27 to 98 ps. signoff/pending lists every row and part that is still open, with its reason.
+The current source's own configuration ends SIGNOFF PASS. The converter's and the array's end SIGNOFF OPEN, on the cell spread and on the parts not built yet.
+
+The convert bench writes frames of 5.7, 2.3, 3.4 and 4.6 ns into the four cells while cell 0 is still being read, and a fifth of 3.8 ns into cell 0 soon after it is freed and armed again. Its figure is the worst distance of the integer codes from a line of 16 codes/ns with a free offset. At tt the codes were 98.0, 43.0, 60.5, 80.0 and 67.0, with no code before the first frame. The meta window is femtoseconds because the synchroniser regenerates with a time constant of 27 to 98 ps.
+
+The LSB holds to 1% at every corner, but not for the reason the plan gave. X is held within 1 mV of unit 33's drain at rest, but each write still starts with a 10 to 18 mV excursion that the 25 MHz loop has not removed when P ends, and the remaining gain error rests on how the loop settles. The cells read in the order they were written and read, by 0.6 to 0.8 LSB without mismatch, and mismatch takes the spread past 1 LSB in one sample of three at each corner. doc/notes.rst gives both cases with their trials, doc/crossings.rst the four crossings run outside CI, and signoff/pending every row and part that is still open.
+
+## Area
+
+| Block | Area | How |
+|---|---|---|
+| hantic_isrc | 171.2 x 169.8 um (0.029 mm2) | drawn |
+| hantic_array | 174.0 x 77.3 um (0.013 mm2) | drawn |
+| hantic_bias | 0.037 mm2 of MIM (55 pF) and 2,600 um2 of gate | not drawn |
+| hantic_cmp | 140 um2 of gate, 17 devices | not drawn |
+| hantic_wgen | 112 small devices | not drawn |
+
+The references take most of the area. Their decoupling (VRST 20 pF, VREF 10 pF, VCLR 10 pF) is not yet sized from the kick each line must absorb, which stands in signoff/pending.
 
 ## Running it
 
@@ -49,7 +75,18 @@ The tests, which CI runs (pytest on the measurement code, the Icarus benches of 
 
     make test
 
-The comparator's block bench (delay on two rundown ramps, offset, recovery, power, and the bias voltages) runs alone with `signoff sim signoff/hantic.toml cmp --corner tt`. Its offset spread over 30 copies needs mismatch, so it runs with samples: `signoff sim signoff/hantic.toml cmp_offset --corner tt --samples 2`. `make sizing` rebuilds the gm/ID and inverter delay tables.
+The block benches run without the counter clock and the logic, with P, RUN and the selects from bench sources through kit buffers, so each takes a minute or two:
+
+| Bench | Configuration | What it shows |
+|---|---|---|
+| charge | signoff/isrc.toml | three intervals into cell 0 and run down: LSB, bend, and X against unit 33's drain at rest and through the write |
+| cellcharge | signoff/array.toml | one 4.1 ns interval into each cell, written back to back and read in order: the four codes and their spread |
+| hold | signoff/hantic.toml | four full-scale intervals, the fourth cell read behind three rundowns: its droop |
+| xloop | signoff/hantic.toml | loop gain, unity-gain frequency and phase margin of the X regulation amplifier |
+| cmp | signoff/hantic.toml | the comparator's delay on two rundown ramps, offset, recovery, power, and the bias voltages |
+| cmp_offset | signoff/hantic.toml | the comparator's offset spread over 30 copies (needs `--samples 2` or more) |
+
+Each runs alone with `signoff sim CONFIG BENCH --corner tt`. `make layout` draws the current source and the array into build/layout, and `make layout-plots` renders doc/hantic_isrc.png and doc/hantic_array.png from them. `make -j4 crossings` runs each block's shortest bench at the four crossings of doc/crossings.rst, outside CI. `make sizing` rebuilds the gm/ID and inverter delay tables.
 
 `signoff` is a tool that the project needs; it is installed on the machine and is not part of this repository. It judges the benches against the specification's limits over corners and mismatch, and its last line is its verdict. Only SIGNOFF PASS is signed off. Until then it ends SIGNOFF OPEN, and signoff/pending lists every row and part that is not met or not built yet, with its reason and best figure.
 
@@ -62,57 +99,48 @@ The comparator's block bench (delay on two rundown ramps, offset, recovery, powe
 | benches/ | ngspice decks, the shared whole-converter harness and the logic interface (bridges and kit standard cells) |
 | post/ | measurement code (numpy) that reads what a deck wrote and prints figures |
 | sizing/ | gm/ID and inverter delay tables from ngspice sweeps (`make sizing`) |
-| tests/ | pytest tests of the measurement code, and the Icarus bench of the logic |
-| signoff/ | the configuration, the locked limits (an equal copy), and the pending list |
-| doc/ | the design review table and the design notes |
+| tests/ | pytest tests of the measurement code, and the Icarus benches of the logic |
+| layout/ | one gdstk script a drawn block (hantic_isrc, hantic_array) and their shared primitives |
+| signoff/ | the three configurations, the locked limits (equal copies), and the pending list |
+| crossings/ | the configuration of the four crossings run outside CI |
+| tests/faults/ | the planted faults, each a patch that signoff applies to a copy |
+| doc/ | the design review table, the design notes, the crossings, and the layout plots |
 
 ## Speed
 
-Every transistor bench simulates the whole converter, about 360 transistors in the five blocks and 120 more in the logic interface's 24 kit cells, in ngspice on one thread. The clocks force about 28 time points a nanosecond, and one device evaluation costs about 7 us, so a simulated microsecond costs minutes of CPU.
+Each run is one ngspice thread. signoff runs up to eight at a time on 8 cores, and the three configurations run one after another (array, hantic, isrc), so their longest runs add up in wall time. A whole-converter bench simulates about 360 transistors in the five blocks (the drawn two extracted) and 120 more in the logic interface's 24 kit cells, with the clocks forcing about 28 time points a nanosecond. The block benches have no clocks and no logic.
 
-The gain, cells, sweep and power benches start from a short sequence: an 8 ns reset and a second build of the logic, build/rtl/hantic_ctrl_short.vvp (`make rtl`), whose startup clear lasts 16 cycles instead of 256. The operating point already holds the cells on VCLR, so the product's clear has nothing to do in a bench, and every event comes 512 ns earlier at the same phase of CLKTS. The bias does not move over the time removed. VBP, VBPC, VBNC, VREF and VRST at the first frame agreed within 0.1 uV between the two sequences (0.705986, 0.422242, 0.552643, 0.357942 and 0.357932 V at tt), and none moved by more than 0.03 uV over the first 550 ns of the product sequence. The convert bench keeps the product's reset and 256-cycle clear. It read the same five codes as before (96.0, 42.5, 60.0, 78.5 and 66.0) with the control model now given by the deck, in 411 CPU s for 1.54 us (267 s per us) at commit 5db458d.
+Times per run in the clean-clone CI run of commit c0ae733 on 2026-12-22, from each run folder's timestamps (start of the run to its last file):
 
-We timed each bench once at tt without mismatch, before (commit 1565b93) and after (commit 5db458d) the short start, on 2026-12-22 with `signoff sim signoff/hantic.toml BENCH --corner tt --samples 0 -j 1`, three of our runs at a time on the 8-core machine beside other simulations. CPU time is the user and system time of the whole command (ngspice and the post), taken with `/usr/bin/time`, and wall time was within 3% of it:
+| Configuration | Bench | Runs | Simulated | Time per run | s per simulated us |
+|---|---|---|---|---|---|
+| array | cellcharge | 9 | 1.02 us | 94 to 123 s | 107 |
+| hantic | sweep | 3 | 2.838 us | 1200 to 1242 s | 432 |
+| hantic | gain | 9 | 1.588 us | 719 to 774 s | 468 |
+| hantic | convert | 3 | 1.54 us | 673 to 705 s | 449 |
+| hantic | restart | 1 | 1.625 us | 709 s | 436 |
+| hantic | races | 1 | 1.04 us | 496 s | 477 |
+| hantic | power | 1 | 1.088 us | 467 s | 429 |
+| hantic | cells (cellcharge deck) | 9 | 1.02 us | 80 to 99 s | 85 |
+| hantic | hold | 3 | 1.14 us | 90 to 92 s | 80 |
+| hantic | meta | 3 | 48 short runs | 59 to 67 s | |
+| hantic | noise, xloop, logic | 3, 3, 1 | | under 10 s | |
+| hantic | fault_wgen (meta at three corners) | 3 | | 94 s in all | |
+| isrc | charge | 9 | 0.76 us | 65 to 92 s | 105 |
 
-| Bench | Simulated | CPU s | CPU s per us | Wall time |
-|---|---|---|---|---|
-| gain, before | 2.1 us | 734 | 349 | 12.3 min |
-| gain, after | 1.588 us | 507 | 319 | 8.6 min |
-| cells, before | 1.45 us | 508 | 350 | 8.5 min |
-| cells, after | 0.938 us | 321 | 342 | 5.5 min |
-| sweep, before | 3.35 us | 1133 | 338 | 19.2 min |
-| sweep, after | 2.838 us | 806 | 284 | 13.5 min |
-| power, before | 1.6 us | 470 | 294 | 7.9 min |
-| power, after | 1.088 us | 298 | 274 | 5.0 min |
+The whole CI took 45.6 minutes of wall time and 288 CPU minutes (user and system, from `/usr/bin/time`). The spec checks took 3.5 minutes in array, 38.2 in hantic (and 1.6 for its planted fault) and 2.2 in isrc. That is over the aim of 25 minutes and 160 CPU minutes, and it stands in signoff/pending as ci_time. Most of the CPU time is contention. With eight runs at once a whole-converter microsecond costs 430 to 480 s, and with three at once 270 to 350 s (the runs of commit 5db458d below). The work itself comes to about 185 CPU minutes at the lower rate.
 
-The figures moved by no more than the integration noise of today's time step, which is about 0.015 LSB on one unrounded code (a shifted write landed on another sequence of time points):
+The gain, sweep, power and races benches start from a short sequence: an 8 ns reset and a second build of the logic, build/rtl/hantic_ctrl_short.vvp (`make rtl`), whose start-up clear lasts 16 cycles instead of 256. The operating point already holds the cells on VCLR, so the product's clear has nothing to do in a bench, and every event comes 512 ns earlier at the same phase of CLKTS. VBP, VBPC, VBNC, VREF and VRST at the first frame agreed within 0.1 uV between the two sequences. The convert and restart benches keep the product's reset and 256-cycle clear.
 
-| Figure | Before | After |
-|---|---|---|
-| gain lsb_ps | 63.7541 | 63.7639 |
-| gain pedestal_codes | 6.6185 | 6.6330 |
-| gain testmode_error_lsb | 0.2410 | 0.2314 |
-| gain testmode_difference | 62.5 | 62.5 |
-| gain conversion_ns | 222.238 | 222.237 |
-| cells spread_lsb | 0.3174 | 0.3020 |
-| cells integer_spread_lsb | 0.5 | 0.0 |
-| sweep inl_lsb | 0.0247 | 0.0175 |
-| sweep lsb_ps | 63.7979 | 63.8039 |
-| sweep integer_inl_lsb | 0.1390 | 0.1388 |
-| power analog_mw | 0.2025 | 0.2025 |
-| power logic_mw | 0.008279 | 0.008278 |
+Each bench was timed once at tt without mismatch before (commit 1565b93) and after (commit 5db458d) the short start, on the first cut's circuit, with `signoff sim signoff/hantic.toml BENCH --corner tt --samples 0 -j 1`, three runs at a time. CPU time is the user and system time of the whole command, from `/usr/bin/time`:
 
-The integer spread of the cells changed because cell 3's unrounded code (70.778 before, 70.793 after) lies close to a half-code boundary.
+| Bench | Simulated | CPU s | CPU s per us |
+|---|---|---|---|
+| gain, before | 2.1 us | 734 | 349 |
+| gain, after | 1.588 us | 507 | 319 |
+| sweep, before | 3.35 us | 1133 | 338 |
+| sweep, after | 2.838 us | 806 | 284 |
+| power, before | 1.6 us | 470 | 294 |
+| power, after | 1.088 us | 298 | 274 |
 
-We also tried a looser time step on the gain bench after the change, with `set xtrtol=N` ahead of `run`, against the run above at the trtol of 1 that d_cosim forces. No setting kept the codes within 0.02 LSB and the LSB within 0.05 ps of that run, so the benches keep trtol at 1. Each trial was one run at tt without mismatch, at commit 5db458d with the line added, on 2026-12-22:
-
-| xtrtol | CPU s | lsb_ps | pedestal_codes | Unrounded codes (2.2, 4.0, 5.8 ns; test 2 and 6 ns) | testmode_error_lsb | conversion_ns |
-|---|---|---|---|---|---|---|
-| none (trtol 1) | 507 | 63.7639 | 6.6330 | 41.131, 69.441, 97.589; 35.515, 98.235 | 0.2314 | 222.237 |
-| 2 | 457 | 63.7562 | 6.6817 | 41.184, 69.510, 97.649; 35.532, 98.272 | 0.2390 | 222.239 |
-| 3 | 381 | 63.6821 | 6.6408 | 41.183, 69.542, 97.714; 35.607, 98.326 | 0.1880 | 222.243 |
-| 7 | 313 | 63.5800 | 6.5202 | 41.118, 69.439, 97.739; 35.453, 98.397 | 0.0871 | 222.266 |
-
-At xtrtol 2 the LSB held, but every code rose by 0.02 to 0.07 LSB. At 3 and 7 the LSB fell by 0.08 and 0.18 ps and the test-mode difference became 63.0 codes instead of 62.5.
-
-The earlier CI run, eight runs at a time on 8 cores of a busier machine, ran the whole-converter benches at 580 to 780 s per us, about twice the rates above. The whole CI took 78 minutes of wall time (520 CPU minutes) in that run, and 58 minutes alone in the clean-clone run of commit da1385f. The aim is 30 minutes and the hard limit 120.
+The figures moved by no more than about 0.015 LSB on one unrounded code, which is the integration noise of the time step. A looser time step was tried on the gain bench with `set xtrtol=N` ahead of `run`, against the trtol of 1 that d_cosim forces. At xtrtol 2 the run was 10% faster but every code rose by 0.02 to 0.07 LSB, and at 3 and 7 the LSB fell by 0.08 and 0.18 ps, so the benches keep trtol at 1.
