@@ -148,7 +148,8 @@ crossings, which gave RV-1 to RV-8.
        the conducting write cascode (VGW), the write dummy drains into a diode
        near a cell's level, and VBPC no longer takes the steering charge. X
        is held within 1 mV at rest, but peaks 10 to 18 mV at the start of a
-       write (design notes, "LSB 2% long at tt").
+       write (charge bench at commit 1325f46; design notes, "LSB 2% long at
+       tt").
      - lsb at every corner with samples; charge.lsb_ps on the drawn current
        source; xloop (x_loop_margin); ff_hot_lv in make crossings
    * - RV-2
@@ -157,7 +158,8 @@ crossings, which gave RV-1 to RV-8.
      - high
      - VBPC, which unit 33's cascode takes, is no longer kicked by the
        steering. The first read after an idle start still reads about 0.6 LSB
-       high and the first write about 0.4 LSB; three attempts are recorded in
+       high and the first write about 0.4 LSB (scratch decks of the cellcharge
+       bench at commit 1325f46); three attempts are recorded in
        the design notes and the row stays open.
      - cell_spread at every corner with samples; cellcharge.spread_lsb on the
        drawn array
@@ -168,8 +170,8 @@ crossings, which gave RV-1 to RV-8.
      - A cascoded input pair into two resistor-loaded gain stages and a
        matched push-pull output. It decides 2.90, 2.91 and 2.97 ns after the
        crossing at tt, ss_cold and ff_hot with 3.4 to 4.2 mV of overdrive,
-       for 60 uW at tt (design notes, "Comparator too slow on the rundown
-       ramp").
+       for 60 uW at tt (cmp bench at commit 643c0fd; design notes,
+       "Comparator too slow on the rundown ramp").
      - conversion_time; the comparator's block bench
    * - RV-4
      - D is 112 ps at ss_cold against a 100 ps budget, and no transistor bench
@@ -185,7 +187,8 @@ crossings, which gave RV-1 to RV-8.
      - medium
      - The hold bench writes four 6 ns intervals and reads cell 3 after
        three full-scale rundowns, 684 ns after its write. Its droop is 0.09
-       to 0.11 LSB at the three corners (limit 0.25 LSB), measured on that
+       to 0.11 LSB at the three corners in the CI of commit c0ae733 (limit
+       0.25 LSB), measured on that
        cell in that run as its change from the end of P to RSEL, in codes of
        the run's own rundown slope.
      - hold at every corner
@@ -194,7 +197,8 @@ crossings, which gave RV-1 to RV-8.
        which the layout sets.
      - medium
      - X runs between grounded tracks in both drawn blocks; it extracts to
-       99 fF in the array and 201 fF in the current source. Every bench runs
+       99 fF in the array and 201 fF in the current source (signoff extract
+       at commit 1325f46). Every bench runs
        the extracted blocks.
      - charge.lsb_ps and lsb on the extracted netlists
    * - RV-7

@@ -76,7 +76,9 @@ resistor-loaded stage added more lag than its gain saved (3.7 ns). A short
 third-stage pair (l=0.13u against 0.25u) saved 0.16 ns at ss_cold, because its
 gate-drain capacitance appears multiplied by the gain on C and D.
 
-The cmp bench (``signoff sim signoff/hantic.toml cmp --corner C``) gave:
+The cmp bench (``signoff sim signoff/hantic.toml cmp --corner C``, 2026-12-22)
+gave these figures, the first cut's on the comparator of commit 1565b93 and
+the new ones at commit 643c0fd:
 
 .. list-table::
    :header-rows: 1
@@ -119,14 +121,14 @@ rundown (0.8 mV before). At the decision VREF sat 0.38 mV (0.14 LSB) below
 its level before the connection, against 0.21 mV for the first cut.
 
 The offset spread bench (``signoff sim signoff/hantic.toml cmp_offset
---corner C --samples 2``, 30 copies a sample) read a sigma of 0.88 and 1.03 mV
+--corner C --samples 2``, 30 copies a sample, commit 643c0fd) read a sigma of 0.88 and 1.03 mV
 at tt and 0.78 and 0.95 mV at ss_cold, about 3 mV at 3 sigma. The input pair
 alone gives 2.1 mV at 3 sigma, and the second and third pairs most of the
 rest. With mismatch each copy's offset moves its delay by about 0.85 ns per
 mV. Three samples of the cmp bench at ss_cold (``--samples 3``) gave delays of
 2.06, 3.22 and 4.08 ns.
 
-The noise bench at tt read 115 uV of comparator noise against 193 uV before,
+The noise bench at tt (commit 643c0fd) read 115 uV of comparator noise against 193 uV before,
 and 0.105 LSB in all against 0.119 LSB. It still integrates the comparator up
 to 50 MHz, the band of a 10 ns decision. A scratch trial with the 170 MHz band
 of a 3 ns decision gave 207 uV and 0.122 LSB.
@@ -343,7 +345,8 @@ VGW is PB on XDWN itself, at 0.10 fF.
 We draw XRZ after the kit's rppd PCell with b=0, one square contact in each head
 instead of the contact bar, and EXTBlock over the body and both heads.
 
-Wiring capacitance from ``signoff extract`` (Magic, capacitance only) is mostly
+Wiring capacitance from ``signoff extract`` (Magic, capacitance only, the
+blocks as merged at commit 1325f46) is mostly
 well above the schematics' old estimates. The isrc figures are the total to
 every other net, with the part to VSSA and VDDA in parentheses:
 
@@ -362,3 +365,7 @@ isrc NIN              252.2 fF (196.7 fF)    20 fF
 ====================  =====================  ==========
 
 The end cells' C nodes read 0.16 fF above the inner ones.
+
+The first drawing of the amplifier failed DRC once: TopMetal1 of XCL and XCC
+stood 1.64 um apart, under the kit's TopMetal1 spacing. The gap between the two
+capacitors was widened to 4.4 um, and DRC has been clean since.
