@@ -18,13 +18,12 @@ XMPUC VBP VBPC NBP VDDA sg13_lv_pmos w=1u l=0.13u
 * PMOS CASCODE GATE VBPC
 * Self-cascode replica at the cascodes' current density. The long device runs in triode
 * and its VSD (0.23 V at ss_cold, 0.34 V at ff_hot) is the VSD that the units get.
-* It runs at 20 uA, eight times the unit, because every write steers about 40 fC of
-* cascode gate charge into VBPC; at 2.5 uA that held VBPC 10 to 20 mV high at a frame
-* every 60 ns, and X with it.
+* It runs at 20 uA, eight times the unit, with 3.75 pF, sized when the write cascode gates
+* were steered onto VBPC. They now take VGW, so VBPC biases only unit 33's cascode and the
+* replicas, and both can shrink with the rest of the bias decoupling.
 XMNBC VBPC G1 VSSA VSSA sg13_lv_nmos w=64u l=8u ng=8
 XMPCT NBC VBPC VDDA VDDA sg13_lv_pmos w=24u l=8u ng=4
 XMPCB VBPC VBPC NBC VDDA sg13_lv_pmos w=8u l=0.13u ng=2
-* takes the gate charge of the write cascodes as they are steered
 XCBPC VDDA VBPC cap_cmim w=50u l=50u
 
 * NMOS CASCODE GATE VBNC

@@ -67,10 +67,10 @@ XMO9 NO6 NIN VSSA VSSA sg13_lv_nmos w=11u l=8.7u
 * WRITE DUMMY CASCODE
 * Takes the 80 uA whenever P is low
 XMWD DD GWD X VDDA sg13_lv_pmos w=32u l=0.13u ng=4
-XMDD DD DD VSSA VSSA sg13_lv_nmos w=40u l=0.13u ng=4
+XMDD DD DD VSSA VSSA sg13_lv_nmos w=40u l=0.13u ng=4  $ 0.41 V at 80 uA at tt, near a cell at mid-swing, so X steps less at the handover
 XIWP PB P VDDA VDDA sg13_lv_pmos w=1u l=0.13u
 XIWN PB P VSSA VSSA sg13_lv_nmos w=0.5u l=0.13u
-* driver output swings VBPC..VDDA; the pull-up is kept weak so the dummy lets go after the cell cascode has taken over
+* driver output swings VGW..VDDA; the pull-up is kept weak so the dummy lets go after the cell cascode has taken over
 XDWP GWD PB VDDA VDDA sg13_lv_pmos w=0.6u l=0.13u
 XDWN GWD PB VGW VSSA sg13_lv_nmos w=8u l=0.13u
 
@@ -87,16 +87,16 @@ XDRD GRD RUN VSSA VSSA sg13_lv_nmos w=0.3u l=0.5u
 * X REGULATION AMPLIFIER
 * Holds X on unit 33's drain through whichever write cascode conducts: its output VGW is
 * the low level of every write cascode gate.
-XMAB NAB VBP VDDA VDDA sg13_lv_pmos w=19u l=8u ng=2
-XMABN NAB NAB VSSA VSSA sg13_lv_nmos w=4u l=2u
-XMA5 T1 NAB VSSA VSSA sg13_lv_nmos w=8u l=2u ng=2
-XMA1 O1 U33 T1 VSSA sg13_lv_nmos w=20u l=0.5u ng=4
-XMA2 D2 X T1 VSSA sg13_lv_nmos w=20u l=0.5u ng=4
-XMA3 D2 D2 VDDA VDDA sg13_lv_pmos w=4u l=0.5u
-XMA4 O1 D2 VDDA VDDA sg13_lv_pmos w=4u l=0.5u
-XMA6 VGW O1 VDDA VDDA sg13_lv_pmos w=64u l=0.5u ng=8
-XMA7 VGW NAB VSSA VSSA sg13_lv_nmos w=64u l=2u ng=16
-XCL VGW VSSA cap_cmim w=26u l=26u
-XRZ O1 NZ VSSA rppd w=0.5u l=3u b=0
-XCC NZ VGW cap_cmim w=14u l=14u
+XMAB NAB VBP VDDA VDDA sg13_lv_pmos w=19u l=8u ng=2  $ one unit, 2.5 uA
+XMABN NAB NAB VSSA VSSA sg13_lv_nmos w=4u l=2u  $ diode for the amplifier sinks
+XMA5 T1 NAB VSSA VSSA sg13_lv_nmos w=8u l=2u ng=2  $ 5 uA tail
+XMA1 O1 U33 T1 VSSA sg13_lv_nmos w=20u l=0.5u ng=4  $ 10 um2 each, 1.2 mV of VT spread; X 1 mV off costs 0.06% of unit current
+XMA2 D2 X T1 VSSA sg13_lv_nmos w=20u l=0.5u ng=4  $ short L keeps T1 low, so the pair stays saturated at ss_cold
+XMA3 D2 D2 VDDA VDDA sg13_lv_pmos w=4u l=0.5u  $ mirror load, 2.5 uA
+XMA4 O1 D2 VDDA VDDA sg13_lv_pmos w=4u l=0.5u  $ same VSG as XMA6 at 1/16 of its current, so no systematic offset
+XMA6 VGW O1 VDDA VDDA sg13_lv_pmos w=64u l=0.5u ng=8  $ 40 uA, so VGW reaches 0.27 V at ss_cold and drives the 1 pF fast
+XMA7 VGW NAB VSSA VSSA sg13_lv_nmos w=64u l=2u ng=16  $ 16 units of XMABN, 40 uA
+XCL VGW VSSA cap_cmim w=26u l=26u  $ 1 pF holds the kick of a cascode gate to 34 mV; without it VGW jumped 0.2 V and the dummy let go early
+XRZ O1 NZ VSSA rppd w=0.5u l=3u b=0  $ about 1/gm of XMA6, moves the right-half-plane zero out
+XCC NZ VGW cap_cmim w=14u l=14u  $ 0.3 pF Miller, 25 MHz unity gain and 53 to 55 degrees with X in the loop
 .ends
