@@ -70,26 +70,9 @@ XMWD DD GWD X VDDA sg13_lv_pmos w=32u l=0.13u ng=4
 XMDD DD DD VSSA VSSA sg13_lv_nmos w=40u l=0.13u ng=4  $ 0.41 V at 80 uA at tt, near a cell at mid-swing, so X steps less at the handover
 XIWP PB P VDDA VDDA sg13_lv_pmos w=1u l=0.13u
 XIWN PB P VSSA VSSA sg13_lv_nmos w=0.5u l=0.13u
-* Two stages after PB, the longer first one matched at tt to the NAND and inverter before a cell's
-* pull-down, so the dummy lets go as the cell cascode's gate reaches VGW. Earlier, X rose by 8 mV
-* with both cascodes off; later, it fell by 10 mV with both on.
-XI4P PDD PB VDDA VDDA sg13_lv_pmos w=0.6u l=0.2u
-XI4N PDD PB VSSA VSSA sg13_lv_nmos w=0.3u l=0.2u
-XI2P KB PDD VDDA VDDA sg13_lv_pmos w=2u l=0.13u  $ KB carries XDWN's 8u gate and a long track
-XI2N KB PDD VSSA VSSA sg13_lv_nmos w=1u l=0.13u
 * driver output swings VGW..VDDA; the pull-up is kept weak so the dummy lets go after the cell cascode has taken over
-XDWP GWD KB VDDA VDDA sg13_lv_pmos w=0.6u l=0.13u
-XDWN GWD KB VGW VSSA sg13_lv_nmos w=8u l=0.13u
-
-* WRITE START CHARGE CANCELLER
-* A cell cascode's gate gives about 35 fC to VGW as it falls from VDDA. XKC, a pmos gate on VGW
-* whose channel side KC falls from VDDA at the same instant, takes about as much back, so VGW stays
-* within 3 mV instead of stepping by 30 mV. It adds to the dummy's kick when P falls, outside the write.
-XI1P PD PB VDDA VDDA sg13_lv_pmos w=0.6u l=0.2u  $ sets KC's fall on the cell gate's fall at tt
-XI1N PD PB VSSA VSSA sg13_lv_nmos w=0.3u l=0.2u
-XI3P KC PD VDDA VDDA sg13_lv_pmos w=3u l=0.13u
-XI3N KC PD VSSA VSSA sg13_lv_nmos w=1.5u l=0.13u
-XKC KC VGW KC VDDA sg13_lv_pmos w=12u l=0.5u ng=2  $ inverted while KC is high, off once it is low
+XDWP GWD PB VDDA VDDA sg13_lv_pmos w=0.6u l=0.13u
+XDWN GWD PB VGW VSSA sg13_lv_nmos w=8u l=0.13u
 
 * READ DUMMY CASCODE
 * Feeds the sink from VDDA whenever RUN is low.
@@ -116,19 +99,4 @@ XMA7 VGW NAB VSSA VSSA sg13_lv_nmos w=64u l=2u ng=16  $ 16 units of XMABN, 40 uA
 XCL VGW VSSA cap_cmim w=26u l=26u  $ 1 pF holds the kick of a cascode gate to 34 mV; without it VGW jumped 0.2 V and the dummy let go early
 XRZ O1 NZ VSSA rppd w=0.5u l=3u b=0  $ about 1/gm of XMA6, moves the right-half-plane zero out
 XCC NZ VGW cap_cmim w=14u l=14u  $ 0.3 pF Miller, 25 MHz unity gain and 53 to 55 degrees with X in the loop
-
-* RAMP FEED-FORWARD
-* As the cell rises, the cascode needs about 2.8 mV/ns more VSG (its VSD falls), which the 26 MHz
-* loop follows only a few mV late. X then climbs at about 1 mV/ns, and its 0.7 pF takes 1% of the
-* cell current. A sink of 1.75 amplifier units, steered onto VGW while P is high, moves VGW at
-* about that rate, so the loop only trims the rest. It tracks the unit current, and the MIM of VGW
-* tracks the cell's.
-XFS NFF NAB VSSA VSSA sg13_lv_nmos w=7u l=2u  $ 4.4 uA
-XFN VGW PD NFF VSSA sg13_lv_nmos w=0.5u l=0.13u
-XFD VDDA PB NFF VSSA sg13_lv_nmos w=0.5u l=0.13u  $ keeps XFS saturated between writes
-
-* QUIET REFERENCE
-* A step on X moves the tail T1, and XMA1's 87 fF of gate then pulled U33 (20 kOhm through XMC33)
-* up by 3 to 5 mV at each write start, so the loop held X to the wrong level for a few ns.
-XCU VSSA U33 VSSA VSSA sg13_lv_nmos w=40u l=4u ng=4  $ 2 pF of gate at VGS 0.93 V
 .ends

@@ -35,25 +35,18 @@ UNIT_PITCH_Y = 0.8 + 1.0 + 1.2 + UNIT_W / UNIT_FINGERS + 0.9 + 0.9
 
 # LOGIC ROWS, TRACKS BOTTOM TO TOP
 # VGW, U33, X and Y each run between two grounded tracks.
-LOGIC_TRACKS = ["VSSA", "Y", "VSSA", "VGW", "VSSA", "GRD", "RB", "RUN", "VBNC", "VDDA", "KC", "VSSA", "PD", "VSSA", "PDD",
-                "VSSA", "KB", "VSSA", "PB", "P", "GWD", "VBPC", "NIN", "NA", "NAB", "NFF", "T1", "O1", "D2", "DD", "VSSA", "U33", "VSSA",
-                "X", "VSSA"]
+LOGIC_TRACKS = ["VSSA", "Y", "VSSA", "VGW", "VSSA", "GRD", "RB", "RUN", "VBNC", "VDDA", "PB", "P", "GWD", "VBPC",
+                "NIN", "NA", "NAB", "T1", "O1", "D2", "DD", "VSSA", "U33", "VSSA", "X", "VSSA"]
 LOGIC_PMOS = [
     ("MWD", WRITE_DUMMY_W, 0.13, WRITE_DUMMY_FINGERS, ["X", "DD"] * (WRITE_DUMMY_FINGERS // 2) + ["X"], "GWD"),
     ("MC33", 1.0, 0.13, 1, ["U33", "NIN"], "VBPC"),
-    ("DWP", 0.6, 0.13, 1, ["VDDA", "GWD"], "KB"),
+    ("DWP", 0.6, 0.13, 1, ["VDDA", "GWD"], "PB"),
     ("IWP", 1.0, 0.13, 1, ["VDDA", "PB"], "P"),
     ("IRP", 1.0, 0.13, 1, ["VDDA", "RB"], "RUN"),
     ("DRP", 2.0, 0.13, 1, ["VBNC", "GRD"], "RUN"),
-    ("I4P", 0.6, 0.2, 1, ["VDDA", "PDD"], "PB"),
-    ("I2P", 2.0, 0.13, 1, ["VDDA", "KB"], "PDD"),
-    ("I1P", 0.6, 0.2, 1, ["VDDA", "PD"], "PB"),
-    ("I3P", 3.0, 0.13, 1, ["VDDA", "KC"], "PD"),
 ]
-# XKC sits above XDWN, so its gate reaches the VGW track where that track already runs.
-CANCELLER = [("KC", 12.0, 0.5, 2, ["KC", "KC", "KC"], "VGW")]
-# XDWN and XFN come last, so the VGW track leaves them towards the amplifier without passing any P or RUN
-# gate. XDWN's VGW strip is kept apart from the logic on its left by a grounded column.
+# XDWN comes last, so the VGW track leaves it towards the amplifier without passing any P or RUN gate.
+# Its VGW strip is kept apart from XDRD by a grounded column.
 LOGIC_NMOS = [
     ("MDD", DIODE_W, 0.13, DIODE_FINGERS, ["VSSA", "DD"] * (DIODE_FINGERS // 2) + ["VSSA"], "DD"),
     ("IWN", 0.5, 0.13, 1, ["VSSA", "PB"], "P"),
@@ -62,15 +55,7 @@ LOGIC_NMOS = [
     ("IRN", 0.5, 0.13, 1, ["VSSA", "RB"], "RUN"),
     ("DRN", 1.0, 0.13, 1, ["VBNC", "GRD"], "RB"),
     ("DRD", 0.3, 0.5, 1, ["VSSA", "GRD"], "RUN"),
-    ("I4N", 0.3, 0.2, 1, ["VSSA", "PDD"], "PB"),
-    ("I2N", 1.0, 0.13, 1, ["VSSA", "KB"], "PDD"),
-    ("I1N", 0.3, 0.2, 1, ["VSSA", "PD"], "PB"),
-    ("I3N", 1.5, 0.13, 1, ["VSSA", "KC"], "PD"),
-    ("CU", 40.0, 4.0, 4, ["VSSA", "VSSA", "VSSA", "VSSA", "VSSA"], "U33"),
-    ("FS", 7.0, 2.0, 1, ["VSSA", "NFF"], "NAB"),
-    ("FD", 0.5, 0.13, 1, ["VDDA", "NFF"], "PB"),
-    ("DWN", 8.0, 0.13, 1, ["VGW", "GWD"], "KB"),
-    ("FN", 0.5, 0.13, 1, ["NFF", "VGW"], "PD"),
+    ("DWN", 8.0, 0.13, 1, ["VGW", "GWD"], "PB"),
 ]
 LOGIC_PORTS = ["Y", "VBNC", "RUN", "P", "VBPC", "X", "VGW"]
 
@@ -258,14 +243,12 @@ def build():
     # CASCODE LOGIC
     scope = lambda net: "all"
     track_of = LOGIC_TRACKS.index
-    pmos_end = LOGIC.place(cell, LOGIC_PMOS, LEFT, "pmos", scope, track_of)
-    end = LOGIC.place(cell, LOGIC_NMOS[:-2], LEFT, "nmos", scope, track_of)
+    end = LOGIC.place(cell, LOGIC_PMOS, LEFT, "pmos", scope, track_of)
+    end = max(end, LOGIC.place(cell, LOGIC_NMOS[:-1], LEFT, "nmos", scope, track_of))
 
-    # A grounded Metal1 line keeps XFD's PB gate column off XDWN's VGW strip.
+    # A grounded Metal1 line keeps XDRD's RUN gate column off XDWN's VGW strip.
     LOGIC.rise(cell, end, LOGIC.y_vss, LOGIC.track_y(track_of("VGW") + 1))
-    pmos_end = LOGIC.place(cell, CANCELLER, max(end + Rows.GAP, pmos_end + Rows.GAP), "pmos", scope, track_of)
-    end = LOGIC.place(cell, LOGIC_NMOS[-2:], end + Rows.GAP, "nmos", scope, track_of)
-    end = max(end, pmos_end)
+    end = LOGIC.place(cell, LOGIC_NMOS[-1:], end + Rows.GAP, "nmos", scope, track_of)
     amplifier = build_amplifier(cell, end + 0.5, scope, track_of)
     for index, net in enumerate(LOGIC_TRACKS):
         if net == "VSSA":
