@@ -224,9 +224,54 @@ blocks (scratch decks, not kept) show it:
   rose by 82 mV.
 
 The row is met at the three corners, but the margin rests on the loop's
-settling. Holding X within 2 mV through the write needs the steering itself
-to stop kicking VGW (complementary low-swing drivers for the cell and dummy
-cascodes, or a replica that takes the same charge), which is the next attempt.
+settling.
+
+The seventh attempt started from the charge bench at commit 77bc6a0
+(``signoff sim signoff/isrc.toml charge --corner C --samples 0``, extracted
+blocks). X less U33 read 0.5 mV at rest and +14.7 / -11.1 mV in the write at tt
+(LSB 62.29 ps), +11.8 / -15.6 mV at ss_cold (62.75 ps) and +18.3 / -7.2 mV at
+ff_hot (62.93 ps). The trials below are scratch decks made from those runs,
+unless a commit is named.
+
+- Complementary drivers alone cannot cancel the kick. A gate that rises from
+  VGW takes its charge from its own pull-up rail, so every P edge gives VGW
+  one gate's charge (the cell's as P rises, the dummy's as it falls).
+  Sharing the two gates through a switch first only halves it. A passive
+  canceller on VGW driven from one signal cancels one edge and doubles the
+  other.
+- A bench step through 22 to 28 fF onto VGW, timed on the cell gate's fall,
+  removed the kick: 9 mV peak, left by the handover. X then climbed by about
+  1 mV/ns through the write, because the cascode needs about 2.8 mV/ns more
+  VSG as its VSD falls and the 26 MHz loop lags behind.
+- Adding a bench current of 2.5 to 3.5 uA out of VGW during the write held X
+  within 1.3 to 4 mV after the handover. The handover itself still swung X by
+  -11 and +8 mV, with both cascodes on and then both off for about 50 ps.
+- Current probes showed two more effects. U33 stepped up by 3 to 5 mV at each
+  write start, because the tail T1 follows X and XMA1's 87 fF of gate pulls
+  U33 (20 kOhm through XMC33). The 62.29 ps of tt also rests on X falling
+  through the write, since its 0.7 pF then gives about 2% of charge back to the
+  cell. With X flat the charge slope drops and the LSB reads 63.0 to 63.3 ps,
+  so about 1% of the gain error lies elsewhere and is not traced yet.
+- Transistors for all of it, added as schematic devices to the extracted
+  current source: a 2 pF nmos gate on U33, a pmos gate (12u/0.5u) on VGW whose
+  channel side falls with the cell gate, a steered sink of 1.75 amplifier units
+  onto VGW while P is high, and the dummy driver two inverters after PB. X less
+  U33 read +5.3 / -6.2 mV at tt (1.4 mV at the end, LSB 63.03 ps), +4.8 / -8.6
+  mV at ss_cold (63.30 ps) and +4.6 / -4.6 mV at ff_hot (62.93 ps). What is left
+  is the handover, where the dummy's release must meet the cell gate's fall
+  within about 30 ps, and the charge of the dummy's own 8u pull-down.
+- The same circuit drawn (commit 8c9bf88, ``signoff sim signoff/isrc.toml
+  charge --corner tt --samples 0``, LVS clean with ``signoff extract``) read
+  +2.7 / -19.6 mV and 63.36 ps. The long KB, KC and PD tracks slowed the new
+  inverters by about 0.3 ns, so the dummy let go late and both cascodes
+  conducted together. Stronger inverters and shielded tracks did not recover
+  the timing, and the commit was reverted.
+
+X is not held within 2 mV at any corner. The best figure is +4.6 to +8.6 mV
+peak (the transistor trial above). Timing the dummy against the cell gate
+from two separate inverter chains does not hold across layout or corners. The
+dummy's release should be taken from the cell's own gate driver, or from X
+itself, so that the handover cannot open a gap.
 
 Cell 0 reads high (open)
 ------------------------
