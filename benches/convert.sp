@@ -1,9 +1,10 @@
 convert: frames into all four cells, read back in order, with the review's edge cases
 .include benches/harness.inc
-.include benches/hantic_ctrl.spice
+.include benches/hantic_ctrl_short.spice
 
 * CONTROL LEVELS
-VRSTN rst_n 0 pwl(0 0 40n 0 40.05n {vddd})
+* Short start (8 ns reset, bench build of the logic): every event comes 512 ns before the product sequence
+VRSTN rst_n 0 pwl(0 0 8n 0 8.05n {vddd})
 VHOLD hold 0 0
 VHC1 hcell1 0 0
 VHC0 hcell0 0 0
@@ -17,13 +18,13 @@ VTEST test 0 0
 * of margin for the rundown's length at other corners. Every frame is 300 ps or
 * more clear of a falling CLKTS edge.
 VFRAME frame_src 0 pwl(0 0
-+ 599.3n 0 599.33n {vdd} 609.3n {vdd} 609.33n 0
-+ 662.7n 0 662.73n {vdd} 672.7n {vdd} 672.73n 0
-+ 725.6n 0 725.63n {vdd} 735.6n {vdd} 735.63n 0
-+ 788.4n 0 788.43n {vdd} 798.4n {vdd} 798.43n 0
-+ 905.2n 0 905.23n {vdd} 915.2n {vdd} 915.23n 0)
++ 87.3n 0 87.33n {vdd} 97.3n {vdd} 97.33n 0
++ 150.7n 0 150.73n {vdd} 160.7n {vdd} 160.73n 0
++ 213.6n 0 213.63n {vdd} 223.6n {vdd} 223.63n 0
++ 276.4n 0 276.43n {vdd} 286.4n {vdd} 286.43n 0
++ 393.2n 0 393.23n {vdd} 403.2n {vdd} 403.23n 0)
 
-.tran 200p 1540n
+.tran 200p 985n
 .control
 run
 wrdata conv.txt v(frame) v(clkts) v(clkcnt) v(p) v(taken) v(arm) v(run) v(cmp) v(valid)

@@ -8,16 +8,18 @@ VRSTN rst_n 0 pwl(0 0 8n 0 8.05n {vddd})
 VHOLD hold 0 {vddd}
 VHC1 hcell1 0 0
 VHC0 hcell0 0 0
-VTEST test 0 pwl(0 0 948n 0 948.05n {vddd})
+* TEST rises while the third frame runs down, so the test pair follows its read without an abort
+VTEST test 0 pwl(0 0 549n 0 549.05n {vddd})
 
 * FRAMES
-* 2.2, 4.0 and 5.8 ns, each ended by the CLKTS rise at 97, 349 and 657 ns
+* 2.2, 4.0 and 5.8 ns, each ended by the CLKTS rise at 93, 281 and 525 ns. Each frame comes 12 ns or
+* more after the ARM that follows the previous read, which covers the rundown spread at the corners.
 VFRAME frame_src 0 pwl(0 0
-+ 94.8n 0 94.83n {vdd} 104.8n {vdd} 104.83n 0
-+ 345n 0 345.03n {vdd} 355n {vdd} 355.03n 0
-+ 651.2n 0 651.23n {vdd} 661.2n {vdd} 661.23n 0)
++ 90.8n 0 90.83n {vdd} 100.8n {vdd} 100.83n 0
++ 277n 0 277.03n {vdd} 287n {vdd} 287.03n 0
++ 519.2n 0 519.23n {vdd} 529.2n {vdd} 529.23n 0)
 
-.tran 200p 1588n
+.tran 200p 1225n
 .control
 run
 wrdata conv.txt v(frame) v(clkts) v(clkcnt) v(p) v(taken) v(arm) v(run) v(cmp) v(valid)

@@ -14,13 +14,21 @@ VTEST test 0 0
 * 5.85 ns, ended by the CLKTS rise at 97 ns
 VFRAME frame_src 0 pwl(0 0 91.15n 0 91.18n {vdd} 101.15n {vdd} 101.18n 0)
 
-.tran 200p 1088n
+.tran 200p 500n
 .control
 run
-meas tran idda avg i(VDDA) from=88n to=1088n
-meas tran iddd avg i(VDDD) from=88n to=1088n
-meas tran vdda_v avg v(vdda) from=88n to=1088n
-meas tran vddd_v avg v(vddd) from=88n to=1088n
+* The conversion and the re-arm that follows it are over by 400 ns, and from then on the converter
+* sits armed with the clocks running, which repeats every 4 ns. The supply charge of 88 to 400 ns
+* plus the armed current of 400 to 500 ns for the rest of the 1 us frame gives the same average as
+* simulating the frame to its end.
+meas tran qdda integ i(VDDA) from=88n to=400n
+meas tran qddd integ i(VDDD) from=88n to=400n
+meas tran idda_armed avg i(VDDA) from=400n to=500n
+meas tran iddd_armed avg i(VDDD) from=400n to=500n
+meas tran vdda_v avg v(vdda) from=88n to=500n
+meas tran vddd_v avg v(vddd) from=88n to=500n
+let idda = (qdda + idda_armed*688e-9)/1e-6
+let iddd = (qddd + iddd_armed*688e-9)/1e-6
 let analog_mw = -idda*vdda_v*1e3
 let logic_mw = -iddd*vddd_v*1e3
 print analog_mw logic_mw

@@ -11,19 +11,20 @@ VHC0 hcell0 0 0
 VTEST test 0 0
 
 * FRAMES
-* 2.15 + 0.4625 k ns, each ended by a CLKTS rise at 1 + 4m ns
+* 2.15 + 0.4625 k ns, each ended by a CLKTS rise at 1 + 4m ns and coming 12 ns or more after
+* the ARM that follows the previous read
 VFRAME frame_src 0 pwl(0 0
-+ 94.85n 0 94.88n {vdd} 104.85n {vdd} 104.88n 0
-+ 346.3875n 0 346.4175n {vdd} 356.3875n {vdd} 356.4175n 0
-+ 609.925n 0 609.955n {vdd} 619.925n {vdd} 619.955n 0
-+ 889.4625n 0 889.4925n {vdd} 899.4625n {vdd} 899.4925n 0
-+ 1185n 0 1185.03n {vdd} 1195n {vdd} 1195.03n 0
-+ 1492.5375n 0 1492.5675n {vdd} 1502.5375n {vdd} 1502.5675n 0
-+ 1816.075n 0 1816.105n {vdd} 1826.075n {vdd} 1826.105n 0
-+ 2155.6125n 0 2155.6425n {vdd} 2165.6125n {vdd} 2165.6425n 0
-+ 2511.15n 0 2511.18n {vdd} 2521.15n {vdd} 2521.18n 0)
++ 90.85n 0 90.88n {vdd} 100.85n {vdd} 100.88n 0
++ 274.3875n 0 274.4175n {vdd} 284.3875n {vdd} 284.4175n 0
++ 473.925n 0 473.955n {vdd} 483.925n {vdd} 483.955n 0
++ 689.4625n 0 689.4925n {vdd} 699.4625n {vdd} 699.4925n 0
++ 917n 0 917.03n {vdd} 927n {vdd} 927.03n 0
++ 1160.5375n 0 1160.5675n {vdd} 1170.5375n {vdd} 1170.5675n 0
++ 1420.075n 0 1420.105n {vdd} 1430.075n {vdd} 1430.105n 0
++ 1695.6125n 0 1695.6425n {vdd} 1705.6125n {vdd} 1705.6425n 0
++ 1983.15n 0 1983.18n {vdd} 1993.15n {vdd} 1993.18n 0)
 
-.tran 200p 2838n
+.tran 200p 2220n
 .control
 run
 wrdata conv.txt v(frame) v(clkts) v(clkcnt) v(p) v(taken) v(arm) v(run) v(cmp) v(valid)

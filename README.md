@@ -130,7 +130,7 @@ Times per run in the clean-clone CI run of commit c0ae733 on 2026-12-22, from ea
 
 The whole CI took 45.6 minutes of wall time and 288 CPU minutes (user and system, from `/usr/bin/time`). The spec checks took 3.5 minutes in array, 38.2 in hantic (and 1.6 for its planted fault) and 2.2 in isrc. That is over the aim of 25 minutes and 160 CPU minutes, and it stands in signoff/pending as ci_time. Most of the CPU time is contention. With eight runs at once a whole-converter microsecond costs 430 to 480 s, and with three at once 270 to 350 s (the runs of commit 5db458d below). The work itself comes to about 185 CPU minutes at the lower rate.
 
-The gain, sweep, power and races benches start from a short sequence: an 8 ns reset and a second build of the logic, build/rtl/hantic_ctrl_short.vvp (`make rtl`), whose start-up clear lasts 16 cycles instead of 256. The operating point already holds the cells on VCLR, so the product's clear has nothing to do in a bench, and every event comes 512 ns earlier at the same phase of CLKTS. VBP, VBPC, VBNC, VREF and VRST at the first frame agreed within 0.1 uV between the two sequences. The convert and restart benches keep the product's reset and 256-cycle clear.
+The gain, sweep, convert, power and races benches start from a short sequence: an 8 ns reset and a second build of the logic, build/rtl/hantic_ctrl_short.vvp (`make rtl`), whose start-up clear lasts 16 cycles instead of 256. The operating point already holds the cells on VCLR, so the product's clear has nothing to do in a bench, and every event comes 512 ns earlier at the same phase of CLKTS. VBP, VBPC, VBNC, VREF and VRST at the first frame agreed within 0.1 uV between the two sequences. The restart bench keeps the product's reset and 256-cycle clear, because that sequence is what it checks.
 
 Each bench was timed once at tt without mismatch before (commit 1565b93) and after (commit 5db458d) the short start, on the first cut's circuit, with `signoff sim signoff/hantic.toml BENCH --corner tt --samples 0 -j 1`, three runs at a time. CPU time is the user and system time of the whole command, from `/usr/bin/time`:
 
