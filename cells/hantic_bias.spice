@@ -18,13 +18,13 @@ XMPUC VBP VBPC NBP VDDA sg13_lv_pmos w=1u l=0.13u
 * PMOS CASCODE GATE VBPC
 * Self-cascode replica at the cascodes' current density. The long device runs in triode
 * and its VSD (0.23 V at ss_cold, 0.34 V at ff_hot) is the VSD that the units get.
-* It runs at 20 uA, eight times the unit, with 3.75 pF, sized when the write cascode gates
-* were steered onto VBPC. They now take VGW, so VBPC biases only unit 33's cascode and the
-* replicas, and both can shrink with the rest of the bias decoupling.
-XMNBC VBPC G1 VSSA VSSA sg13_lv_nmos w=64u l=8u ng=8
-XMPCT NBC VBPC VDDA VDDA sg13_lv_pmos w=24u l=8u ng=4
-XMPCB VBPC VBPC NBC VDDA sg13_lv_pmos w=8u l=0.13u ng=2
-XCBPC VDDA VBPC cap_cmim w=50u l=50u
+* One unit of current is enough, because VBPC now drives only unit 33's cascode and the
+* replica gates: under 0.1 fC a write or read, 0.08 mV on the old 3.75 pF.
+XMNBC VBPC G1 VSSA VSSA sg13_lv_nmos w=8u l=8u ng=1
+XMPCT NBC VBPC VDDA VDDA sg13_lv_pmos w=3u l=8u ng=1
+XMPCB VBPC VBPC NBC VDDA sg13_lv_pmos w=1u l=0.13u
+* 1 pF to VDDA keeps a 0.3 fC kick under 0.3 mV, and a mV on VBPC moves the sink by 0.02%
+XCBPC VDDA VBPC cap_cmim w=26u l=26u
 
 * NMOS CASCODE GATE VBNC
 * Self-cascode replica of a read cascode at 2.5 uA; the triode device sets the
@@ -33,12 +33,16 @@ XMPNC NPNC VBP VDDA VDDA sg13_lv_pmos w=19u l=8u ng=2
 XMPNK VBNC VBPC NPNC VDDA sg13_lv_pmos w=1u l=0.13u
 XMNCB VBNC VBNC NNC VSSA sg13_lv_nmos w=2u l=0.5u
 XMNCT NNC VBNC VSSA VSSA sg13_lv_nmos w=0.6u l=4u
+* RUN couples 31 fC in at each read start and 46 fC out at its end (34 fF in the array
+* wiring), 15 and 23 mV here. Kept at 1.9 pF: four times the current moved the cells'
+* spread by 0.01 LSB only, because what VBNC does reaches the code only through Y.
 XCBNC VBNC VSSA cap_cmim w=36u l=36u
 
 * COMPARATOR TAIL BIAS
 * one tail unit of the comparator at 2.5 uA
 XMNCM VBCMP G1 VSSA VSSA sg13_lv_nmos w=8u l=8u ng=1
 XMPCM VBCMP VBCMP VDDA VDDA sg13_lv_pmos w=6u l=1u
+* the tail's drain takes 1 to 3 fC a read, 1.3 mV on 1 pF and recovered before the decision
 XCCMP VDDA VBCMP cap_cmim w=26u l=26u
 
 * VREF AND VRST
@@ -56,10 +60,15 @@ XMNF1 VDDA VGR VREF VSSA sg13_lv_nmos w=20u l=2u ng=2
 XMNS1 VREF G1 VSSA VSSA sg13_lv_nmos w=8u l=8u ng=1
 XMNF2 VDDA VGR VRST VSSA sg13_lv_nmos w=20u l=2u ng=2
 XMNS2 VRST G1 VSSA VSSA sg13_lv_nmos w=8u l=8u ng=1
-* VREF: 10 pF; the comparator's input still kicks it by up to 1 mV peak to peak
+* VREF takes 4 to 7 fC from the comparator as a cell is connected and about 8 fC over the
+* rundown, so 10 pF leaves 0.13 to 0.35 mV at the decision. Kept: 1.5 pF let the kick
+* (2 to 4 mV) decay by the shortest decision, but the rundown current then held VREF 1 mV
+* low, and the cells' spread grew by 0.02 to 0.05 LSB and the bend by 0.03 LSB.
 XCREF1 VREF VSSA cap_cmim w=58u l=58u
 XCREF2 VREF VSSA cap_cmim w=58u l=58u
-* VRST: 20 pF, so a cell 5 mV away moves it by 0.4 mV
+* VRST carries the armed cell and must hold its level at P, which can come at any time.
+* Each CLR edge couples 4.3 fC into it (3.6 fF in the array wiring), so VRST and the cell
+* together need 18 pF to keep that under 0.24 mV, 0.1 LSB at ss_cold.
 XCRST1 VRST VSSA cap_cmim w=58u l=58u
 XCRST2 VRST VSSA cap_cmim w=58u l=58u
 XCRST3 VRST VSSA cap_cmim w=58u l=58u
@@ -77,8 +86,11 @@ XCGC VGC VSSA cap_cmim w=36u l=36u
 * five times the diode at five times its current
 XMNFC VDDA VGC VCLR VSSA sg13_lv_nmos w=100u l=2u ng=10
 XMNSC VCLR G1 VSSA VSSA sg13_lv_nmos w=40u l=8u ng=5
-XCCLR1 VCLR VSSA cap_cmim w=58u l=58u
-XCCLR2 VCLR VSSA cap_cmim w=58u l=58u
+* A freed cell brings 47 fC (26 mV below VREF) and a cell after a timeout 0.65 pC. The
+* follower (375 uS) restores VCLR faster on a small capacitor: 2.4 pF is back within 1.2 mV
+* at the end of a 16-cycle clear (1.9 mV on 10 pF), and 128 ns after a timeout both end
+* 2.1 mV high on the slow tail of VC0.
+XCCLR VCLR VSSA cap_cmim w=40u l=40u
 
 * WIRE ESTIMATES
 CWBP VBP VSSA 50f

@@ -369,3 +369,120 @@ The end cells' C nodes read 0.16 fF above the inner ones.
 The first drawing of the amplifier failed DRC once: TopMetal1 of XCL and XCC
 stood 1.64 um apart, under the kit's TopMetal1 spacing. The gap between the two
 capacitors was widened to 4.4 um, and DRC has been clean since.
+
+Bias decoupling
+---------------
+
+The bias block carried 54.8 pF of MIM (36,556 um2) against 7.2 pF in the four
+cells. We sized each capacitor from the charge its line takes per event and
+from the instant at which the line is used. The charges come from scratch
+copies of the cellcharge run folder at tt (extracted array and current source)
+with a 0 V source between the bias block and each line, integrated over each
+event. The timeout case is the same deck with cell 0 run down for 510 ns, then
+cleared for 128 ns before cell 1 is read.
+
+One LSB of cell voltage is 2.68 mV at tt, 2.44 mV at ss_cold and 2.95 mV at
+ff_hot (swing of the 5.79 ns write in the charge bench over 16 codes/ns). The
+budget for each line is 0.1 LSB, 0.24 mV at ss_cold, at the instant the line is
+used.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Line
+     - Charge per event (tt)
+     - Dip and recovery on the old capacitor
+     - Used at
+     - Now
+   * - VRST
+     - 4.3 fC at every CLR edge of any cell (3.6 fF of CLR to VRST wiring),
+       4 fC at TAKEN's fall, 1.9 fC in the write, under 1 fC to arm a cleared
+       cell
+     - 0.2 to 0.3 mV, recovering with about 290 ns
+     - P, which can come at any time
+     - 20 pF, kept: the armed cell and VRST need 18 pF to hold a CLR edge
+       just before P under 0.24 mV
+   * - VREF
+     - 4 to 7 fC in as a cell is connected (more for a fuller cell), 8 fC out
+       over the rundown
+     - +0.6 mV, then 0.13, 0.25 and 0.35 mV low at the decisions of codes 38,
+       67 and 96
+     - the decision
+     - 10 pF, kept (1.5 pF tried, see below)
+   * - VCLR
+     - 50 fC from a freed cell 26 mV below VREF; cell and RBUS from 39 mV after
+       a timeout
+     - 3.3 mV, still 1.9 mV low at the end of a 16-cycle clear; 38 mV after a
+       timeout, 2.1 mV high at the end of the 64-cycle clear
+     - the end of the clear, and RBUS as the next read starts
+     - 2.4 pF: 6.6 mV, 1.2 mV low at the end of the clear; 75 mV after a
+       timeout, 2.1 mV high at the end
+   * - VBPC
+     - under 0.1 fC a write or read
+     - 0.08 mV
+     - unit 33's cascode, 0.02% of sink current a mV
+     - 1 pF to VDDA and a 2.5 uA replica (was 3.75 pF and 20 uA)
+   * - VBNC
+     - 31 fC in at each read start and 46 fC out at its end (34 fF of RUN to
+       VBNC wiring)
+     - +15 and -23 mV, recovering with about 130 ns, so the next read starts
+       13 mV low
+     - Y through the rundown
+     - 1.9 pF, kept
+   * - VBCMP
+     - 1 to 3 fC a read from the tail's drain
+     - 1.3 mV, recovered by the decision
+     - the decision
+     - 1 pF, kept
+
+The slow tail after a timeout belongs to VC0 (2.4 pF on the 140 kOhm
+resistor), which the follower's gate capacitance disturbs through VGC. Both VC0
+and VGC, and VR0 and VGR on the reference side, are unchanged.
+
+Two trials did not hold:
+
+- VREF at 1.5 pF let the connection kick (2 to 4 mV) decay with 20 ns, but the
+  comparator's rundown current then held VREF 1 mV low at every decision. The
+  pedestal rose by 0.36 codes, the cells' spread grew to 0.709, 0.597 and 0.773
+  LSB (tt, ss_cold, ff_hot), the bend to 0.209 LSB at tt, the noise to 0.1148
+  LSB (0.1121 before) and the integer error of convert to 0.76 LSB (0.46
+  before).
+- VBNC with four times the replica current recovered from the read-end dip by
+  the next read (6.6 mV low instead of 13 mV), but the spread moved only from
+  0.684 to 0.673 LSB in the probe deck, because VBNC reaches the code only
+  through the charge on Y.
+
+Figures without mismatch, before (the bias block of commit 77bc6a0) and after:
+
+=============================  ============================  ============================
+Figure                         Before tt / ss_cold / ff_hot  After tt / ss_cold / ff_hot
+=============================  ============================  ============================
+charge.lsb_ps                  62.29 / 62.75 / 62.93         62.25 / 62.74 / 62.95
+charge.bend_lsb                0.177 / 0.146 / 0.146         0.195 / 0.158 / 0.145
+cellcharge.spread_lsb          0.691 / 0.583 / 0.726         0.669 / 0.579 / 0.738
+hold.droop_lsb (ff_hot)        0.086                         0.088
+convert.error_lsb (tt)         0.46 (unrounded 0.707)        0.86 (unrounded 0.694)
+noise.rms_lsb (tt)             0.1121                        0.1123
+=============================  ============================  ============================
+
+Every unrounded code of convert moved up by 0.05 to 0.08, which took cell 0's
+5.7 ns frame across a half-code (98.0 to 98.5) and so raised the integer error
+by 0.4 LSB, while the unrounded error fell.
+
+VBPC sits 5.6 mV higher at tt (427.8 against 422.2 mV), because the replica's
+short device now matches unit 33's cascode (w=1u) instead of two 4 um fingers.
+
+The block now holds 29,604 um2 of MIM (44.4 pF) and 1,978 um2 of gate, against
+36,556 um2 and 2,595 um2. With 1.5 um around each capacitor, three times the
+gate area for the devices and 816 um2 for the two rppd resistors, the block is
+estimated at 0.040 mm2 (0.050 mm2 before).
+
+The runs (``--samples 0``, NAME given as before and after):
+
+.. code-block:: sh
+
+   signoff sim signoff/isrc.toml charge --corner C --samples 0 --out build/signoff/NAME_charge_C
+   signoff sim signoff/array.toml cellcharge --corner C --samples 0 --out build/signoff/NAME_cellcharge_C
+   signoff sim signoff/hantic.toml hold --corner ff_hot --samples 0 --out build/signoff/NAME_hold_ff_hot
+   signoff sim signoff/hantic.toml convert --corner tt --samples 0 --out build/signoff/NAME_convert_tt
+   signoff sim signoff/hantic.toml noise --corner tt --samples 0 --out build/signoff/NAME_noise_tt
