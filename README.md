@@ -59,7 +59,7 @@ The LSB holds to 1% at every corner, but not for the reason the plan gave. X is 
 |---|---|---|
 | hantic_isrc | 171.2 x 169.8 um (0.029 mm2) | drawn |
 | hantic_array | 174.0 x 77.3 um (0.013 mm2) | drawn |
-| hantic_bias | 0.037 mm2 of MIM (55 pF) and 2,600 um2 of gate | not drawn |
+| hantic_bias | 0.030 mm2 of MIM (44 pF) and 2,000 um2 of gate, about 0.040 mm2 estimated | not drawn |
 | hantic_cmp | 140 um2 of gate, 17 devices | not drawn |
 | hantic_wgen | 112 small devices | not drawn |
 
