@@ -531,3 +531,32 @@ The runs (``--samples 0``, NAME given as before and after):
    signoff sim signoff/hantic.toml hold --corner ff_hot --samples 0 --out build/signoff/NAME_hold_ff_hot
    signoff sim signoff/hantic.toml convert --corner tt --samples 0 --out build/signoff/NAME_convert_tt
    signoff sim signoff/hantic.toml noise --corner tt --samples 0 --out build/signoff/NAME_noise_tt
+
+Shorter whole-converter benches
+-------------------------------
+
+The gain, sweep and convert decks left 70 to 150 ns between the re-arm that
+follows a read and the next frame, and the gain deck raised TEST only after
+its third read, so the test pair began with an abort. Each frame now comes 12
+ns or more after that re-arm, at the same phase of CLKTS, and TEST rises while
+the third frame runs down. convert starts from the short start-up like the
+others, and power adds the supply charge of one conversion and its re-arm
+(88 to 400 ns) to the armed current (400 to 500 ns) over the rest of the 1 us
+frame. Figures of single runs at tt without mismatch, before (CI of c0ae733)
+and after (`signoff sim signoff/hantic.toml BENCH --corner tt --samples 0`, the
+tree of f3d2ece, before the bias decoupling was resized):
+
+=======  ================  ================  =====================
+Bench    Simulated         Figure before     Figure after
+=======  ================  ================  =====================
+gain     1.588 to 1.225 us LSB 62.19 ps      LSB 62.25 ps
+gain                       testmode 0.18     testmode 0.25 LSB
+sweep    2.838 to 2.22 us  INL 0.10 to 0.17  INL 0.085 LSB
+convert  1.54 to 0.985 us  0.46 LSB          0.46 LSB
+power    1.088 to 0.5 us   0.296 mW          0.2955 mW
+=======  ================  ================  =====================
+
+The unrounded codes moved by up to 0.13 LSB, because a cell now rests for a
+different time between its read and its next write. Slower clock edges (100
+ps instead of 30 ps) were tried on a 300 ns copy of the gain run and gave the
+same number of time points, so the edges stay at 30 ps.

@@ -21,7 +21,7 @@ A current I charges one of four cap_cmim storage cells for the length of the int
 
 ## Results
 
-The figures below come from the clean-clone CI run of commit c0ae733 on 2026-12-22 (`bash .ci/run`, which runs `signoff run` on signoff/array.toml, signoff/hantic.toml and signoff/isrc.toml). The run of commit d55430c before it, without the sequence benches, gave the same figures for every other row. Every figure is on transistors, with the current source and the storage array extracted from their drawn layouts and the bias, comparator and width generator on their schematics with estimated wire loads. None comes from a model yet. Rows with mismatch give the range over three fixed-seed samples at each corner.
+The figures below come from the clean-clone CI run of commit c0ae733 on 2026-12-22, before the bias decoupling was resized (2a28a2c) and the whole-converter benches were shortened (f3d2ece); the design notes give the tt figures of both changes, and the table is redone from the next clean-clone CI (`bash .ci/run`, which runs `signoff run` on signoff/array.toml, signoff/hantic.toml and signoff/isrc.toml). The run of commit d55430c before it, without the sequence benches, gave the same figures for every other row. Every figure is on transistors, with the current source and the storage array extracted from their drawn layouts and the bias, comparator and width generator on their schematics with estimated wire loads. None comes from a model yet. Rows with mismatch give the range over three fixed-seed samples at each corner.
 
 | Row | Limit | tt | ss_cold | ff_hot | Status |
 |---|---|---|---|---|---|
@@ -108,7 +108,7 @@ Each runs alone with `signoff sim CONFIG BENCH --corner tt`. `make layout` draws
 
 ## Speed
 
-Each run is one ngspice thread. signoff runs up to eight at a time on 8 cores, and the three configurations run one after another (array, hantic, isrc), so their longest runs add up in wall time. A whole-converter bench simulates about 360 transistors in the five blocks (the drawn two extracted) and 120 more in the logic interface's 24 kit cells, with the clocks forcing about 28 time points a nanosecond. The block benches have no clocks and no logic.
+Each run is one ngspice thread. `make signoff` lets signoff run four at a time (SIGNOFF_JOBS, at most the number of cores); the table below is from a run with eight at a time, before the decks were shortened in f3d2ece, and the three configurations run one after another (array, hantic, isrc), so their longest runs add up in wall time. A whole-converter bench simulates about 360 transistors in the five blocks (the drawn two extracted) and 120 more in the logic interface's 24 kit cells, with the clocks forcing about 28 time points a nanosecond. The block benches have no clocks and no logic.
 
 Times per run in the clean-clone CI run of commit c0ae733 on 2026-12-22, from each run folder's timestamps (start of the run to its last file):
 
