@@ -542,9 +542,11 @@ ns or more after that re-arm, at the same phase of CLKTS, and TEST rises while
 the third frame runs down. convert starts from the short start-up like the
 others, and power adds the supply charge of one conversion and its re-arm
 (88 to 400 ns) to the armed current (400 to 500 ns) over the rest of the 1 us
-frame. Figures of single runs at tt without mismatch, before (CI of c0ae733)
-and after (`signoff sim signoff/hantic.toml BENCH --corner tt --samples 0`, the
-tree of f3d2ece, before the bias decoupling was resized):
+frame. Figures at tt: after, single runs without mismatch
+(`signoff sim signoff/hantic.toml BENCH --corner tt --samples 0`, the tree of
+f3d2ece, before the bias decoupling was resized); before, the same command on
+77bc6a0 for gain, and the CI of c0ae733 for the others (sweep over its three
+mismatch samples).
 
 =======  ================  ================  =====================
 Bench    Simulated         Figure before     Figure after
