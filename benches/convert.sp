@@ -24,7 +24,8 @@ VFRAME frame_src 0 pwl(0 0
 + 276.4n 0 276.43n {vdd} 286.4n {vdd} 286.43n 0
 + 393.2n 0 393.23n {vdd} 403.2n {vdd} 403.23n 0)
 
-.tran 200p 985n
+* the run ends 30 ns after the last VALID, which comes at 1005 ns at ss_cold, the slowest corner
+.tran 200p 1035n
 .control
 run
 wrdata conv.txt v(frame) v(clkts) v(clkcnt) v(p) v(taken) v(arm) v(run) v(cmp) v(valid)

@@ -9,17 +9,18 @@ VHOLD hold 0 {vddd}
 VHC1 hcell1 0 0
 VHC0 hcell0 0 0
 * TEST rises while the third frame runs down, so the test pair follows its read without an abort
-VTEST test 0 pwl(0 0 549n 0 549.05n {vddd})
+VTEST test 0 pwl(0 0 565n 0 565.05n {vddd})
 
 * FRAMES
-* 2.2, 4.0 and 5.8 ns, each ended by the CLKTS rise at 93, 281 and 525 ns. Each frame comes 12 ns or
-* more after the ARM that follows the previous read, which covers the rundown spread at the corners.
+* 2.2, 4.0 and 5.8 ns, each ended by the CLKTS rise at 93, 289 and 541 ns. Each frame comes 11.6 ns or
+* more after the ARM that follows the previous read at every corner (ARM comes 8 ns later at
+* ss_cold than at tt), and the run ends 33 ns after the last VALID, at 1237 ns at ss_cold.
 VFRAME frame_src 0 pwl(0 0
 + 90.8n 0 90.83n {vdd} 100.8n {vdd} 100.83n 0
-+ 277n 0 277.03n {vdd} 287n {vdd} 287.03n 0
-+ 519.2n 0 519.23n {vdd} 529.2n {vdd} 529.23n 0)
++ 285n 0 285.03n {vdd} 295n {vdd} 295.03n 0
++ 535.2n 0 535.23n {vdd} 545.2n {vdd} 545.23n 0)
 
-.tran 200p 1225n
+.tran 200p 1270n
 .control
 run
 wrdata conv.txt v(frame) v(clkts) v(clkcnt) v(p) v(taken) v(arm) v(run) v(cmp) v(valid)

@@ -11,7 +11,7 @@ VHC0 hcell0 0 0
 VTEST test 0 0
 
 * FRAMES
-* 2.15 + 0.4625 k ns, each ended by a CLKTS rise at 1 + 4m ns and coming 12 ns or more after
+* 2.15 + 0.4625 k ns, each ended by a CLKTS rise at 1 + 4m ns and coming 11.6 ns or more after
 * the ARM that follows the previous read
 VFRAME frame_src 0 pwl(0 0
 + 90.85n 0 90.88n {vdd} 100.85n {vdd} 100.88n 0
