@@ -52,9 +52,10 @@ crossings, which gave RV-1 to RV-8.
      - high
      - VCLR takes the charge of freed cells and of RBUS. VRST holds only the
        armed cell, which settles on it for 16 cycles before ARM. A cell is
-       cleared for 64 cycles after a timeout.
-     - convert (a frame just after cell 0 is freed and armed again); a frame
-       after a forced timeout is listed as open in signoff/pending
+       cleared for 64 cycles after a timeout, and a run ends as a timeout at
+       count 127, so that the sink mirror is not left in triode for long.
+     - convert (a frame just after cell 0 is freed and armed again); timeout
+       (convert_timeout, a frame after a read timed out with CMP held high)
    * - DR-5
      - The write handshake reads a stale TAKEN, so a blank cell is marked
        full after every frame; write-done can fire while P is high; the

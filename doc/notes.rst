@@ -562,3 +562,73 @@ The unrounded codes moved by up to 0.13 LSB, because a cell now rests for a
 different time between its read and its next write. Slower clock edges (100
 ps instead of 30 ps) were tried on a 300 ns copy of the gain run and gave the
 same number of time points, so the edges stay at 30 ps.
+
+Benches ending before their last read at ss_cold
+------------------------------------------------
+
+The clean-clone CI of 828fde1 failed because two of the shortened decks ended
+too early at ss_cold. In gain the last rundown began at 1015.4 ns and had not
+ended when the run stopped at 1225 ns, and in convert the last rundown began
+at 859.4 ns against an end at 985 ns. The decks had been timed at tt, and every
+read ends 8 ns later at ss_cold, where ARM also comes 8 ns later, so two gain
+frames came only 4 to 6 ns after their ARM.
+
+Fix (9f841ad): the second and third gain frames come 8 and 16 ns later (CLKTS
+rises at 93, 289 and 541 ns), TEST rises at 565 ns, and each deck runs about 30
+ns past its last VALID at ss_cold (gain 1.27 us, last VALID at 1237 ns; convert
+1.035 us, last VALID at 1005 ns). Runs: `signoff sim signoff/hantic.toml gain
+--corner ss_cold` (three samples, LSB 62.75 to 62.92 ps, testmode 0.26 to 0.43
+LSB, conversion 232.4 ns) and `signoff sim signoff/hantic.toml convert --corner
+ss_cold --samples 0` (0.34 LSB, unrounded 0.45).
+
+Sink mirror memory after a timeout
+----------------------------------
+
+The timeout bench holds CMP high through one read of the held cell, as a
+comparator that never trips would, and then checks a 2.2 ns frame into the same
+cell against a 2.2 ns frame before the timeout. With the counter running to 255
+(510 ns) the checked code came 2.0 LSB low at tt (unrounded 2.11) and 1.5 LSB
+low at ss_cold (1.63), while the cell itself was back on VRST within 0.1 mV
+before its ARM.
+
+The cause is in the sink mirror of hantic_isrc. Once the cell falls below about
+0.3 V the read cascode leaves saturation and Y follows the cell down, to 26 mV
+at the end of the run. The mirror's output strings then sit in triode and draw
+charge from the shared gate NIN, which fell 11.6 mV. When RUN fell the strings
+gave the charge back and NIN overshot its rest level by 6.1 mV. NIN carries the
+gates of 18 long devices (1,720 um2) and is driven only by unit 33's diode
+loop, so the overshoot decays with about 270 ns, and at the checked read 200 ns later it was
+still 2.9 mV high. The rundown ran 5% fast.
+
+Two sizes of a floor clamp on RBUS (an NMOS follower from VDDA with its gate on
+VBNC) were tried and not kept:
+
+- w=1u l=1u held the cell at 0.19 V and Y at 0.16 V, and the error fell to
+  0.36, 0.37 and 0.71 LSB unrounded (tt, ss_cold, ff_hot). At ff_hot, though,
+  the trip point sits only 0.11 V above the clamp level, and the clamp's
+  subthreshold current near the trip raised the pedestal from 4.49 to 7.71
+  codes and the LSB from 62.89 to 63.55 ps.
+- w=0.5u l=4u cost 0.12 ps of LSB and 0.68 codes of pedestal at ff_hot, but
+  held the cell only at 0.09 V, and the error was 1.15 and 1.47 LSB unrounded
+  at tt and ff_hot.
+
+The window between Y in a read (0.21 V) and the trip point (0.33 to 0.36 V) is
+one or two decades of a follower's current, too little for a clamp that both
+holds and does not leak.
+
+Fix: the logic ends a run as a timeout at count 127 instead of 255 (TIMEOUT =
+128 cycles). Full scale is about 110 counts at the slowest corner. The cell now
+runs below its start level for at most about 180 ns instead of 430 ns. In a
+scratch run at tt that released CMP at 555 ns, where the shorter timeout ends
+the run, Y stayed above 0.14 V and NIN moved by under 1.2 mV. Figures of the timeout bench
+(`signoff sim signoff/hantic.toml timeout --corner C`, with 128 cycles):
+
+=========  =============  ===============  ==================  =============
+Corner     Integer error  Unrounded error  Cell at run's end   VCLR dip
+=========  =============  ===============  ==================  =============
+tt         0.0 LSB        0.23 LSB         0.164 V             30.3 mV
+ss_cold    0.5 LSB        0.21 LSB         0.200 V             26.3 mV
+ff_hot     0.5 LSB        0.39 LSB         0.137 V             30.7 mV
+=========  =============  ===============  ==================  =============
+
+The bench also shrinks from 1.185 to 0.885 us. CI runs it at tt only.

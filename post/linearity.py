@@ -45,6 +45,14 @@ def fixed_slope_error_lsb(intervals_ns, codes, slope=1e3 / LSB_PS):
     return float(np.max(np.abs(residual - residual.mean())))
 
 
+def repeat_error_lsb(first_ns, first_code, second_ns, second_code, slope=1e3 / LSB_PS):
+    """Distance of a later conversion from an earlier one, with their interval difference taken out at the ideal slope."""
+    values = np.array([first_ns, first_code, second_ns, second_code], float)
+    if not np.all(np.isfinite(values)):
+        raise MeasureError(f"a repeated conversion needs two intervals and two codes, got {values.tolist()}")
+    return float(abs((second_code - first_code) - slope * (second_ns - first_ns)))
+
+
 def spread_lsb(codes):
     """Largest less smallest of a set of codes."""
     codes = np.asarray(codes, float)

@@ -1,6 +1,6 @@
 import numpy as np
 
-from post import bench, conversions, sequence
+from post import bench, conversions, linearity, sequence
 from post.waves import crossings, level_at
 
 NAMES = bench.SIGNALS + ["rst_n", "vclr"]
@@ -44,12 +44,11 @@ def body():
 
     rows = [(writes[0], reference), (writes[-1], checked)]
     bench.table(rows)
-    shift = [read.code - sequence.SLOPE * write.interval_ns for write, read in rows]
     print(f"reference_code = {reference.code:.1f}")
     print(f"checked_code = {checked.code:.1f}")
+    first, last = writes[0].interval_ns, writes[-1].interval_ns
     print(f"reset_unrounded_error_lsb = "
-          f"{abs((checked.unrounded - reference.unrounded) - sequence.SLOPE * (writes[-1].interval_ns - writes[0].interval_ns)):.4f}")
-    print(f"reset_error_lsb = {abs(shift[1] - shift[0]):.4f}")
-
+          f"{linearity.repeat_error_lsb(first, reference.unrounded, last, checked.unrounded):.4f}")
+    print(f"reset_error_lsb = {linearity.repeat_error_lsb(first, reference.code, last, checked.code):.4f}")
 
 bench.main(body)

@@ -24,6 +24,7 @@ module hantic_ctrl #(
   parameter int IGNORE        = 4,    // CMP ignored this long after RUN
   parameter int CLEAR         = 16,
   parameter int CLEAR_TIMEOUT = 64,
+  parameter int TIMEOUT       = 128,  // counter cycles before a run without CMP low ends
   parameter int STARTUP       = 256,  // clear of all cells after reset
   parameter int TEST_LAUNCH   = 4     // cycles from ARM to TSTART in test mode
 ) (
@@ -160,7 +161,7 @@ module hantic_ctrl #(
   wire [4:0] oldest      = queue[head];
   wire       pop_now     = rstate == R_IDLE && used != '0;
   wire       cmp_low     = count >= IGNORE + 1 && !cmp_h;
-  wire       end_now     = rstate == R_RUN && (cmp_low || count == 8'd255);
+  wire       end_now     = rstate == R_RUN && (cmp_low || count == 8'(TIMEOUT - 1));
   wire       timeout_now = end_now && !cmp_low;
   wire       free_now    = rstate == R_CLEAR && rtimer == '0;
   wire       clear_now   = end_now || (pop_now && oldest[2]);

@@ -95,6 +95,21 @@ def test_spread_in_both_orders(codes):
     assert linearity.spread_lsb(codes) == pytest.approx(1.2)
 
 
+def test_repeat_error_takes_out_the_interval_difference():
+    # 0.05 ns longer the second time is 0.8 codes at 16 codes/ns, so 41.3 to 42.6 is 0.5 LSB off
+    assert linearity.repeat_error_lsb(2.2, 41.3, 2.25, 42.6) == pytest.approx(0.5)
+    # the same pair in the other order
+    assert linearity.repeat_error_lsb(2.25, 42.6, 2.2, 41.3) == pytest.approx(0.5)
+    # intervals swapped against their codes: the difference adds instead of cancelling
+    assert linearity.repeat_error_lsb(2.25, 41.3, 2.2, 42.6) == pytest.approx(2.1)
+
+
+@pytest.mark.parametrize("value", [np.nan, np.inf])
+def test_repeat_error_fails_on_a_missing_code(value):
+    with pytest.raises(MeasureError, match="repeated conversion"):
+        linearity.repeat_error_lsb(2.2, 41.3, 2.2, value)
+
+
 def test_testmode_error_has_its_sign_and_order():
     intervals = [2.2, 4.0, 5.8]
     codes = staircase(62.5, 2, intervals)

@@ -23,7 +23,7 @@ The code is {count[7:0], half}. With tc the time from the CLKCNT edge that launc
 
     code = floor(2 tc) + 3,   so   (code - 3)/2 <= tc < (code - 2)/2
 
-The fixed latency is 1.5 cycles (3 half codes). Both CLKCNT and CMP pass one sg13g2_buf_1 inside hantic_logic, so tc can be taken from the crossings at the pins. The RUN pin itself moves about 0.2 ns after its clock edge (100 ps of d_cosim delay, the bridge and a sg13g2_buf_2). A run that reaches count 255 gives code 511 with TIMEOUT high.
+The fixed latency is 1.5 cycles (3 half codes). Both CLKCNT and CMP pass one sg13g2_buf_1 inside hantic_logic, so tc can be taken from the crossings at the pins. The RUN pin itself moves about 0.2 ns after its clock edge (100 ps of d_cosim delay, the bridge and a sg13g2_buf_2). A run that reaches count 127 (TIMEOUT less one) gives code 511 with TIMEOUT high. Full scale is about 110 counts at the slowest corner, and a run held longer lets the sink pull the cell towards ground, which the sink mirror remembers for several hundred ns.
 
 | Event | Timing |
 |---|---|
