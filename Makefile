@@ -18,9 +18,9 @@ test: pytest logic-test signoff
 pytest:
 	$(PYTHON) -m pytest -q tests
 
-# Four runs at a time at most. With eight at once on 8 cores a whole-converter microsecond
-# cost 430 to 480 CPU s against 270 to 350 with three, and CI is held to its CPU time.
-SIGNOFF_JOBS ?= $(shell n=$$(nproc); [ $$n -gt 4 ] && n=4; echo $$n)
+# Three runs at a time at most. With four at once a run of the power bench at tt cost 202 CPU s
+# against 182 s with two or three, and CI is held to its CPU time.
+SIGNOFF_JOBS ?= $(shell n=$$(nproc); [ $$n -gt 3 ] && n=3; echo $$n)
 
 signoff: rtl layout
 	@set -e; for config in $(CONFIGS); do signoff run $$config -j $(SIGNOFF_JOBS); done

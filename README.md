@@ -63,7 +63,7 @@ The LSB holds to 1% at every corner, but not for the reason the plan gave. X is 
 | hantic_cmp | 140 um2 of gate, 17 devices | not drawn |
 | hantic_wgen | 112 small devices | not drawn |
 
-The references take most of the area. Their decoupling (VRST 20 pF, VREF 10 pF, VCLR 10 pF) is not yet sized from the kick each line must absorb, which stands in signoff/pending.
+The references take most of the area. Their decoupling (VRST 20 pF, VREF 10 pF, VCLR 2.4 pF, VBNC 1.9 pF, VBPC 1 pF) is sized from the charge each line takes per event and the instant at which it is used, in the design notes under "Bias decoupling".
 
 ## Running it
 
