@@ -18,9 +18,9 @@ test: pytest logic-test signoff
 pytest:
 	$(PYTHON) -m pytest -q tests
 
-# Three runs at a time at most. With four at once a run of the power bench at tt cost 202 CPU s
-# against 182 s with two or three, and CI is held to its CPU time.
-SIGNOFF_JOBS ?= $(shell n=$$(nproc); [ $$n -gt 3 ] && n=3; echo $$n)
+# Four runs at a time at most. The clean-clone CIs of 366fbd4 (four at once) and e5f846a (three)
+# took the same 201 CPU minutes, and four finished in 56 minutes against 70.
+SIGNOFF_JOBS ?= $(shell n=$$(nproc); [ $$n -gt 4 ] && n=4; echo $$n)
 
 signoff: rtl layout
 	@set -e; for config in $(CONFIGS); do signoff run $$config -j $(SIGNOFF_JOBS); done

@@ -21,37 +21,37 @@ A current I charges one of four cap_cmim storage cells for the length of the int
 
 ## Results
 
-The figures below come from the clean-clone CI run of commit c0ae733 on 2026-12-22, before the bias decoupling was resized (2a28a2c) and the whole-converter benches were shortened (f3d2ece); the design notes give the tt figures of both changes, and the table is redone from the next clean-clone CI (`bash .ci/run`, which runs `signoff run` on signoff/array.toml, signoff/hantic.toml and signoff/isrc.toml). The run of commit d55430c before it, without the sequence benches, gave the same figures for every other row. Every figure is on transistors, with the current source and the storage array extracted from their drawn layouts and the bias, comparator and width generator on their schematics with estimated wire loads. None comes from a model yet. Rows with mismatch give the range over three fixed-seed samples at each corner.
+The figures below come from the clean-clone CI run of commit 366fbd4 on 2026-12-22 (`bash .ci/run`, which runs `signoff run` on signoff/array.toml, signoff/hantic.toml and signoff/isrc.toml). Commit e5f846a after it changed only how many runs signoff makes at once (three), and its own clean-clone CI gave the times under Speed; the next commit sets it back to four. Every figure is on transistors, with the current source and the storage array extracted from their drawn layouts and the bias, comparator and width generator on their schematics with estimated wire loads. None comes from a model yet. Rows with mismatch give the range over three fixed-seed samples at each corner.
 
 | Row | Limit | tt | ss_cold | ff_hot | Status |
 |---|---|---|---|---|---|
-| LSB, whole converter (gain) | 61.25 to 63.75 ps | 62.15 to 62.38 | 62.59 to 62.99 | 62.73 to 62.93 | met |
-| LSB, drawn current source (isrc, charge) | 61.25 to 63.75 ps | 62.23 to 62.51 | 62.61 to 63.00 | 62.93 to 63.11 | met |
-| Cell spread (cells, per-cell charge and rundown) | at most 1 LSB | 0.34 to 1.11 | 0.54 to 1.12 | 0.56 to 1.12 | unmet, pending |
-| Cell spread, drawn array (array, cellcharge) | at most 1 LSB | 0.38 to 1.13 | 0.51 to 1.02 | 0.55 to 1.14 | unmet, pending |
-| INL, 2.15 to 5.85 ns (sweep) | at most 1 LSB | 0.10 to 0.17 | | | met |
+| LSB, whole converter (gain) | 61.25 to 63.75 ps | 62.00 to 62.26 | 62.75 to 62.92 | 62.74 to 62.84 | met |
+| LSB, drawn current source (isrc, charge) | 61.25 to 63.75 ps | 62.00 to 62.33 | 62.63 to 62.85 | 62.81 to 62.87 | met |
+| Cell spread (cells, per-cell charge and rundown) | at most 1 LSB | 0.38 to 0.83 | 0.61 to 1.10 | 0.43 to 0.77 | unmet, pending |
+| Cell spread, drawn array (array, cellcharge) | at most 1 LSB | 0.40 to 0.72 | 0.56 to 1.19 | 0.45 to 0.77 | unmet, pending |
+| INL, 2.15 to 5.85 ns (sweep) | at most 1 LSB | 0.07 to 0.11 | | | met |
 | Metastable window (meta) | at most 15 ps | 3e-8 ps | 0.012 ps | 4e-13 ps, extrapolated | met |
 | Decision offset D (meta) | budget 100 ps | 72 ps | 112 ps | 54 ps | over budget at ss_cold, inside the benches' 150 ps keep-out |
-| Full-scale conversion (gain) | at most 250 ns | 224.4 to 226.4 | 230.4 to 232.4 | 218.3 to 220.3 | met |
-| Test-mode difference (gain) | at most 1 LSB | 0.14 to 0.38 | 0.09 to 0.50 | 0.18 to 0.44 | met |
-| Analog power at 1 MS/s (power) | at most 0.5 mW | 0.296 mW | | | met |
-| Whole converter, five frames (convert) | at most 2 LSB | 0.46 | 0.36 | 0.56 | met |
+| Full-scale conversion (gain) | at most 250 ns | 226.4 | 232.3 to 232.4 | 220.3 | met |
+| Test-mode difference (gain) | at most 1 LSB | 0.02 to 0.25 | 0.26 to 0.43 | 0.16 to 0.32 | met |
+| Analog power at 1 MS/s (power) | at most 0.5 mW | 0.274 mW | | | met |
+| Whole converter, five frames (convert) | at most 2 LSB | 0.86 | 0.34 | 0.46 | met |
 | Logic outputs unknown after reset (logic) | 0 | 0 | | | met |
-| Single-shot noise, .noise estimate (noise, stretch) | at most 0.4 LSB | 0.112 | 0.109 | 0.118 | met |
-| Droop of the fourth cell of a full-scale burst (hold, own row) | at most 0.25 LSB | 0.109 | 0.106 | 0.086 | met |
-| Phase margin of the X loop (xloop, own row) | at least 45 degrees | 53.8 | 54.9 | 52.8 | met |
+| Single-shot noise, .noise estimate (noise, stretch) | at most 0.4 LSB | 0.112 | 0.109 | 0.119 | met |
+| Droop of the fourth cell of a full-scale burst (hold, own row) | at most 0.25 LSB | 0.110 | 0.107 | 0.088 | met |
+| Phase margin of the X loop (xloop, own row) | at least 45 degrees | 53.8 | 55.0 | 52.8 | met |
 | STOP and code from different decisions (races, stop_edge, own row) | 0 | 0 | | | met |
 | Frames racing ARM with a wrong code (races, arm_race, own row) | 0 | 0 | | | met |
 | Frame after a 16-cycle reset with four full cells (restart, own row) | at most 1 LSB | 0.50 | | | met |
-| Frame after a forced timeout | at most 1 LSB | | | | not built, pending |
+| Frame after a read timed out with CMP held high (timeout, convert_timeout, own row) | at most 1 LSB | 0.0 | | | met |
 | Model INL, model agreement, logic bench around the model, flow | | | | | not built yet, pending |
 | DNL from code density (model, stretch) | at most 0.2 LSB | | | | not built yet |
 
 The current source's own configuration ends SIGNOFF PASS. The converter's and the array's end SIGNOFF OPEN, on the cell spread and on the parts not built yet.
 
-The convert bench writes frames of 5.7, 2.3, 3.4 and 4.6 ns into the four cells while cell 0 is still being read, and a fifth of 3.8 ns into cell 0 soon after it is freed and armed again. Its figure is the worst distance of the integer codes from a line of 16 codes/ns with a free offset. At tt the codes were 98.0, 43.0, 60.5, 80.0 and 67.0, with no code before the first frame. The meta window is femtoseconds because the synchroniser regenerates with a time constant of 27 to 98 ps.
+The convert bench writes frames of 5.7, 2.3, 3.4 and 4.6 ns into the four cells while cell 0 is still being read, and a fifth of 3.8 ns into cell 0 soon after it is freed and armed again. Its figure is the worst distance of the integer codes from a line of 16 codes/ns with a free offset. At tt the codes were 98.5, 43.0, 60.5, 80.0 and 67.0 (unrounded 98.33, 42.99, 60.77, 79.87 and 67.01), with no code before the first frame. The meta window is femtoseconds because the synchroniser regenerates with a time constant of 27 to 98 ps. The timeout bench holds CMP high through one read of the held cell, as a comparator that never trips would, and checks the next frame into that cell against one before. A run ends as a timeout at count 127, just above full scale, because a longer run leaves the sink mirror in triode and the next read 2 LSB off (design notes, "Sink mirror memory after a timeout").
 
-The LSB holds to 1% at every corner, but not for the reason the plan gave. X is held within 1 mV of unit 33's drain at rest, but each write still starts with a 10 to 18 mV excursion that the 25 MHz loop has not removed when P ends, and the remaining gain error rests on how the loop settles. The cells read in the order they were written and read, by 0.6 to 0.8 LSB without mismatch, and mismatch takes the spread past 1 LSB in one sample of three at each corner. doc/notes.rst gives both cases with their trials, doc/crossings.rst the four crossings run outside CI, and signoff/pending every row and part that is still open.
+The LSB holds to 1% at every corner, but not for the reason the plan gave. X is held within 1 mV of unit 33's drain at rest, but each write still starts with a 10 to 18 mV excursion that the 25 MHz loop has not removed when P ends, and the remaining gain error rests on how the loop settles. The cells read in the order they were written and read, by 0.6 to 0.8 LSB without mismatch, and mismatch took the spread past 1 LSB in one sample of three at ss_cold in this run (at every corner in the CI of c0ae733). doc/notes.rst gives both cases with their trials, doc/crossings.rst the four crossings run outside CI, and signoff/pending every row and part that is still open.
 
 ## Area
 
@@ -108,27 +108,28 @@ Each runs alone with `signoff sim CONFIG BENCH --corner tt`. `make layout` draws
 
 ## Speed
 
-Each run is one ngspice thread. `make signoff` lets signoff run four at a time (SIGNOFF_JOBS, at most the number of cores); the table below is from a run with eight at a time, before the decks were shortened in f3d2ece, and the three configurations run one after another (array, hantic, isrc), so their longest runs add up in wall time. A whole-converter bench simulates about 360 transistors in the five blocks (the drawn two extracted) and 120 more in the logic interface's 24 kit cells, with the clocks forcing about 28 time points a nanosecond. The block benches have no clocks and no logic.
+Each run is one ngspice thread. `make signoff` lets signoff run four at a time (SIGNOFF_JOBS, at most the number of cores), and the three configurations run one after another (array, hantic, isrc), so their longest runs add up in wall time. A whole-converter bench simulates about 360 transistors in the five blocks (the drawn two extracted) and 120 more in the logic interface's 24 kit cells, with the clocks forcing about 28 time points a nanosecond. The block benches have no clocks and no logic.
 
-Times per run in the clean-clone CI run of commit c0ae733 on 2026-12-22, from each run folder's timestamps (start of the run to its last file):
+Times per run in the clean-clone CI run of commit e5f846a on 2026-12-22, three runs at a time, from each run folder's timestamps (start of the run to its last file):
 
 | Configuration | Bench | Runs | Simulated | Time per run | s per simulated us |
 |---|---|---|---|---|---|
-| array | cellcharge | 9 | 1.02 us | 94 to 123 s | 107 |
-| hantic | sweep | 3 | 2.838 us | 1200 to 1242 s | 432 |
-| hantic | gain | 9 | 1.588 us | 719 to 774 s | 468 |
-| hantic | convert | 3 | 1.54 us | 673 to 705 s | 449 |
-| hantic | restart | 1 | 1.625 us | 709 s | 436 |
-| hantic | races | 1 | 1.04 us | 496 s | 477 |
-| hantic | power | 1 | 1.088 us | 467 s | 429 |
-| hantic | cells (cellcharge deck) | 9 | 1.02 us | 80 to 99 s | 85 |
-| hantic | hold | 3 | 1.14 us | 90 to 92 s | 80 |
-| hantic | meta | 3 | 48 short runs | 59 to 67 s | |
+| array | cellcharge | 9 | 1.02 us | 68 to 85 s | 72 |
+| hantic | gain | 9 | 1.27 us | 472 to 534 s | 393 |
+| hantic | sweep | 3 | 2.22 us | 795 to 842 s | 366 |
+| hantic | convert | 3 | 1.035 us | 376 to 428 s | 381 |
+| hantic | restart | 1 | 1.625 us | 594 s | 366 |
+| hantic | races | 1 | 1.04 us | 412 s | 396 |
+| hantic | timeout | 1 | 0.885 us | 315 s | 356 |
+| hantic | power | 1 | 0.5 us | 172 s | 344 |
+| hantic | cells (cellcharge deck) | 9 | 1.02 us | 65 to 72 s | 67 |
+| hantic | hold | 3 | 1.14 us | 81 to 82 s | 72 |
+| hantic | meta | 3 | 48 short runs | 49 to 53 s | |
 | hantic | noise, xloop, logic | 3, 3, 1 | | under 10 s | |
-| hantic | fault_wgen (meta at three corners) | 3 | | 94 s in all | |
-| isrc | charge | 9 | 0.76 us | 65 to 92 s | 105 |
+| hantic | fault_wgen (meta at three corners) | 3 | | 191 s in all | |
+| isrc | charge | 9 | 0.76 us | 51 to 68 s | 77 |
 
-The whole CI took 45.6 minutes of wall time and 288 CPU minutes (user and system, from `/usr/bin/time`). The spec checks took 3.5 minutes in array, 38.2 in hantic (and 1.6 for its planted fault) and 2.2 in isrc. That is over the aim of 25 minutes and 160 CPU minutes, and it stands in signoff/pending as ci_time. Most of the CPU time is contention. With eight runs at once a whole-converter microsecond costs 430 to 480 s, and with three at once 270 to 350 s (the runs of commit 5db458d below). The work itself comes to about 185 CPU minutes at the lower rate.
+That CI took 70.1 minutes of wall time and 200.6 CPU minutes (user and system, from `/usr/bin/time`). The run of 366fbd4 before it, four at a time, took 55.6 minutes and 200.9 CPU minutes, with times per run that differed by 14% at most and by under 4% for gain, sweep, convert and races, so three at once saved no CPU time and signoff runs four at once again. Both are over the aims of 25 minutes and 160 CPU minutes and at the limit of 200 CPU minutes, which stands in signoff/pending as ci_time. The whole-converter benches take 160 of the 200 minutes, gain alone 75.
 
 The gain, sweep, convert, power and races benches start from a short sequence: an 8 ns reset and a second build of the logic, build/rtl/hantic_ctrl_short.vvp (`make rtl`), whose start-up clear lasts 16 cycles instead of 256. The operating point already holds the cells on VCLR, so the product's clear has nothing to do in a bench, and every event comes 512 ns earlier at the same phase of CLKTS. VBP, VBPC, VBNC, VREF and VRST at the first frame agreed within 0.1 uV between the two sequences. The restart bench keeps the product's reset and 256-cycle clear, because that sequence is what it checks.
 
