@@ -612,6 +612,15 @@ VBNC) were tried and not kept:
   held the cell only at 0.09 V, and the error was 1.15 and 1.47 LSB unrounded
   at tt and ff_hot.
 
+The 255-count figures come from `signoff sim signoff/hantic.toml timeout
+--corner C` on the first version of the deck (366fbd4 before its timeout
+change), and NIN and Y from a scratch copy of the tt run folder that wrote
+them as well. Each clamp was placed in hantic_core and in the block benches'
+harness and run with the same command at tt, ss_cold and ff_hot, and with
+`signoff sim signoff/hantic.toml gain --corner ff_hot --samples 0`; the gain
+figures without a clamp come from a scratch copy of that gain run folder with
+the clamp's instance removed.
+
 The window between Y in a read (0.21 V) and the trip point (0.33 to 0.36 V) is
 one or two decades of a follower's current, too little for a clamp that both
 holds and does not leak.

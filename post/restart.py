@@ -51,4 +51,5 @@ def body():
           f"{linearity.repeat_error_lsb(first, reference.unrounded, last, checked.unrounded):.4f}")
     print(f"reset_error_lsb = {linearity.repeat_error_lsb(first, reference.code, last, checked.code):.4f}")
 
+
 bench.main(body)

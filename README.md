@@ -129,7 +129,7 @@ Times per run in the clean-clone CI run of commit e5f846a on 2026-12-22, three r
 | hantic | fault_wgen (meta at three corners) | 3 | | 191 s in all | |
 | isrc | charge | 9 | 0.76 us | 51 to 68 s | 77 |
 
-That CI took 70.1 minutes of wall time and 200.6 CPU minutes (user and system, from `/usr/bin/time`). The run of 366fbd4 before it, four at a time, took 55.6 minutes and 200.9 CPU minutes, with times per run that differed by 14% at most and by under 4% for gain, sweep, convert and races, so three at once saved no CPU time and signoff runs four at once again. Both are over the aims of 25 minutes and 160 CPU minutes and at the limit of 200 CPU minutes, which stands in signoff/pending as ci_time. The whole-converter benches take 160 of the 200 minutes, gain alone 75.
+That CI took 70.1 minutes of wall time and 200.6 CPU minutes (user and system, from `/usr/bin/time`). The run of 366fbd4 before it, four at a time, took 55.6 minutes and 200.9 CPU minutes, with times per run that differed by 14% at most and by under 4% for gain, sweep, convert and races, so three at once saved no CPU time and signoff runs four at once again. Both are over the aims of 25 minutes and 160 CPU minutes, and 0.6 to 0.9 CPU minutes over the limit of 200, which stands in signoff/pending as ci_time. The whole-converter benches take 160 of the 200 minutes, gain alone 75.
 
 The gain, sweep, convert, power and races benches start from a short sequence: an 8 ns reset and a second build of the logic, build/rtl/hantic_ctrl_short.vvp (`make rtl`), whose start-up clear lasts 16 cycles instead of 256. The operating point already holds the cells on VCLR, so the product's clear has nothing to do in a bench, and every event comes 512 ns earlier at the same phase of CLKTS. VBP, VBPC, VBNC, VREF and VRST at the first frame agreed within 0.1 uV between the two sequences. The restart bench keeps the product's reset and 256-cycle clear, because that sequence is what it checks.
 
