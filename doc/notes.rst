@@ -613,10 +613,11 @@ VBNC) were tried and not kept:
   at tt and ff_hot.
 
 The 255-count figures come from `signoff sim signoff/hantic.toml timeout
---corner C` on the first version of the deck (366fbd4 before its timeout
-change), and NIN and Y from a scratch copy of the tt run folder that wrote
+--corner C` on the first, uncommitted version of the deck (the run to count
+255, ending at 1185 ns), and NIN and Y from a scratch copy of the tt run folder that wrote
 them as well. Each clamp was placed in hantic_core and in the block benches'
-harness and run with the same command at tt, ss_cold and ff_hot, and with
+harness and run with the same command (w=1u l=1u at tt, ss_cold and ff_hot,
+w=0.5u l=4u at tt and ff_hot), and with
 `signoff sim signoff/hantic.toml gain --corner ff_hot --samples 0`; the gain
 figures without a clamp come from a scratch copy of that gain run folder with
 the clamp's instance removed.
