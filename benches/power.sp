@@ -16,6 +16,7 @@ VFRAME frame_src 0 pwl(0 0 91.15n 0 91.18n {vdd} 101.15n {vdd} 101.18n 0)
 
 .tran 200p 500n
 .control
+set xtrtol=2
 run
 * The conversion and the re-arm that follows it are over by 400 ns, and from then on the converter
 * sits armed with the clocks running, which repeats every 4 ns. The supply charge of 88 to 400 ns

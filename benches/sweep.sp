@@ -26,6 +26,7 @@ VFRAME frame_src 0 pwl(0 0
 
 .tran 200p 2220n
 .control
+set xtrtol=2
 run
 wrdata conv.txt v(frame) v(clkts) v(clkcnt) v(p) v(taken) v(arm) v(run) v(cmp) v(valid)
 + v(code8) v(code7) v(code6) v(code5) v(code4) v(code3) v(code2) v(code1) v(code0) v(cell1) v(cell0) v(timeout) v(tflag) v(tlong) v(test)
