@@ -2,7 +2,7 @@ PYTHON ?= python3
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all test pytest signoff convert sizing layout layout-plots crossings $(CROSSING_RUNS) clean
+.PHONY: all test pytest signoff convert sizing layout layout-plots datasheet-plots crossings $(CROSSING_RUNS) clean
 
 all: rtl
 
@@ -18,9 +18,9 @@ test: pytest logic-test signoff
 pytest:
 	$(PYTHON) -m pytest -q tests
 
-# Four runs at a time at most. The clean-clone CIs of 366fbd4 (four at once) and e5f846a (three)
-# took the same 201 CPU minutes, and four finished in 56 minutes against 70.
-SIGNOFF_JOBS ?= $(shell n=$$(nproc); [ $$n -gt 4 ] && n=4; echo $$n)
+# One run a core, eight at most. The clean-clone CIs of 366fbd4 (four at once) and e5f846a (three)
+# took the same 201 CPU minutes, so more runs at once cost no CPU time that CI could measure.
+SIGNOFF_JOBS ?= $(shell n=$$(nproc); [ $$n -gt 8 ] && n=8; echo $$n)
 
 signoff: rtl layout
 	@set -e; for config in $(CONFIGS); do signoff run $$config -j $(SIGNOFF_JOBS); done
@@ -34,6 +34,21 @@ build/layout/%.gds: layout/%.py layout/prims.py
 layout-plots: layout
 	$(PYTHON) layout/plot.py build/layout/hantic_array.gds doc/hantic_array.png
 	$(PYTHON) layout/plot.py build/layout/hantic_isrc.gds doc/hantic_isrc.png
+
+# DATASHEET PLOTS
+# The sweep at tt and the cells bench at each corner, without mismatch, each in its own run
+# folder, then doc/transfer.png, doc/conversion_time.png and doc/cell_spread.png from them
+DATASHEET_RUNS := build/signoff/datasheet
+DATASHEET_LABEL ?= $(shell git rev-parse --short HEAD)
+
+datasheet-plots: rtl layout
+	signoff sim signoff/hantic.toml sweep --corner tt --samples 0 --out $(DATASHEET_RUNS)_sweep > /dev/null
+	@for corner in tt ss_cold ff_hot; do \
+	  signoff sim signoff/hantic.toml cells --corner $$corner --samples 0 --out $(DATASHEET_RUNS)_cells_$$corner > /dev/null || exit 1; \
+	done
+	$(PYTHON) doc/plots.py --sweep $(DATASHEET_RUNS)_sweep/spec/sweep/tt --label "tt, run datasheet_sweep of $(DATASHEET_LABEL)" \
+	  --cells $(foreach corner,tt ss_cold ff_hot,$(corner)=$(DATASHEET_RUNS)_cells_$(corner)/spec/cells/$(corner)/run.log) \
+	  --cells-label "runs datasheet_cells of $(DATASHEET_LABEL)" --out doc
 
 # CROSSINGS
 # Each block's shortest bench once at each crossing, outside CI (make -j4 crossings). Every

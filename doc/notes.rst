@@ -642,3 +642,26 @@ ff_hot     0.5 LSB        0.39 LSB         0.137 V             30.7 mV
 =========  =============  ===============  ==================  =============
 
 The bench also shrinks from 1.185 to 0.885 us. CI runs it at tt only.
+
+Logic setup at the slow corner of the flow
+------------------------------------------
+
+The first run of the stock OpenROAD flow on hantic_ctrl (flow/run.sh, slow
+corner 1.08 V and 125 C with a 5% derate) missed setup by 0.66 ns. The end of
+a run was decided from the falling-edge CMP sample (cmp_h) in the half period
+before the next rising edge, and that decision steers about 45 registers
+(count, code, flags, selects and timers). The timeout compare,
+count == TIMEOUT - 1, fed the same decision within a full period and missed
+by 0.15 ns behind the buffers that the flow's repair had added. Clocking cmp_h
+and the last reset flip-flop from the clock port ahead of the tree (a hand
+edit after clock-tree synthesis) brought the worst slack to -0.156 ns, and
+six floorplan and repair settings did no better (-0.17 to -0.25 ns).
+
+Fix, in the RTL rather than in the flow: both CMP samples pass one more
+rising-edge flip-flop (cmp_hr and cmp_sd) before the decision, the compares
+against IGNORE and TIMEOUT are registered one cycle ahead (past_ignore and
+at_limit), and the falling-edge flip-flops take their reset from the pin, so
+that no release has to reach them in half a period. The flow then met setup
+by 0.051 ns and hold by 0.107 ns with no violation, without the hand edit.
+Every code is one count higher (latency 2.5 cycles instead of 1.5), and a
+conversion takes 2 ns longer. The timeout still ends a run at count 127.

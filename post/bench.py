@@ -12,10 +12,7 @@ SIGNALS = ["frame", "clkts", "clkcnt", "p", "taken", "arm", "run", "cmp", "valid
            "code8", "code7", "code6", "code5", "code4", "code3", "code2", "code1", "code0",
            "cell1", "cell0", "timeout", "tflag", "tlong", "test", "rbus", "c0", "c1", "c2", "c3"]
 
-# code/2 less this many counter periods is the rundown from the counter edge that raised RUN,
-# rounded down to a half period: CMP is sampled low first on a falling edge, through two
-# falling-edge flip-flops, and the stop on edge N leaves N - 1 in the counter.
-LATENCY_CYCLES = 1.5
+LATENCY_CYCLES = conversions.LATENCY_CYCLES
 
 
 def run_folder():

@@ -9,6 +9,12 @@ from post.waves import MeasureError, crossings, first_after, level_at
 BLANK_CYCLES = 4        # CMP is ignored this long after RUN rises
 CODE_BITS = 9           # code[8:0] = {count[7:0], half}
 
+# code/2 less this many counter periods is the rundown from the counter edge that raised RUN,
+# rounded down to a half period: CMP is sampled low first on a falling edge, through two
+# falling-edge flip-flops and one rising-edge flip-flop, and the stop on edge N leaves N - 1
+# in the counter.
+LATENCY_CYCLES = 2.5
+
 
 @dataclasses.dataclass
 class Write:

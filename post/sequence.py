@@ -37,7 +37,7 @@ def frames(waves, vdd):
         owner = [frame for frame in found if abs(frame.start_ns - write.launch_ns) < 1e-6]
         owner[0].write = write
     kept = [frame for frame in found if frame.write is not None and not frame.lost]
-    reads = conversions.reads(waves, vdd, 1.5)
+    reads = conversions.reads(waves, vdd, conversions.LATENCY_CYCLES)
     if len(reads) != len(kept):
         raise MeasureError(f"{len(kept)} frames were written and not counted lost, but {len(reads)} rundowns ran")
     for frame, read in zip(kept, reads):

@@ -85,13 +85,23 @@ module hantic_ctrl #(
   hantic_sync sync_hc1   (.clk, .rst_n(rst_q), .d(hcell[1]), .q(hcell_s[1]));
   hantic_sync sync_hc0   (.clk, .rst_n(rst_q), .d(hcell[0]), .q(hcell_s[0]));
 
-  always_ff @(negedge clk or negedge rst_q)
-    if (!rst_q) {cmp_h, cmp_meta_n} <= 2'b00;
+  // Reset straight from the pin: a release from rst_q would have to reach these falling-edge
+  // flip-flops in half a period, and a synchroniser needs no clean release.
+  always_ff @(negedge clk or negedge rst_n)
+    if (!rst_n) {cmp_h, cmp_meta_n} <= 2'b00;
     else        {cmp_h, cmp_meta_n} <= {cmp_meta_n, cmp};
 
   always_ff @(posedge clk or negedge rst_q)
     if (!rst_q) {frame_d, p_d} <= 2'b00;
     else        {frame_d, p_d} <= {frame_s, p_s};
+
+  // Both CMP samples pass one more rising edge before the end of a run is decided, so that the
+  // falling-edge sample drives no logic in half a period. Every code is one count higher for it.
+  logic cmp_hr, cmp_sd;
+
+  always_ff @(posedge clk or negedge rst_q)
+    if (!rst_q) {cmp_hr, cmp_sd} <= 2'b00;
+    else        {cmp_hr, cmp_sd} <= {cmp_h, cmp_s};
 
   wire frame_rise = frame_s & ~frame_d;
   wire p_fall     = p_d & ~p_s;
@@ -160,8 +170,9 @@ module hantic_ctrl #(
 
   wire [4:0] oldest      = queue[head];
   wire       pop_now     = rstate == R_IDLE && used != '0;
-  wire       cmp_low     = count >= IGNORE + 1 && !cmp_h;
-  wire       end_now     = rstate == R_RUN && (cmp_low || count == 8'(TIMEOUT - 1));
+  logic      past_ignore, at_limit;   // count >= IGNORE + 1 and count == TIMEOUT - 1, registered
+  wire       cmp_low     = past_ignore && !cmp_hr;
+  wire       end_now     = rstate == R_RUN && (cmp_low || at_limit);
   wire       timeout_now = end_now && !cmp_low;
   wire       free_now    = rstate == R_CLEAR && rtimer == '0;
   wire       clear_now   = end_now || (pop_now && oldest[2]);
@@ -315,6 +326,8 @@ module hantic_ctrl #(
       rcell   <= '0;
       rtimer  <= '0;
       count   <= '0;
+      past_ignore <= 1'b0;
+      at_limit    <= 1'b0;
       rsel    <= '0;
       run     <= 1'b0;
       brst    <= 1'b1;
@@ -348,6 +361,8 @@ module hantic_ctrl #(
           rsel[rcell] <= 1'b1;
           run         <= 1'b1;
           count       <= '0;
+          past_ignore <= 1'b0;
+          at_limit    <= 1'b0;
           rstate      <= R_RUN;
         end
 
@@ -357,7 +372,7 @@ module hantic_ctrl #(
             rsel    <= '0;
             run     <= 1'b0;
             brst    <= 1'b1;
-            code    <= timeout_now ? 9'h1ff : {count, cmp_s};
+            code    <= timeout_now ? 9'h1ff : {count, cmp_sd};
             code_cell <= rcell;
             timeout <= timeout_now;
             tflag   <= read_tflag;
@@ -366,7 +381,9 @@ module hantic_ctrl #(
             rtimer  <= timeout_now ? 6'(CLEAR_TIMEOUT - 1) : 6'(CLEAR - 1);
             rstate  <= R_CLEAR;
           end else begin
-            count <= count + 1'b1;
+            count       <= count + 1'b1;
+            past_ignore <= count >= IGNORE;
+            at_limit    <= count == 8'(TIMEOUT - 2);
           end
 
         R_CLEAR:

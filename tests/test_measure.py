@@ -202,8 +202,8 @@ def test_lost_at_fails_without_a_bit():
 
 def sequence_waves():
     # a frame at 5.3 ns that LOST takes, then one at 30.3 ns ended by the CLKTS edge at 33 ns
-    # and read as 25.3 counter periods (code 53, 25.0 after the 1.5-cycle latency)
-    signals = rundown_waves(40.0, 90.6, 53, 1, 100.0)
+    # and read as 25.3 counter periods (code 55, 25.0 after the 2.5-cycle latency)
+    signals = rundown_waves(40.0, 90.6, 55, 1, 100.0)
     time = signals["time"]
     signals["clkts"] = square(time, np.arange(1e-9, 400e-9, 2e-9))
     signals["frame"] = square(time, [5.3e-9, 8e-9, 30.3e-9, 32e-9])

@@ -1,0 +1,5 @@
+# TIMING REPAIR
+estimate_parasitics -placement
+repair_timing_helper
+detailed_placement
+check_placement -verbose

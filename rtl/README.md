@@ -1,6 +1,6 @@
 # Conversion control (hantic_ctrl)
 
-hantic_ctrl runs on CLKCNT (500 MHz) and drives the write handshake with the width generator, the cell pointers, the rundown counter and the test launcher. Every output comes straight from a flip-flop. FRAME, TAKEN, P and CMP pass two flip-flops on the rising edge, and CMP also passes two on the falling edge for the half-code bit. RST_N is asserted asynchronously and released through two flip-flops. TEST, HOLD and HCELL are synchronised too.
+hantic_ctrl runs on CLKCNT (500 MHz) and drives the write handshake with the width generator, the cell pointers, the rundown counter and the test launcher. Every output comes straight from a flip-flop. FRAME, TAKEN, P and CMP pass two flip-flops on the rising edge, and CMP also passes two on the falling edge for the half-code bit, and then one on the rising edge. RST_N is asserted asynchronously and released through two flip-flops. TEST, HOLD and HCELL are synchronised too.
 
 ## Operation
 
@@ -13,7 +13,7 @@ Write side:
 
 Read side:
 - The oldest full cell is read. BRST falls, and one cycle later RSEL and RUN rise on the same edge.
-- The counter stops on the first rising edge where the falling-edge CMP sample is low. Samples of CMP taken in the first 4 cycles after RUN are ignored.
+- The counter stops on the first rising edge where the falling-edge CMP sample, retimed by one rising-edge flip-flop, is low. Samples of CMP taken in the first 4 cycles after RUN are ignored.
 - The code, its cell and its flags are latched and VALID is high for exactly one cycle. They hold until the next VALID.
 - RSEL and RUN fall and CLR rises on the same edge. The cell is cleared for 16 cycles (64 after a timeout) before it can be selected again.
 
@@ -21,9 +21,9 @@ Read side:
 
 The code is {count[7:0], half}. With tc the time from the CLKCNT edge that launched RUN to the CMP fall at the logic's input, in counter periods,
 
-    code = floor(2 tc) + 3,   so   (code - 3)/2 <= tc < (code - 2)/2
+    code = floor(2 tc) + 5,   so   (code - 5)/2 <= tc < (code - 4)/2
 
-The fixed latency is 1.5 cycles (3 half codes). Both CLKCNT and CMP pass one sg13g2_buf_1 inside hantic_logic, so tc can be taken from the crossings at the pins. The RUN pin itself moves about 0.2 ns after its clock edge (100 ps of d_cosim delay, the bridge and a sg13g2_buf_2). A run that reaches count 127 (TIMEOUT less one) gives code 511 with TIMEOUT high. Full scale is about 110 counts at the slowest corner, and a run held longer lets the sink pull the cell towards ground, which the sink mirror remembers for several hundred ns.
+The fixed latency is 2.5 cycles (5 half codes). The rising-edge flip-flop behind the falling-edge CMP samples adds one of them: without it the end of a run was decided from a falling-edge sample in half a period, and about 45 registers that it steers missed setup by 0.16 ns at the slow corner of the flow. Both CLKCNT and CMP pass one sg13g2_buf_1 inside hantic_logic, so tc can be taken from the crossings at the pins. The RUN pin itself moves about 0.2 ns after its clock edge (100 ps of d_cosim delay, the bridge and a sg13g2_buf_2). A run that reaches count 127 (TIMEOUT less one) gives code 511 with TIMEOUT high. Full scale is about 110 counts at the slowest corner, and a run held longer lets the sink pull the cell towards ground, which the sink mirror remembers for several hundred ns.
 
 | Event | Timing |
 |---|---|
