@@ -7,7 +7,8 @@ failing case. All were accepted, and no limit was eased. A second reading of
 the plan against the specification added R-1 to R-3. The first cut was then
 reviewed by reading its netlists, benches and posts, re-running its CI on a
 clean clone, a probed run of the cells bench and whole-converter runs at two
-crossings, which gave RV-1 to RV-8.
+crossings, which gave RV-1 to RV-8. A reading of the plan for the corners, the
+layout and the model against the specification gave W-1 to W-5.
 
 .. list-table::
    :header-rows: 1
@@ -217,3 +218,48 @@ crossings, which gave RV-1 to RV-8.
      - The README gives each block's area. The decoupling has not been
        resized yet.
      - the README's area table
+   * - W-1
+     - New locked limits for the drawn current source and array fail every
+       configuration's lock check until the project copies them.
+     - medium
+     - Both limits files are copied and both analog configurations written,
+       their rows pending, in the first commit of the corners work.
+     - signoff's lock check in every configuration
+   * - W-2
+     - Drawing the blocks early would draw what the gain fix changes (units,
+       mirror, cell size, array ports).
+     - medium
+     - The blocks were drawn beside the gain fix and merged after it, and
+       the regulation amplifier and its VGW line were drawn into
+       hantic_isrc once the fix had landed (commits d97e8df and 964410c).
+     - drc, lvs and pex of both drawn blocks
+   * - W-3
+     - A circuit slip cannot fail model_agreement, because the model is
+       fitted from the same patched transistors, and a slip that only scales
+       the sink leaves the model's INL alone.
+     - medium
+     - fault_model puts the RBUS clear switch's pmos on the wrong gate, so it
+       leaks the cell into VCLR more strongly the higher the cell sits. The
+       model bench at tt on a patched copy read 2.64 LSB of model INL before
+       the entry was added. The plan's slip (the read cascode's gate on the
+       wrong bias) leaves the 26 um sink mirror saturated and bends nothing
+       (design notes, "Model fit").
+     - fault_model (model_inl at every corner)
+   * - W-4
+     - The CI budget covered the corners work alone, and the model,
+       agreement, logic and flow benches come after it.
+     - medium
+     - The whole-converter decks solve with KLU and a time-step tolerance of
+       2, which took about a quarter off each run (README, Speed). With the
+       model, agreement, logic and flow benches added, CI took 212 CPU
+       minutes and 35 minutes eight runs at a time, so it runs four at a time
+       and ci_time stays in signoff/pending until a CI meets both.
+     - the README's speed table and the CI's CPU and wall time
+   * - W-5
+     - A hold check against the same interval read at once takes its
+       reference in the condition of RV-2, so read history would count as
+       droop.
+     - medium
+     - Droop is measured on the same cell in the same run, as its change
+       from the end of P to RSEL, in codes of that run's rundown slope.
+     - hold at every corner

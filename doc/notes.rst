@@ -665,3 +665,37 @@ that no release has to reach them in half a period. The flow then met setup
 by 0.051 ns and hold by 0.107 ns with no violation, without the hand edit.
 Every code is one count higher (latency 2.5 cycles instead of 1.5), and a
 conversion takes 2 ns longer. The timeout still ends a run at count 127.
+
+Model fit
+---------
+
+The model's parameters are fitted at each corner from model/cells.sp,
+model/cmp.sp and model/wgen.sp (the model bench). Four fits failed first:
+
+- The read slope came out 14% below the write slope. In a read, RBUS and the
+  comparator's input add about 10% to the cell's capacitance, which a
+  constant read step cannot express. Fix: cell 0 is read at two levels and
+  the rundown is fitted in cell terms, with a cell-to-bus gain of about 0.90.
+- At ss_cold RBUS lagged the cell by up to 16 mV in mid-swing, because the
+  sense switch is weak at 1.08 V and -20 C, and the fit on RBUS gave a
+  rundown bend sr1 of 18/V. Fix: the charge of the pair, gain x cell +
+  (1 - gain) x RBUS, is fitted instead.
+- The write slope taken during P was 0.75% steep, and the model's LSB read
+  61.2 ps. The cell keeps charging for about 0.6 ns after P falls, by an
+  amount that grows with the write. Fix: sw0 is scaled to the levels after
+  the 6.5 ns and 2.5 ns writes, after which the write steps of all five
+  writes agree within 0.1 mV.
+- The width generator's bisection for D stopped before P had fallen (P
+  falls up to 0.62 ns after CLKTS at ss_cold), and D came out as 485 ps. Fix:
+  the deck runs to 11 ns. D now agrees with the meta bench (72, 112 and
+  54 ps).
+
+Taking the comparator delay from cell 0's own trip in the cells deck moved
+the model 0.38 LSB away from the transistor sweep, so that figure is only
+printed (cmp_in_place_ns) and the delay comes from model/cmp.sp.
+
+The plan's slip for fault_model, the sink's read cascode gate on the wrong
+bias, does not bend the sink enough to move the model's INL: the 26 um sink
+mirror stays saturated behind any cascode gate level that the bias offers.
+The planted fault is the RBUS clear switch on the wrong gate instead, which
+leaks the cell into VCLR more strongly the higher it sits.

@@ -21,22 +21,29 @@ A current I charges one of four cap_cmim storage cells for the length of the int
 
 ## Results
 
-The figures below come from the clean-clone CI run of commit 366fbd4 on 2026-12-22 (`bash .ci/run`, which runs `signoff run` on signoff/array.toml, signoff/hantic.toml and signoff/isrc.toml). Commit e5f846a after it changed only how many runs signoff makes at once (three), and its own clean-clone CI gave the times under Speed; the next commit sets it back to four. Every figure is on transistors, with the current source and the storage array extracted from their drawn layouts and the bias, comparator and width generator on their schematics with estimated wire loads. None comes from a model yet. Rows with mismatch give the range over three fixed-seed samples at each corner.
+The figures below come from the clean-clone CI run of commit dd14d0a on 2026-12-23 (`bash .ci/run`, which runs `signoff run` on signoff/array.toml, signoff/hantic.toml and signoff/isrc.toml). Transistor figures have the current source and the storage array extracted from their drawn layouts and the bias, comparator and width generator on their schematics with estimated wire loads. Model figures come from the real-number model fitted at the same corner, and logic figures from the RTL in Icarus and the stock OpenROAD flow. Rows with mismatch give the range over three fixed-seed samples at each corner.
 
 | Row | Limit | tt | ss_cold | ff_hot | Status |
 |---|---|---|---|---|---|
-| LSB, whole converter (gain) | 61.25 to 63.75 ps | 62.00 to 62.26 | 62.75 to 62.92 | 62.74 to 62.84 | met |
+| LSB, whole converter (gain) | 61.25 to 63.75 ps | 62.01 to 62.29 | 62.64 to 62.89 | 62.77 to 62.93 | met |
 | LSB, drawn current source (isrc, charge) | 61.25 to 63.75 ps | 62.00 to 62.33 | 62.63 to 62.85 | 62.81 to 62.87 | met |
 | Cell spread (cells, per-cell charge and rundown) | at most 1 LSB | 0.38 to 0.83 | 0.61 to 1.10 | 0.43 to 0.77 | unmet, pending |
 | Cell spread, drawn array (array, cellcharge) | at most 1 LSB | 0.40 to 0.72 | 0.56 to 1.19 | 0.45 to 0.77 | unmet, pending |
-| INL, 2.15 to 5.85 ns (sweep) | at most 1 LSB | 0.07 to 0.11 | | | met |
+| INL, 2.15 to 5.85 ns (sweep) | at most 1 LSB | 0.10 to 0.14 | | | met |
+| INL of the model, nine intervals (model) | at most 1 LSB | 0.175 | 0.218 | 0.085 | met |
+| Model against transistors, nine intervals (agreement) | at most 1 LSB | 0.51 | | | met |
 | Metastable window (meta) | at most 15 ps | 3e-8 ps | 0.012 ps | 4e-13 ps, extrapolated | met |
 | Decision offset D (meta) | budget 100 ps | 72 ps | 112 ps | 54 ps | over budget at ss_cold, inside the benches' 150 ps keep-out |
-| Full-scale conversion (gain) | at most 250 ns | 226.4 | 232.3 to 232.4 | 220.3 | met |
-| Test-mode difference (gain) | at most 1 LSB | 0.02 to 0.25 | 0.26 to 0.43 | 0.16 to 0.32 | met |
+| Full-scale conversion (gain) | at most 250 ns | 228.4 | 234.3 to 236.4 | 222.3 | met |
+| Test-mode difference (gain) | at most 1 LSB | 0.00 to 0.28 | 0.14 to 0.40 | 0.06 to 0.31 | met |
 | Analog power at 1 MS/s (power) | at most 0.5 mW | 0.274 mW | | | met |
-| Whole converter, five frames (convert) | at most 2 LSB | 0.86 | 0.34 | 0.46 | met |
+| Whole converter, five frames (convert) | at most 2 LSB | 0.86 | 0.66 | 0.46 | met |
+| Logic bench failures around the model (logic) | 0 | 0 | | | met |
 | Logic outputs unknown after reset (logic) | 0 | 0 | | | met |
+| Worst setup slack after routing, slow and fast corners, 5% derate (flow) | at least 0 ns | 0.051 | | | met |
+| Worst hold slack after routing, slow and fast corners, 5% derate (flow) | at least 0 ns | 0.107 | | | met |
+| Routing and antenna violations (flow) | 0 | 0 | | | met |
+| DNL from a code density of the model, nominal fit (model, stretch) | at most 0.2 LSB | 0.065 | 0.048 | 0.081 | met, without fitted mismatch |
 | Single-shot noise, .noise estimate (noise, stretch) | at most 0.4 LSB | 0.112 | 0.109 | 0.119 | met |
 | Droop of the fourth cell of a full-scale burst (hold, own row) | at most 0.25 LSB | 0.110 | 0.107 | 0.088 | met |
 | Phase margin of the X loop (xloop, own row) | at least 45 degrees | 53.8 | 55.0 | 52.8 | met |
@@ -44,12 +51,12 @@ The figures below come from the clean-clone CI run of commit 366fbd4 on 2026-12-
 | Frames racing ARM with a wrong code (races, arm_race, own row) | 0 | 0 | | | met |
 | Frame after a 16-cycle reset with four full cells (restart, own row) | at most 1 LSB | 0.50 | | | met |
 | Frame after a read timed out with CMP held high (timeout, convert_timeout, own row) | at most 1 LSB | 0.0 | | | met |
-| Model INL, model agreement, logic bench around the model, flow | | | | | not built yet, pending |
-| DNL from code density (model, stretch) | at most 0.2 LSB | | | | not built yet |
 
-The current source's own configuration ends SIGNOFF PASS. The converter's and the array's end SIGNOFF OPEN, on the cell spread and on the parts not built yet.
+The current source's own configuration ends SIGNOFF PASS. The converter's and the array's end SIGNOFF OPEN, on the cell spread alone. The three planted faults of the converter's configuration (fault_wgen, fault_logic and fault_model) each failed their row, and the array's layout fault failed lvs.
 
-The convert bench writes frames of 5.7, 2.3, 3.4 and 4.6 ns into the four cells while cell 0 is still being read, and a fifth of 3.8 ns into cell 0 soon after it is freed and armed again. Its figure is the worst distance of the integer codes from a line of 16 codes/ns with a free offset. At tt the codes were 98.5, 43.0, 60.5, 80.0 and 67.0 (unrounded 98.33, 42.99, 60.77, 79.87 and 67.01), with no code before the first frame. The meta window is femtoseconds because the synchroniser regenerates with a time constant of 27 to 98 ps. The timeout bench holds CMP high through one read of the held cell, as a comparator that never trips would, and checks the next frame into that cell against one before. A run ends as a timeout at count 127, just above full scale, because a longer run leaves the sink mirror in triode and the next read 2 LSB off (design notes, "Sink mirror memory after a timeout").
+The model reads 0.13 to 0.51 LSB above the transistors over the nine intervals at tt, against an aim of 0.25 LSB, and its LSB is 62.13 ps against the transistors' 62.28 ps in the same run. The DNL row runs the nominal fit at each corner: mismatch fitted from the samples is not built, which signoff/pending lists. The datasheet (doc/datasheet.rst) gives the pins, timing and plots.
+
+The convert bench writes frames of 5.7, 2.3, 3.4 and 4.6 ns into the four cells while cell 0 is still being read, and a fifth of 3.8 ns into cell 0 soon after it is freed and armed again. Its figure is the worst distance of the integer codes from a line of 16 codes/ns with a free offset. At tt the codes, less the logic's latency of 2.5 counts, were 98.5, 43.0, 60.5, 80.0 and 67.0 (unrounded 98.32, 42.92, 60.79, 79.84 and 66.93), with no code before the first frame. The meta window is femtoseconds because the synchroniser regenerates with a time constant of 27 to 98 ps. The timeout bench holds CMP high through one read of the held cell, as a comparator that never trips would, and checks the next frame into that cell against one before. A run ends as a timeout at count 127, just above full scale, because a longer run leaves the sink mirror in triode and the next read 2 LSB off (design notes, "Sink mirror memory after a timeout").
 
 The LSB holds to 1% at every corner, but not for the reason the plan gave. X is held within 1 mV of unit 33's drain at rest, but each write still starts with a 10 to 18 mV excursion that the 25 MHz loop has not removed when P ends, and the remaining gain error rests on how the loop settles. The cells read in the order they were written and read, by 0.6 to 0.8 LSB without mismatch, and mismatch took the spread past 1 LSB in one sample of three at ss_cold in this run (at every corner in the CI of c0ae733). doc/notes.rst gives both cases with their trials, doc/crossings.rst the four crossings run outside CI, and signoff/pending every row and part that is still open.
 
@@ -71,7 +78,7 @@ The main job, the whole converter on transistors at the typical corner, printing
 
     make convert
 
-The tests, which CI runs (pytest on the measurement code, the Icarus benches of the logic, then `signoff run` on every configuration in signoff/):
+The tests, which CI runs (pytest on the measurement code and the fit, the Icarus benches of the logic and the model, then `signoff run` on every configuration in signoff/):
 
     make test
 
@@ -86,7 +93,23 @@ The block benches run without the counter clock and the logic, with P, RUN and t
 | cmp | signoff/hantic.toml | the comparator's delay on two rundown ramps, offset, recovery, power, and the bias voltages |
 | cmp_offset | signoff/hantic.toml | the comparator's offset spread over 30 copies (needs `--samples 2` or more) |
 
-Each runs alone with `signoff sim CONFIG BENCH --corner tt`. `make layout` draws the current source and the array into build/layout, and `make layout-plots` renders doc/hantic_isrc.png and doc/hantic_array.png from them. `make -j4 crossings` runs each block's shortest bench at the four crossings of doc/crossings.rst, outside CI. `make sizing` rebuilds the gm/ID and inverter delay tables.
+Each runs alone with `signoff sim CONFIG BENCH --corner tt`.
+
+## Model, logic and flow
+
+The real-number model (model/hantic_model.sv) stands for hantic_core as the logic sees it, and is written as its equations in model/hantic_model_pkg.sv. A cell charges from VRST at a slope sw(V) for the pulse width, takes a write step, droops while it waits and a read step as RBUS joins it, then runs down at sr(V) until RBUS crosses VREF plus the comparator's offset. CMP falls a delay a + b/slope after the crossing. The width generator ends P at the CLKTS rise after the first fall later than the frame plus D, with its start and stop delays. Both slopes are quadratics in the cell voltage, and every parameter comes from a file.
+
+The model bench (`signoff sim signoff/hantic.toml model --corner C`) runs three block decks on the corner's netlists (model/cells.sp for the drawn current source and array with the bias and comparator, model/cmp.sp, model/wgen.sp), fits the parameters (model/fit.py) and writes them to hantic.params in its run folder. It then runs hantic_ctrl around the model in Icarus through the nine sweep intervals in hold mode and prints model.inl_lsb and the model's LSB, and a code density of 4096 seeded intervals over 2 to 6 ns for the DNL. The density uses the nominal fit: mismatch fitted from the samples is not built, which signoff/pending lists. The agreement bench runs the sweep deck on transistors at tt beside the same fit and prints the worst difference of the unrounded codes.
+
+The logic bench (`make logic`, tests/rtl/tb_hantic_ctrl.sv) runs hantic_ctrl around the model with the package's default parameters and checks every code twice: the count and half bit against the CMP edge that the logic saw, and the integer code against the model's own equations within one count. Its cases are normal frames into all four cells, a frame while TAKEN is high, a forced timeout (CMP held high by the bench), a full memory with lost frames, hold mode with and without a timeout, two test-mode pairs, STOP latency, the guard after ARM, frames back to back at the shortest dead time, a reset in mid-conversion and the saturation of LOST. The reset test (tests/rtl/tb_hantic_ctrl_reset.sv) fails on any unknown output. The model's own smoke test (`make model-smoke`) checks it against the package's equations, once with the defaults and once with tests/cases/model_smoke.params.
+
+`bash flow/run.sh` runs the kit's stock OpenROAD flow (ORFS, platform ihp-sg13g2) on hantic_ctrl in build/flow, with both the slow (1.08 V, 125 C) and fast (1.32 V, -40 C) Liberty repaired, and then times the routed result one corner a session with the flow's parasitics and a 5% early and late derate. The counter clock is 2 ns with a 50% duty cycle, so the falling-edge half-code sampler is timed over half a period. The asynchronous inputs reach only first synchroniser stages and are not timed, and every output must settle 1.5 ns after the clock, leaving a quarter period for the analog blocks' buffers. It prints the worst setup and hold slack of the two corners and the routing and antenna violations.
+
+`make datasheet-plots` runs the sweep at tt and the cells bench at each corner without mismatch and draws doc/transfer.png, doc/conversion_time.png and doc/cell_spread.png from those runs.
+
+## Other commands
+
+`make layout` draws the current source and the array into build/layout, and `make layout-plots` renders doc/hantic_isrc.png and doc/hantic_array.png from them. `make -j4 crossings` runs each block's shortest bench at the four crossings of doc/crossings.rst, outside CI. `make sizing` rebuilds the gm/ID and inverter delay tables.
 
 `signoff` is a tool that the project needs; it is installed on the machine and is not part of this repository. It judges the benches against the specification's limits over corners and mismatch, and its last line is its verdict. Only SIGNOFF PASS is signed off. Until then it ends SIGNOFF OPEN, and signoff/pending lists every row and part that is not met or not built yet, with its reason and best figure.
 
@@ -96,40 +119,46 @@ Each runs alone with `signoff sim CONFIG BENCH --corner tt`. `make layout` draws
 |---|---|
 | cells/ | one subcircuit a file: hantic_bias, hantic_isrc, hantic_array, hantic_cmp, hantic_wgen, and hantic_core, which connects them |
 | rtl/ | hantic_ctrl and its d_cosim wrapper, built with Icarus by `make rtl` |
+| model/ | the real-number SystemVerilog model of hantic_core and its package of equations, the block decks and the fit of its parameters (model bench), and the agreement bench |
+| flow/ | the stock OpenROAD flow of hantic_ctrl: its configuration, constraints and the script that times both corners |
 | benches/ | ngspice decks, the shared whole-converter harness and the logic interface (bridges and kit standard cells) |
 | post/ | measurement code (numpy) that reads what a deck wrote and prints figures |
 | sizing/ | gm/ID and inverter delay tables from ngspice sweeps (`make sizing`) |
-| tests/ | pytest tests of the measurement code, and the Icarus benches of the logic |
+| tests/ | pytest tests of the measurement code and the fit, and the Icarus benches of the logic |
+| tests/cases/ | inputs written for the tests, such as a model parameter file with every term set |
 | layout/ | one gdstk script a drawn block (hantic_isrc, hantic_array) and their shared primitives |
 | signoff/ | the three configurations, the locked limits (equal copies), and the pending list |
 | crossings/ | the configuration of the four crossings run outside CI |
 | tests/faults/ | the planted faults, each a patch that signoff applies to a copy |
-| doc/ | the design review table, the design notes, the crossings, and the layout plots |
+| doc/ | the datasheet and its plots (doc/plots.py), the design review table, the design notes, the crossings, and the layout plots |
 
 ## Speed
 
-Each run is one ngspice thread. `make signoff` lets signoff run four at a time (SIGNOFF_JOBS, at most the number of cores), and the three configurations run one after another (array, hantic, isrc), so their longest runs add up in wall time. A whole-converter bench simulates about 360 transistors in the five blocks (the drawn two extracted) and 120 more in the logic interface's 24 kit cells, with the clocks forcing about 28 time points a nanosecond. The block benches have no clocks and no logic.
+Each run is one ngspice thread. `make signoff` lets signoff run SIGNOFF_JOBS at a time (four, or the number of cores if fewer), and the three configurations run one after another (array, hantic, isrc), so their longest runs add up in wall time. The model bench runs its three block decks three at a time inside one signoff job. A whole-converter bench simulates about 360 transistors in the five blocks (the drawn two extracted) and 120 more in the logic interface's 24 kit cells, with the clocks forcing about 25 time points a nanosecond. The block benches have no clocks and no logic.
 
-Times per run in the clean-clone CI run of commit e5f846a on 2026-12-22, three runs at a time, from each run folder's timestamps (start of the run to its last file):
+Times per run in the clean-clone CI run of commit dd14d0a on 2026-12-23, eight runs at a time, from each run folder's timestamps (start of the run to its last file):
 
 | Configuration | Bench | Runs | Simulated | Time per run | s per simulated us |
 |---|---|---|---|---|---|
-| array | cellcharge | 9 | 1.02 us | 68 to 85 s | 72 |
-| hantic | gain | 9 | 1.27 us | 472 to 534 s | 393 |
-| hantic | sweep | 3 | 2.22 us | 795 to 842 s | 366 |
-| hantic | convert | 3 | 1.035 us | 376 to 428 s | 381 |
-| hantic | restart | 1 | 1.625 us | 594 s | 366 |
-| hantic | races | 1 | 1.04 us | 412 s | 396 |
-| hantic | timeout | 1 | 0.885 us | 315 s | 356 |
-| hantic | power | 1 | 0.5 us | 172 s | 344 |
-| hantic | cells (cellcharge deck) | 9 | 1.02 us | 65 to 72 s | 67 |
-| hantic | hold | 3 | 1.14 us | 81 to 82 s | 72 |
-| hantic | meta | 3 | 48 short runs | 49 to 53 s | |
+| array | cellcharge | 9 | 1.02 us | 87 to 102 s | 94 |
+| hantic | gain | 9 | 1.27 us | 419 to 506 s | 378 |
+| hantic | sweep | 3 | 2.22 us | 713 to 740 s | 327 |
+| hantic | agreement (sweep deck, fit and model) | 1 | 2.22 us and the model bench | 669 s | |
+| hantic | convert | 3 | 1.035 us | 313 to 375 s | 332 |
+| hantic | restart | 1 | 1.625 us | 464 s | 286 |
+| hantic | races | 1 | 1.04 us | 323 s | 311 |
+| hantic | timeout | 1 | 0.885 us | 265 s | 299 |
+| hantic | power | 1 | 0.5 us | 151 s | 302 |
+| hantic | cells (cellcharge deck) | 9 | 1.02 us | 73 to 81 s | 74 |
+| hantic | hold | 3 | 1.14 us | 80 to 98 s | 79 |
+| hantic | model (three block decks at once, fit, model) | 3 | | 87 to 106 s | |
+| hantic | flow (OpenROAD, two threads) | 1 | | 143 s | |
+| hantic | meta | 3 | 48 short runs | 53 to 60 s | |
 | hantic | noise, xloop, logic | 3, 3, 1 | | under 10 s | |
-| hantic | fault_wgen (meta at three corners) | 3 | | 191 s in all | |
-| isrc | charge | 9 | 0.76 us | 51 to 68 s | 77 |
+| hantic | fault_wgen, fault_model, fault_logic | 3, 3, 1 | | 190 s, 268 s, 1 s in all | |
+| isrc | charge | 9 | 0.76 us | 57 to 74 s | 88 |
 
-That CI took 70.1 minutes of wall time and 200.6 CPU minutes (user and system, from `/usr/bin/time`). The run of 366fbd4 before it, four at a time, took 55.6 minutes and 200.9 CPU minutes, with times per run that differed by 14% at most and by under 4% for gain, sweep, convert and races, so three at once saved no CPU time and signoff runs four at once again. Both are over the aims of 25 minutes and 160 CPU minutes, and 0.6 to 0.9 CPU minutes over the limit of 200, which stands in signoff/pending as ci_time. The whole-converter benches take 160 of the 200 minutes, gain alone 75.
+That CI exited 0 in 35.4 minutes of wall time and 212.0 CPU minutes (user and system, from `/usr/bin/time`). Eight runs at a time cost about 30% more CPU a run than three or four: the gain runs took 419 to 506 s against the 349 to 395 s that the scratch trial below predicts from the CI of e5f846a, three at a time. The CPU limit of 200 minutes binds, because a machine with two cores must finish within 120 minutes, so signoff runs four at a time again, which the clean-clone CI of the next commit measures (signoff/pending, ci_time).
 
 The gain, sweep, convert, power and races benches start from a short sequence: an 8 ns reset and a second build of the logic, build/rtl/hantic_ctrl_short.vvp (`make rtl`), whose start-up clear lasts 16 cycles instead of 256. The operating point already holds the cells on VCLR, so the product's clear has nothing to do in a bench, and every event comes 512 ns earlier at the same phase of CLKTS. VBP, VBPC, VBNC, VREF and VRST at the first frame agreed within 0.1 uV between the two sequences. The restart bench keeps the product's reset and 256-cycle clear, because that sequence is what it checks.
 
@@ -144,4 +173,17 @@ Each bench was timed once at tt without mismatch before (commit 1565b93) and aft
 | power, before | 1.6 us | 470 | 294 |
 | power, after | 1.088 us | 298 | 274 |
 
-The figures moved by no more than about 0.015 LSB on one unrounded code, which is the integration noise of the time step. A looser time step was tried on the gain bench with `set xtrtol=N` ahead of `run`, against the trtol of 1 that d_cosim forces. At xtrtol 2 the run was 10% faster but every code rose by 0.02 to 0.07 LSB, and at 3 and 7 the LSB fell by 0.08 and 0.18 ps, so the benches keep trtol at 1.
+The figures moved by no more than about 0.015 LSB on one unrounded code, which is the integration noise of the time step.
+
+Since commit e601b07 the whole-converter decks solve with KLU and set `xtrtol=2` ahead of `run`, against the trtol of 1 that d_cosim forces. On a scratch copy of the gain deck cut to 500 ns (tt, no mismatch, three runs at once), Sparse 1.3 at trtol 1 took 196 CPU s, KLU 178 s and KLU with xtrtol 2 144 s, with 15% fewer time points. KLU alone moved the second rundown crossing by 185 ps (0.09 LSB) against Sparse 1.3, which is the resolution that reltol 1e-3 gives on the 1.39 mV/ns ramp (0.3 mV), so the shifts of 0.02 to 0.07 LSB that had kept xtrtol at 1 in an earlier trial are inside what the benches resolve. Checked with `signoff sim` on the new settings against runs of the same circuit before them:
+
+| Bench | Before | After |
+|---|---|---|
+| gain, tt, no mismatch | LSB 62.270 ps, test-mode error 0.264 LSB, full scale 226.386 ns | 62.254 ps, 0.247 LSB, 226.389 ns |
+| gain, ss_cold, samples 1 to 3 | LSB 62.84, 62.75, 62.92 ps; test-mode error 0.35, 0.26, 0.43 LSB | 62.83, 62.62, 62.86 ps; 0.34, 0.12, 0.13 LSB |
+| races, tt | 0 and 0 | 0 and 0 |
+| timeout, tt | 0.0 LSB (unrounded 0.23) | 0.0 LSB (0.22) |
+| restart, tt | 0.50 LSB | 0.50 LSB |
+| convert, ff_hot | 0.46 LSB | 0.46 LSB |
+
+The block decks have no XSPICE device and keep trtol at its default. KLU gave the cells bench the same codes and the same time as Sparse 1.3, so they keep the default solver.
