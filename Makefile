@@ -18,9 +18,8 @@ test: pytest logic-test signoff
 pytest:
 	$(PYTHON) -m pytest -q tests
 
-# Four runs at a time at most. The clean-clone CIs of 366fbd4 (four at once) and e5f846a (three)
-# took the same CPU time, but that of dd14d0a, eight at once, took about 30% more CPU a run
-# (212 CPU minutes against the limit of 200).
+# Four runs at a time at most. The clean-clone CIs of dd14d0a (eight at once) and 6cddbd5 (four)
+# took 212 and 207 CPU minutes, and 35 and 57 minutes of wall time.
 SIGNOFF_JOBS ?= $(shell n=$$(nproc); [ $$n -gt 4 ] && n=4; echo $$n)
 
 signoff: rtl layout

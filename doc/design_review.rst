@@ -252,8 +252,8 @@ layout and the model against the specification gave W-1 to W-5.
      - The whole-converter decks solve with KLU and a time-step tolerance of
        2, which took about a quarter off each run (README, Speed). With the
        model, agreement, logic and flow benches added, CI took 212 CPU
-       minutes and 35 minutes eight runs at a time, so it runs four at a time
-       and ci_time stays in signoff/pending until a CI meets both.
+       minutes and 35 minutes eight runs at a time, and 207 CPU minutes and
+       57 minutes four at a time, so ci_time stays in signoff/pending.
      - the README's speed table and the CI's CPU and wall time
    * - W-5
      - A hold check against the same interval read at once takes its

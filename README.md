@@ -158,7 +158,7 @@ Times per run in the clean-clone CI run of commit dd14d0a on 2026-12-23, eight r
 | hantic | fault_wgen, fault_model, fault_logic | 3, 3, 1 | | 190 s, 268 s, 1 s in all | |
 | isrc | charge | 9 | 0.76 us | 57 to 74 s | 88 |
 
-That CI exited 0 in 35.4 minutes of wall time and 212.0 CPU minutes (user and system, from `/usr/bin/time`). Eight runs at a time cost about 30% more CPU a run than three or four: the gain runs took 419 to 506 s against the 349 to 395 s that the scratch trial below predicts from the CI of e5f846a, three at a time. The CPU limit of 200 minutes binds, because a machine with two cores must finish within 120 minutes, so signoff runs four at a time again, which the clean-clone CI of the next commit measures (signoff/pending, ci_time).
+That CI exited 0 in 35.4 minutes of wall time and 212.0 CPU minutes (user and system, from `/usr/bin/time`). The gain runs took 419 to 506 s, against the 349 to 395 s that the scratch trial below predicts from the CI of e5f846a, three at a time. The CPU limit of 200 minutes binds, because a machine with two cores must finish within 120 minutes, so signoff runs four at a time again. The clean-clone CI of commit 6cddbd5, four at a time, exited 0 in 57.0 minutes and 206.8 CPU minutes, with gain runs of 394 to 424 s, so four at once saved only 5 CPU minutes. Both are over the limit of 200 CPU minutes and the aim of 30 minutes, which stand in signoff/pending as ci_time. The whole-converter benches take about 145 of those minutes (gain 61, the sweep and agreement 46), and the model bench with its fault about 13.
 
 The gain, sweep, convert, power and races benches start from a short sequence: an 8 ns reset and a second build of the logic, build/rtl/hantic_ctrl_short.vvp (`make rtl`), whose start-up clear lasts 16 cycles instead of 256. The operating point already holds the cells on VCLR, so the product's clear has nothing to do in a bench, and every event comes 512 ns earlier at the same phase of CLKTS. VBP, VBPC, VBNC, VREF and VRST at the first frame agreed within 0.1 uV between the two sequences. The restart bench keeps the product's reset and 256-cycle clear, because that sequence is what it checks.
 
