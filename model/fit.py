@@ -23,16 +23,11 @@ PARAMETERS = ["v_rst", "v_clr", "v_ref", "cmp_offset", "cmp_delay_a", "cmp_delay
 
 # MODEL EQUATIONS
 
-def write_ramp(v_start, widths_s, sw0, sw1, sw2, v_rst):
-    """Cell voltage after writing for each width from v_start, dV/dt = sw0 (1 + sw1 x + sw2 x^2), x = V - v_rst."""
-    widths = np.atleast_1d(np.asarray(widths_s, float))
-    v = np.full(widths.shape, float(v_start))
-    h = widths / STEPS
-
-    def slope(volts):
-        x = volts - v_rst
-        return sw0 * (1.0 + sw1 * x + sw2 * x * x)
-
+def _integrate(v_start, spans_s, slope):
+    """Voltage after each span from v_start, dV/dt = slope(V), by STEPS steps of RK4."""
+    spans = np.atleast_1d(np.asarray(spans_s, float))
+    v = np.full(spans.shape, float(v_start))
+    h = spans / STEPS
     for _ in range(STEPS):
         k1 = slope(v)
         k2 = slope(v + 0.5 * h * k1)
@@ -42,23 +37,22 @@ def write_ramp(v_start, widths_s, sw0, sw1, sw2, v_rst):
     return v
 
 
+def write_ramp(v_start, widths_s, sw0, sw1, sw2, v_rst):
+    """Cell voltage after writing for each width from v_start, dV/dt = sw0 (1 + sw1 x + sw2 x^2), x = V - v_rst."""
+    def slope(volts):
+        x = volts - v_rst
+        return sw0 * (1.0 + sw1 * x + sw2 * x * x)
+
+    return _integrate(v_start, widths_s, slope)
+
+
 def rundown_ramp(v_start, times_s, sr0, sr1, sr2, v_ref):
     """Cell voltage after running down for each time from v_start, dV/dt = -sr0 (1 + sr1 y + sr2 y^2), y = V - v_ref."""
-    times = np.atleast_1d(np.asarray(times_s, float))
-    v = np.full(times.shape, float(v_start))
-    h = times / STEPS
-
     def slope(volts):
         y = volts - v_ref
-        return sr0 * (1.0 + sr1 * y + sr2 * y * y)
+        return -sr0 * (1.0 + sr1 * y + sr2 * y * y)
 
-    for _ in range(STEPS):
-        k1 = slope(v)
-        k2 = slope(v - 0.5 * h * k1)
-        k3 = slope(v - 0.5 * h * k2)
-        k4 = slope(v - h * k3)
-        v = v - h / 6.0 * (k1 + 2.0 * k2 + 2.0 * k3 + k4)
-    return v
+    return _integrate(v_start, times_s, slope)
 
 
 def rundown_time(v0, v_trip, sr0, sr1, sr2, v_ref, intervals=256):
