@@ -18,9 +18,9 @@ test: pytest logic-test signoff
 pytest:
 	$(PYTHON) -m pytest -q tests
 
-# Four runs at a time at most. The clean-clone CIs of dd14d0a (eight at once) and 6cddbd5 (four)
-# took 212 and 207 CPU minutes, and 35 and 57 minutes of wall time.
-SIGNOFF_JOBS ?= $(shell n=$$(nproc); [ $$n -gt 4 ] && n=4; echo $$n)
+# One run a core, eight at most. signoff starts the runs in the order of the rows, so the
+# agreement and the sequence benches start late and end the configuration.
+SIGNOFF_JOBS ?= $(shell n=$$(nproc); [ $$n -gt 8 ] && n=8; echo $$n)
 
 signoff: rtl layout
 	@set -e; for config in $(CONFIGS); do signoff run $$config -j $(SIGNOFF_JOBS); done

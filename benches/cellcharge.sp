@@ -41,7 +41,8 @@ XBRSEL2 rsel2 rsel2_src vddd 0 sg13g2_buf_2
 XBRSEL3 rsel3 rsel3_src vddd 0 sg13g2_buf_2
 
 .options method=gear reltol=1e-4
-.tran 100p 1020n
+* steps of up to 1 ns on the ramps: a 100 ps cap took 2 to 3 times as long and moved no code by 0.05 LSB
+.tran 100p 1020n 0 1n
 .control
 save vddd p run cmp x rbus xarray.c0 xarray.c1 xarray.c2 xarray.c3 vrst
 run

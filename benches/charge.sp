@@ -39,7 +39,8 @@ XBCLR2 clr2 busy vddd 0 sg13g2_buf_2
 XBCLR3 clr3 busy vddd 0 sg13g2_buf_2
 
 .options method=gear reltol=1e-4
-.tran 100p 760n
+* steps of up to 1 ns on the ramps: a 100 ps cap took 2 to 3 times as long and moved no code by 0.05 LSB
+.tran 100p 760n 0 1n
 .control
 save vddd p run cmp x y vgw rbus vref vrst vbpc vbp xisrc.u33 xarray.c0
 run

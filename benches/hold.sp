@@ -40,7 +40,8 @@ XBRSEL2 rsel2 rsel2_src vddd 0 sg13g2_buf_2
 XBRSEL3 rsel3 rsel3_src vddd 0 sg13g2_buf_2
 
 .options method=gear reltol=1e-4
-.tran 100p 1140n
+* steps of up to 1 ns on the ramps: a 100 ps cap took 2 to 3 times as long and moved no code by 0.05 LSB
+.tran 100p 1140n 0 1n
 .control
 save vddd p run rsel3 cmp rbus xarray.c3
 run
