@@ -27,7 +27,7 @@ VFRAME frame_src 0 pwl(0 0
 * the run ends 30 ns after the last VALID, which comes at 1005 ns at ss_cold, the slowest corner
 .tran 200p 1035n
 .control
-set xtrtol=3
+set xtrtol=2
 save frame clkts clkcnt p taken arm run cmp valid code8 code7 code6 code5 code4 code3 code2 code1
 save code0 cell1 cell0 timeout tflag tlong test xcore.rbus xcore.xarray.c0 xcore.xarray.c1
 save xcore.xarray.c2 xcore.xarray.c3

@@ -34,6 +34,6 @@ XLOGIC vddd 0 clkcnt rst_n hold hcell1 hcell0 test cmp p taken frame
 + cell1 cell0 timeout tflag tlong stop hantic_logic
 
 * gear at the default reltol; reltol=1e-4 doubled the run time. KLU took 10% off a run against
-* Sparse 1.3. The d_cosim model forces trtol to 1, so every deck sets xtrtol=3 ahead of its run
+* Sparse 1.3. The d_cosim model forces trtol to 1, so every deck sets xtrtol=2 ahead of its run
 * and saves only what it reads; the README's Speed section gives the check of both.
 .options method=gear reltol=1e-3 klu

@@ -38,7 +38,7 @@ VFRAME frame_src 0 pwl(0 0
 
 .tran 200p 1040n
 .control
-set xtrtol=3
+set xtrtol=2
 save frame clkts clkcnt p taken arm run cmp valid code8 code7 code6 code5 code4 code3 code2 code1
 save code0 cell1 cell0 timeout tflag tlong test xcore.rbus xcore.xarray.c0 xcore.xarray.c1
 save xcore.xarray.c2 xcore.xarray.c3 stop lost7 lost6 lost5 lost4 lost3 lost2 lost1 lost0

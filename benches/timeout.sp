@@ -34,7 +34,7 @@ BFORCE 0 cmp i = v(force) * ({vdd} - v(cmp)) / 200
 * the third VALID comes near 847 ns at tt and 855 ns at ss_cold
 .tran 200p 885n
 .control
-set xtrtol=3
+set xtrtol=2
 save frame clkts clkcnt p taken arm run cmp valid code8 code7 code6 code5 code4 code3 code2 code1
 save code0 cell1 cell0 timeout tflag tlong test xcore.rbus xcore.xarray.c0 xcore.xarray.c1
 save xcore.xarray.c2 xcore.xarray.c3 xcore.vclr xcore.vrst
