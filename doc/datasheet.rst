@@ -130,7 +130,7 @@ Operating conditions
 Electrical characteristics
 --------------------------
 
-Figures from the clean-clone CI run of commit dd14d0a on 2026-12-23, with
+Figures from the clean-clone CI run of commit f4ae646 on 2026-12-23, with
 the current source and the storage array extracted and the other blocks on
 their schematics.
 
@@ -146,7 +146,7 @@ their schematics.
      - 61.25 to 63.75 ps
      - 62.01 to 62.29
      - 62.64 to 62.89
-     - 62.77 to 62.93
+     - 62.77 to 62.94
    * - INL, nine intervals 2.15 to 5.85 ns (sweep)
      - 1 LSB
      - 0.10 to 0.14
@@ -154,18 +154,18 @@ their schematics.
      -
    * - Cell spread, four cells for one interval (cells)
      - 1 LSB
-     - 0.38 to 0.83
-     - 0.61 to 1.10
-     - 0.43 to 0.77
+     - 0.44 to 0.74
+     - 0.61 to 1.08
+     - 0.44 to 0.77
    * - Test-mode difference against the gain line (gain)
      - 1 LSB
      - 0.00 to 0.28
-     - 0.14 to 0.40
-     - 0.06 to 0.31
+     - 0.15 to 0.84
+     - 0.05 to 0.31
    * - Full-scale conversion, interval start to VALID (gain)
      - 250 ns
      - 228.4
-     - 234.3 to 236.4
+     - 234.3 to 234.4
      - 222.3
    * - Metastable window of the width generator (meta)
      - 15 ps
@@ -189,8 +189,8 @@ their schematics.
      - 0.119
    * - Whole converter, five frames against 16 codes/ns (convert)
      - 2 LSB
-     - 0.86
-     - 0.66
+     - 0.46
+     - 0.34
      - 0.46
 
 The cell spread misses its limit in one sample of three at ss_cold. The four

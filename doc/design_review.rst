@@ -253,7 +253,12 @@ layout and the model against the specification gave W-1 to W-5.
        2, which took about a quarter off each run (README, Speed). With the
        model, agreement, logic and flow benches added, CI took 212 CPU
        minutes and 35 minutes eight runs at a time, and 207 CPU minutes and
-       57 minutes four at a time, so ci_time stays in signoff/pending.
+       57 minutes four at a time. The decks now save only what they read,
+       the logic drives its blocks through one kit inverter a line, and the
+       block decks take steps of up to 1 ns. The CI of f4ae646 took 352 CPU
+       minutes and 60 minutes on a machine about half as fast, an estimated
+       177 to 200 CPU minutes and 30 to 34 minutes on the earlier one, so
+       ci_time stays in signoff/pending (README, Speed).
      - the README's speed table and the CI's CPU and wall time
    * - W-5
      - A hold check against the same interval read at once takes its

@@ -548,15 +548,15 @@ f3d2ece, before the bias decoupling was resized); before, the same command on
 77bc6a0 for gain, and the CI of c0ae733 for the others (sweep over its three
 mismatch samples).
 
-=======  ================  ================  =====================
-Bench    Simulated         Figure before     Figure after
-=======  ================  ================  =====================
-gain     1.588 to 1.225 us LSB 62.19 ps      LSB 62.25 ps
-gain                       testmode 0.18     testmode 0.25 LSB
-sweep    2.838 to 2.22 us  INL 0.10 to 0.17  INL 0.085 LSB
-convert  1.54 to 0.985 us  0.46 LSB          0.46 LSB
-power    1.088 to 0.5 us   0.296 mW          0.2955 mW
-=======  ================  ================  =====================
+=======  =================  ================  =====================
+Bench    Simulated          Figure before     Figure after
+=======  =================  ================  =====================
+gain     1.588 to 1.225 us  LSB 62.19 ps      LSB 62.25 ps
+gain                        testmode 0.18     testmode 0.25 LSB
+sweep    2.838 to 2.22 us   INL 0.10 to 0.17  INL 0.085 LSB
+convert  1.54 to 0.985 us   0.46 LSB          0.46 LSB
+power    1.088 to 0.5 us    0.296 mW          0.2955 mW
+=======  =================  ================  =====================
 
 The unrounded codes moved by up to 0.13 LSB, because a cell now rests for a
 different time between its read and its next write. Slower clock edges (100
@@ -699,3 +699,78 @@ bias, does not bend the sink enough to move the model's INL: the 26 um sink
 mirror stays saturated behind any cascode gate level that the bias offers.
 The planted fault is the RBUS clear switch on the wrong gate instead, which
 leaks the cell into VCLR more strongly the higher it sits.
+
+Bench run time against CI time
+------------------------------
+
+The clean-clone CIs of dd14d0a and 6cddbd5 took 212 and 207 CPU minutes
+against a limit of 200. The whole-converter decks took about 145 of them, and
+the block decks (cells, cellcharge, charge, hold) about 40. This machine runs
+the same decks two to three times slower than the one of those CIs, so every
+trial below was timed against its own control started at the same moment,
+with the same number of runs beside it.
+
+Trials on the gain deck at tt without mismatch, six runs at once:
+
+==============================================  ======  ===========  ==========
+Deck                                            CPU s   Time points  Iterations
+==============================================  ======  ===========  ==========
+as before (xtrtol 2, every vector kept)         942.6   36120        130832
+saves only what it reads, logic inverters       860.4   36366        132121
+the same at xtrtol 3                            780.1   31276        115806
+the same with steps capped at 1 ns              761.8   30071        113063
+the same with abstol 1e-10                      761.4   31275        112854
+==============================================  ======  ===========  ==========
+
+Saving only the vectors that the post reads took 3% off (ngspice held 570 MB of
+vectors against 75 MB). Every logic output now reaches its block through one sg13g2_inv_2, fed by an inverting bridge, instead of an
+sg13g2_buf_2, which removes 26 transistors that switch with every control
+edge. At ss_cold sample 3 the inverters moved no unrounded code by more than
+0.06 LSB and the LSB by 0.005 ps. The 1 ns cap and the abstol trial saved too
+little to be worth checking further.
+
+xtrtol 3 was the lead left open by the last CI, and failed. The reference is
+the same deck at reltol 1e-4 with xtrtol 1. At tt the five unrounded codes
+of the gain deck moved by up to 0.13 LSB against xtrtol 2 and the LSB by
+0.03 ps, but at ss_cold sample 3 the first code read 0.36 LSB high and the
+LSB 63.26 ps, against 62.89 ps at xtrtol 2 and 62.82 ps at the reference. The
+CI of a71b875 showed it first (LSB 63.263 ps, test-mode 0.77 LSB). The cause
+was traced no further than the codes: the looser truncation error alone moves
+them, and most at ss_cold. Fix: the whole-converter decks stay at xtrtol 2.
+xtrtol 5 and 7 read up to 0.4 LSB off at tt as well, and trap integration
+at xtrtol 3 took 17% less CPU but read 0.26 LSB off, so neither was kept.
+
+========================================  ==========================================  ========
+gain, ss_cold sample 3                    unrounded codes (2.2, 4.0, 5.8, 2, 6 ns)    LSB ps
+========================================  ==========================================  ========
+reltol 1e-4, xtrtol 1 (reference)         45.879 74.695 103.182 38.342 102.301        62.824
+xtrtol 2, kit buffers (before)            45.876 74.590 103.118 38.636 102.623        62.890
+xtrtol 2, kit inverters (kept)            45.872 74.593 103.110 38.579 102.622        62.895
+xtrtol 3, kit inverters                   46.232 74.836 103.138 38.773 102.828        63.263
+========================================  ==========================================  ========
+
+The block decks have no XSPICE device and keep ngspice's own truncation
+tolerance, so their time step was held at the print step of 100 ps through
+every rundown. Capped at 1 ns instead, four runs at once at tt:
+
+==========  ========  ========  ==================================================
+Bench       CPU s     CPU s     Figures, 100 ps cap against 1 ns cap
+            100 ps    1 ns
+==========  ========  ========  ==================================================
+cells       175.9     84.1      codes within 0.018 LSB, spread 0.6669 and 0.6667
+charge      125.3     49.9      codes within 0.043 LSB, LSB 62.247 and 62.259 ps
+hold        171.9     61.0      droop 0.1102 LSB in both
+==========  ========  ========  ==================================================
+
+The model's cells deck (model/cells.sp) failed with the same cap. Its write
+fit reads the cell's samples during one long P, and with fewer samples the
+fitted bend sw1 went from 0.050 to 0.129 per volt (0.081 with a 250 ps cap,
+0.108 with 500 ps) and the model's LSB from 62.13 to 61.99 ps. Fix: that deck
+keeps the 100 ps cap.
+
+signoff starts the runs in the order of the specification's rows, so the
+agreement bench starts after about thirty other runs, and the sequence
+benches, which are the project's own rows, last. Their end sets the wall time
+of the converter's configuration, and eight runs at once leave fewer of them
+waiting. The flow took 6 minutes here beside seven simulations, over its time
+limit of 5, and now has 15; the model bench, three decks in one job, has 12.

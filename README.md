@@ -21,23 +21,23 @@ A current I charges one of four cap_cmim storage cells for the length of the int
 
 ## Results
 
-The figures below come from the clean-clone CI run of commit dd14d0a on 2026-12-23 (`bash .ci/run`, which runs `signoff run` on signoff/array.toml, signoff/hantic.toml and signoff/isrc.toml). Transistor figures have the current source and the storage array extracted from their drawn layouts and the bias, comparator and width generator on their schematics with estimated wire loads. Model figures come from the real-number model fitted at the same corner, and logic figures from the RTL in Icarus and the stock OpenROAD flow. Rows with mismatch give the range over three fixed-seed samples at each corner.
+The figures below come from the clean-clone CI run of commit f4ae646 on 2026-12-23 (`bash .ci/run`, which runs `signoff run` on signoff/array.toml, signoff/hantic.toml and signoff/isrc.toml). Transistor figures have the current source and the storage array extracted from their drawn layouts and the bias, comparator and width generator on their schematics with estimated wire loads. Model figures come from the real-number model fitted at the same corner, and logic figures from the RTL in Icarus and the stock OpenROAD flow. Rows with mismatch give the range over three fixed-seed samples at each corner.
 
 | Row | Limit | tt | ss_cold | ff_hot | Status |
 |---|---|---|---|---|---|
-| LSB, whole converter (gain) | 61.25 to 63.75 ps | 62.01 to 62.29 | 62.64 to 62.89 | 62.77 to 62.93 | met |
-| LSB, drawn current source (isrc, charge) | 61.25 to 63.75 ps | 62.00 to 62.33 | 62.63 to 62.85 | 62.81 to 62.87 | met |
-| Cell spread (cells, per-cell charge and rundown) | at most 1 LSB | 0.38 to 0.83 | 0.61 to 1.10 | 0.43 to 0.77 | unmet, pending |
-| Cell spread, drawn array (array, cellcharge) | at most 1 LSB | 0.40 to 0.72 | 0.56 to 1.19 | 0.45 to 0.77 | unmet, pending |
+| LSB, whole converter (gain) | 61.25 to 63.75 ps | 62.01 to 62.29 | 62.64 to 62.89 | 62.77 to 62.94 | met |
+| LSB, drawn current source (isrc, charge) | 61.25 to 63.75 ps | 62.00 to 62.32 | 62.61 to 62.83 | 62.81 to 62.90 | met |
+| Cell spread (cells, per-cell charge and rundown) | at most 1 LSB | 0.44 to 0.74 | 0.61 to 1.08 | 0.44 to 0.77 | unmet, pending |
+| Cell spread, drawn array (array, cellcharge) | at most 1 LSB | 0.44 to 0.72 | 0.63 to 1.20 | 0.43 to 0.77 | unmet, pending |
 | INL, 2.15 to 5.85 ns (sweep) | at most 1 LSB | 0.10 to 0.14 | | | met |
 | INL of the model, nine intervals (model) | at most 1 LSB | 0.175 | 0.218 | 0.085 | met |
 | Model against transistors, nine intervals (agreement) | at most 1 LSB | 0.51 | | | met |
 | Metastable window (meta) | at most 15 ps | 3e-8 ps | 0.012 ps | 4e-13 ps, extrapolated | met |
 | Decision offset D (meta) | budget 100 ps | 72 ps | 112 ps | 54 ps | over budget at ss_cold, inside the benches' 150 ps keep-out |
-| Full-scale conversion (gain) | at most 250 ns | 228.4 | 234.3 to 236.4 | 222.3 | met |
-| Test-mode difference (gain) | at most 1 LSB | 0.00 to 0.28 | 0.14 to 0.40 | 0.06 to 0.31 | met |
+| Full-scale conversion (gain) | at most 250 ns | 228.4 | 234.3 to 234.4 | 222.3 | met |
+| Test-mode difference (gain) | at most 1 LSB | 0.00 to 0.28 | 0.15 to 0.84 | 0.05 to 0.31 | met |
 | Analog power at 1 MS/s (power) | at most 0.5 mW | 0.274 mW | | | met |
-| Whole converter, five frames (convert) | at most 2 LSB | 0.86 | 0.66 | 0.46 | met |
+| Whole converter, five frames (convert) | at most 2 LSB | 0.46 | 0.34 | 0.46 | met |
 | Logic bench failures around the model (logic) | 0 | 0 | | | met |
 | Logic outputs unknown after reset (logic) | 0 | 0 | | | met |
 | Worst setup slack after routing, slow and fast corners, 5% derate (flow) | at least 0 ns | 0.051 | | | met |
@@ -56,7 +56,7 @@ The current source's own configuration ends SIGNOFF PASS. The converter's and th
 
 The model reads 0.13 to 0.51 LSB above the transistors over the nine intervals at tt, against an aim of 0.25 LSB, and its LSB is 62.13 ps against the transistors' 62.28 ps in the same run. The DNL row runs the nominal fit at each corner: mismatch fitted from the samples is not built, which signoff/pending lists. The datasheet (doc/datasheet.rst) gives the pins, timing and plots.
 
-The convert bench writes frames of 5.7, 2.3, 3.4 and 4.6 ns into the four cells while cell 0 is still being read, and a fifth of 3.8 ns into cell 0 soon after it is freed and armed again. Its figure is the worst distance of the integer codes from a line of 16 codes/ns with a free offset. At tt the codes, less the logic's latency of 2.5 counts, were 98.5, 43.0, 60.5, 80.0 and 67.0 (unrounded 98.32, 42.92, 60.79, 79.84 and 66.93), with no code before the first frame. The meta window is femtoseconds because the synchroniser regenerates with a time constant of 27 to 98 ps. The timeout bench holds CMP high through one read of the held cell, as a comparator that never trips would, and checks the next frame into that cell against one before. A run ends as a timeout at count 127, just above full scale, because a longer run leaves the sink mirror in triode and the next read 2 LSB off (design notes, "Sink mirror memory after a timeout").
+The convert bench writes frames of 5.7, 2.3, 3.4 and 4.6 ns into the four cells while cell 0 is still being read, and a fifth of 3.8 ns into cell 0 soon after it is freed and armed again. Its figure is the worst distance of the integer codes from a line of 16 codes/ns with a free offset. At tt the codes, less the logic's latency of 2.5 counts, were 98.0, 43.0, 60.5, 80.0 and 67.0 (unrounded 98.32, 42.93, 60.79, 79.84 and 66.94), with no code before the first frame. With kit buffers instead of inverters on the logic's outputs (CI of dd14d0a) the unrounded codes agreed within 0.01 and the first integer code was 98.5, so the figure moved from 0.86 to 0.46 LSB on one half count. The test-mode figure of 0.84 LSB at ss_cold (sample 1) is also a half count: the pair's unrounded difference was 64.04 codes against 63.66 from the line, and its integer codes differ by 64.5. The meta window is femtoseconds because the synchroniser regenerates with a time constant of 27 to 98 ps. The timeout bench holds CMP high through one read of the held cell, as a comparator that never trips would, and checks the next frame into that cell against one before. A run ends as a timeout at count 127, just above full scale, because a longer run leaves the sink mirror in triode and the next read 2 LSB off (design notes, "Sink mirror memory after a timeout").
 
 The LSB holds to 1% at every corner, but not for the reason the plan gave. X is held within 1 mV of unit 33's drain at rest, but each write still starts with a 10 to 18 mV excursion that the 25 MHz loop has not removed when P ends, and the remaining gain error rests on how the loop settles. The cells read in the order they were written and read, by 0.6 to 0.8 LSB without mismatch, and mismatch took the spread past 1 LSB in one sample of three at ss_cold in this run (at every corner in the CI of c0ae733). doc/notes.rst gives both cases with their trials, doc/crossings.rst the four crossings run outside CI, and signoff/pending every row and part that is still open.
 
@@ -134,31 +134,37 @@ The logic bench (`make logic`, tests/rtl/tb_hantic_ctrl.sv) runs hantic_ctrl aro
 
 ## Speed
 
-Each run is one ngspice thread. `make signoff` lets signoff run SIGNOFF_JOBS at a time (four, or the number of cores if fewer), and the three configurations run one after another (array, hantic, isrc), so their longest runs add up in wall time. The model bench runs its three block decks three at a time inside one signoff job. A whole-converter bench simulates about 360 transistors in the five blocks (the drawn two extracted) and 120 more in the logic interface's 24 kit cells, with the clocks forcing about 25 time points a nanosecond. The block benches have no clocks and no logic.
+Each run is one ngspice thread. `make signoff` lets signoff run SIGNOFF_JOBS at a time (one a core, eight at most), and the three configurations run one after another (array, hantic, isrc). signoff starts the runs in the order of the specification's rows, so in the converter's configuration the agreement bench starts after about thirty other runs and the sequence benches (the project's own rows) last, and their ends set its wall time. The model bench runs its three block decks three at a time inside one signoff job. A whole-converter bench simulates about 530 transistors in the five blocks (the drawn two extracted, 74 of them the current source's dummies) and 58 more in the logic interface's 24 kit cells, with the clocks forcing about 25 time points a nanosecond. The block benches have no clocks and no logic.
 
-Times per run in the clean-clone CI run of commit dd14d0a on 2026-12-23, eight runs at a time, from each run folder's timestamps (start of the run to its last file):
+Times per run in the clean-clone CI run of commit f4ae646 on 2026-12-23, eight runs at a time, from each run folder's timestamps (start of the run to its last file), beside the CI of dd14d0a, also eight at a time, on a machine that ran the same decks about twice as fast:
 
-| Configuration | Bench | Runs | Simulated | Time per run | s per simulated us |
+| Configuration | Bench | Runs | Simulated | f4ae646 | dd14d0a |
 |---|---|---|---|---|---|
-| array | cellcharge | 9 | 1.02 us | 87 to 102 s | 94 |
-| hantic | gain | 9 | 1.27 us | 419 to 506 s | 378 |
-| hantic | sweep | 3 | 2.22 us | 713 to 740 s | 327 |
-| hantic | agreement (sweep deck, fit and model) | 1 | 2.22 us and the model bench | 669 s | |
-| hantic | convert | 3 | 1.035 us | 313 to 375 s | 332 |
-| hantic | restart | 1 | 1.625 us | 464 s | 286 |
-| hantic | races | 1 | 1.04 us | 323 s | 311 |
-| hantic | timeout | 1 | 0.885 us | 265 s | 299 |
-| hantic | power | 1 | 0.5 us | 151 s | 302 |
-| hantic | cells (cellcharge deck) | 9 | 1.02 us | 73 to 81 s | 74 |
-| hantic | hold | 3 | 1.14 us | 80 to 98 s | 79 |
-| hantic | model (three block decks at once, fit, model) | 3 | | 87 to 106 s | |
-| hantic | flow (OpenROAD, two threads) | 1 | | 143 s | |
-| hantic | meta | 3 | 48 short runs | 53 to 60 s | |
-| hantic | noise, xloop, logic | 3, 3, 1 | | under 10 s | |
-| hantic | fault_wgen, fault_model, fault_logic | 3, 3, 1 | | 190 s, 268 s, 1 s in all | |
-| isrc | charge | 9 | 0.76 us | 57 to 74 s | 88 |
+| array | cellcharge | 9 | 1.02 us | 61 to 77 s | 87 to 102 s |
+| hantic | gain | 9 | 1.27 us | 800 to 857 s | 419 to 506 s |
+| hantic | sweep | 3 | 2.22 us | 1289 to 1324 s | 713 to 740 s |
+| hantic | agreement (sweep deck, fit and model) | 1 | 2.22 us and the model bench | 1367 s | 669 s |
+| hantic | convert | 3 | 1.035 us | 572 to 635 s | 313 to 375 s |
+| hantic | restart | 1 | 1.625 us | 990 s | 464 s |
+| hantic | races | 1 | 1.04 us | 619 s | 323 s |
+| hantic | timeout | 1 | 0.885 us | 514 s | 265 s |
+| hantic | power | 1 | 0.5 us | 299 s | 151 s |
+| hantic | cells (cellcharge deck) | 9 | 1.02 us | 54 to 75 s | 73 to 81 s |
+| hantic | hold | 3 | 1.14 us | 61 to 65 s | 80 to 98 s |
+| hantic | model (three block decks at once, fit, model) | 3 | | 181 to 188 s | 87 to 106 s |
+| hantic | flow (OpenROAD, two threads) | 1 | | 252 s | 143 s |
+| hantic | meta | 3 | 48 short runs | 108 to 117 s | 53 to 60 s |
+| hantic | noise, xloop, logic | 3, 3, 1 | | under 16 s | under 10 s |
+| hantic | fault_wgen, fault_model, fault_logic | 3, 3, 1 | | 378 s for the three | |
+| isrc | charge | 9 | 0.76 us | 48 to 70 s | 57 to 74 s |
 
-That CI exited 0 in 35.4 minutes of wall time and 212.0 CPU minutes (user and system, from `/usr/bin/time`). The gain runs took 419 to 506 s, against the 349 to 395 s that the scratch trial below predicts from the CI of e5f846a, three at a time. The CPU limit of 200 minutes binds, because a machine with two cores must finish within 120 minutes, so signoff runs four at a time again. The clean-clone CI of commit 6cddbd5, four at a time, exited 0 in 57.0 minutes and 206.8 CPU minutes, with gain runs of 394 to 424 s, so four at once saved only 5 CPU minutes. Both are over the limit of 200 CPU minutes and the aim of 30 minutes, which stand in signoff/pending as ci_time. The whole-converter benches take about 145 of those minutes (gain 61, the sweep and agreement 46), and the model bench with its fault about 13.
+The CI of f4ae646 exited 0 in 60.4 minutes of wall time and 351.9 CPU minutes (user and system, from `/usr/bin/time`). The meta, model and flow benches did not change between the two CIs, and took 1.76 (flow), 1.91 (model) and 1.99 (meta) times as long in this one, taking the middle of each range, so this machine runs about half as fast. Scaled by those ratios, the CI would have taken 177 to 200 CPU minutes and 30 to 34 minutes on the machine of dd14d0a, against 212 CPU minutes and 35 minutes there before. That is an estimate, not a run: on this machine the CI is over the limit of 200 CPU minutes and the aim of 30 minutes, and ci_time stays in signoff/pending.
+
+The cuts since dd14d0a, each checked against a control started at the same moment (design notes, "Bench run time against CI time"):
+
+- The whole-converter decks save only the vectors that their posts read, and every logic output reaches its block through one kit inverter fed by an inverting bridge, where 13 of them passed a two-stage buffer. Together about 9% off a gain run at tt (942.6 to 860.4 CPU s, six runs at once). At ss_cold sample 3 the inverters moved no unrounded code by more than 0.06 LSB.
+- The block decks (cellcharge, charge, hold) cap their time step at 1 ns instead of the 100 ps print step: 2 to 3 times faster, with no code moved by more than 0.05 LSB and the spread, LSB and droop within 0.0002 LSB, 0.012 ps and 0.0001 LSB. The model's cells deck keeps 100 ps, because its write fit reads the samples during P and its LSB moved by 0.14 ps with the coarser step.
+- xtrtol 3 on the whole-converter decks, the lead left by the last CI, took 9% off a gain run (12% fewer iterations) but moved the LSB at ss_cold sample 3 from 62.89 to 63.26 ps, against 62.82 ps with reltol 1e-4 and xtrtol 1, so the decks stay at xtrtol 2.
 
 The gain, sweep, convert, power and races benches start from a short sequence: an 8 ns reset and a second build of the logic, build/rtl/hantic_ctrl_short.vvp (`make rtl`), whose start-up clear lasts 16 cycles instead of 256. The operating point already holds the cells on VCLR, so the product's clear has nothing to do in a bench, and every event comes 512 ns earlier at the same phase of CLKTS. VBP, VBPC, VBNC, VREF and VRST at the first frame agreed within 0.1 uV between the two sequences. The restart bench keeps the product's reset and 256-cycle clear, because that sequence is what it checks.
 
