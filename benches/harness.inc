@@ -33,7 +33,14 @@ XLOGIC vddd 0 clkcnt rst_n hold hcell1 hcell0 test cmp p taken frame
 + rsel3 rsel2 rsel1 rsel0 valid code8 code7 code6 code5 code4 code3 code2 code1 code0
 + cell1 cell0 timeout tflag tlong stop hantic_logic
 
+* SAVED NODES
+* what every deck writes out; a deck saves its own extras ahead of its run
+.save v(frame) v(clkts) v(clkcnt) v(p) v(taken) v(arm) v(run) v(cmp) v(valid) v(code8) v(code7)
++ v(code6) v(code5) v(code4) v(code3) v(code2) v(code1) v(code0) v(cell1) v(cell0) v(timeout)
++ v(tflag) v(tlong) v(test) v(xcore.rbus) v(xcore.xarray.c0) v(xcore.xarray.c1) v(xcore.xarray.c2)
++ v(xcore.xarray.c3)
+
 * gear at the default reltol; reltol=1e-4 doubled the run time. KLU took 10% off a run against
 * Sparse 1.3. The d_cosim model forces trtol to 1, so every deck sets xtrtol=2 ahead of its run
-* and saves only what it reads; the README's Speed section gives the check of both.
+* and only the nodes it reads are saved; the README's Speed section gives the check of both.
 .options method=gear reltol=1e-3 klu

@@ -17,9 +17,7 @@ VFRAME frame_src 0 pwl(0 0 91.15n 0 91.18n {vdd} 101.15n {vdd} 101.18n 0)
 .tran 200p 500n
 .control
 set xtrtol=2
-save frame clkts clkcnt p taken arm run cmp valid code8 code7 code6 code5 code4 code3 code2 code1
-save code0 cell1 cell0 timeout tflag tlong test xcore.rbus xcore.xarray.c0 xcore.xarray.c1
-save xcore.xarray.c2 xcore.xarray.c3 vdda vddd vdda#branch vddd#branch
+save vdda vddd vdda#branch vddd#branch
 run
 * The conversion and the re-arm that follows it are over by 400 ns, and from then on the converter
 * sits armed with the clocks running, which repeats every 4 ns. The supply charge of 88 to 400 ns

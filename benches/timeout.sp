@@ -35,9 +35,7 @@ BFORCE 0 cmp i = v(force) * ({vdd} - v(cmp)) / 200
 .tran 200p 885n
 .control
 set xtrtol=2
-save frame clkts clkcnt p taken arm run cmp valid code8 code7 code6 code5 code4 code3 code2 code1
-save code0 cell1 cell0 timeout tflag tlong test xcore.rbus xcore.xarray.c0 xcore.xarray.c1
-save xcore.xarray.c2 xcore.xarray.c3 xcore.vclr xcore.vrst
+save xcore.vclr xcore.vrst
 run
 wrdata conv.txt v(frame) v(clkts) v(clkcnt) v(p) v(taken) v(arm) v(run) v(cmp) v(valid)
 + v(code8) v(code7) v(code6) v(code5) v(code4) v(code3) v(code2) v(code1) v(code0) v(cell1) v(cell0) v(timeout) v(tflag) v(tlong) v(test)

@@ -708,7 +708,10 @@ against a limit of 200. The whole-converter decks took about 145 of them, and
 the block decks (cells, cellcharge, charge, hold) about 40. This machine runs
 the same decks two to three times slower than the one of those CIs, so every
 trial below was timed against its own control started at the same moment,
-with the same number of runs beside it.
+with the same number of runs beside it. The trials ran `signoff sim` on copies
+of the tree of 2ae6499, each with one change applied. The ss_cold sample 3
+runs are that run's deck from the CI of a71b875, with the setting edited in
+and run by ngspice alone.
 
 Trials on the gain deck at tt without mismatch, six runs at once:
 

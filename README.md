@@ -58,7 +58,7 @@ The model reads 0.13 to 0.51 LSB above the transistors over the nine intervals a
 
 The convert bench writes frames of 5.7, 2.3, 3.4 and 4.6 ns into the four cells while cell 0 is still being read, and a fifth of 3.8 ns into cell 0 soon after it is freed and armed again. Its figure is the worst distance of the integer codes from a line of 16 codes/ns with a free offset. At tt the codes, less the logic's latency of 2.5 counts, were 98.0, 43.0, 60.5, 80.0 and 67.0 (unrounded 98.32, 42.93, 60.79, 79.84 and 66.94), with no code before the first frame. With kit buffers instead of inverters on the logic's outputs (CI of dd14d0a) the unrounded codes agreed within 0.01 and the first integer code was 98.5, so the figure moved from 0.86 to 0.46 LSB on one half count. The test-mode figure of 0.84 LSB at ss_cold (sample 1) is also a half count: the pair's unrounded difference was 64.04 codes against 63.66 from the line, and its integer codes differ by 64.5. The meta window is femtoseconds because the synchroniser regenerates with a time constant of 27 to 98 ps. The timeout bench holds CMP high through one read of the held cell, as a comparator that never trips would, and checks the next frame into that cell against one before. A run ends as a timeout at count 127, just above full scale, because a longer run leaves the sink mirror in triode and the next read 2 LSB off (design notes, "Sink mirror memory after a timeout").
 
-The LSB holds to 1% at every corner, but not for the reason the plan gave. X is held within 1 mV of unit 33's drain at rest, but each write still starts with a 10 to 18 mV excursion that the 25 MHz loop has not removed when P ends, and the remaining gain error rests on how the loop settles. The cells read in the order they were written and read, by 0.6 to 0.8 LSB without mismatch, and mismatch took the spread past 1 LSB in one sample of three at ss_cold in this run (at every corner in the CI of c0ae733). doc/notes.rst gives both cases with their trials, doc/crossings.rst the four crossings run outside CI, and signoff/pending every row and part that is still open.
+Every bench starts from an operating point, which is a quiet spell: the first conversion of each deck sees every bias line at rest, which a conversion inside a burst does not. The gain, sweep and cells figures all include such a first conversion, and in the CI of f4ae646 the first of convert's five conversions at tt lay 0.82 LSB above a line through the other four (16.03 codes/ns). The LSB holds to 1% at every corner, but not for the reason the plan gave. X is held within 1 mV of unit 33's drain at rest, but each write still starts with a 10 to 18 mV excursion that the 25 MHz loop has not removed when P ends, and the remaining gain error rests on how the loop settles. The cells read in the order they were written and read, by 0.6 to 0.8 LSB without mismatch, and mismatch took the spread past 1 LSB in one sample of three at ss_cold in this run (at every corner in the CI of c0ae733). doc/notes.rst gives both cases with their trials, doc/crossings.rst the four crossings run outside CI, and signoff/pending every row and part that is still open.
 
 ## Area
 
