@@ -10,7 +10,8 @@ include rtl/rtl.mk
 
 # MAIN JOB
 convert: rtl
-	signoff sim signoff/hantic.toml convert --corner tt
+	signoff sim signoff/hantic.toml convert --corner tt --out build/signoff/convert
+	@cat build/signoff/convert/spec/convert/tt/post.log
 
 # TESTS
 test: pytest logic-test signoff

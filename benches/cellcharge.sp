@@ -44,7 +44,7 @@ XBRSEL3 rsel3 rsel3_src vddd 0 sg13g2_buf_2
 * steps of up to 1 ns on the ramps: a 100 ps cap took 2 to 3 times as long and moved no code by 0.05 LSB
 .tran 100p 1020n 0 1n
 .control
-save vddd p run cmp x rbus xarray.c0 xarray.c1 xarray.c2 xarray.c3 vrst
+save vddd p run cmp x rbus xarray.c0 xarray.c1 xarray.c2 xarray.c3 vrst vref vbnc xisrc.nin
 run
 let half = v(vddd)/2
 
@@ -100,6 +100,34 @@ meas tran w3 find v(xarray.c3) at=240n
 meas tran s3 find v(xarray.c3) at=859n
 let droop0_lsb = (w0-s0)/2.78e-3
 let droop3_lsb = (w3-s3)/2.78e-3
+
+* READ LINES
+* Each rundown's slope over 20 to 100 ns of its read, and VBNC, NIN and VREF 1 ns before it starts.
+meas tran a0 find v(xarray.c0) at=280n
+meas tran b0 find v(xarray.c0) at=360n
+meas tran a1 find v(xarray.c1) at=480n
+meas tran b1 find v(xarray.c1) at=560n
+meas tran a2 find v(xarray.c2) at=680n
+meas tran b2 find v(xarray.c2) at=760n
+meas tran a3 find v(xarray.c3) at=880n
+meas tran b3 find v(xarray.c3) at=960n
+let slope0_mv_ns = (a0-b0)/80e-3
+let slope1_mv_ns = (a1-b1)/80e-3
+let slope2_mv_ns = (a2-b2)/80e-3
+let slope3_mv_ns = (a3-b3)/80e-3
+meas tran vbnc0_v find v(vbnc) at=259n
+meas tran vbnc1_v find v(vbnc) at=459n
+meas tran vbnc2_v find v(vbnc) at=659n
+meas tran vbnc3_v find v(vbnc) at=859n
+meas tran nin0_v find v(xisrc.nin) at=259n
+meas tran nin1_v find v(xisrc.nin) at=459n
+meas tran nin2_v find v(xisrc.nin) at=659n
+meas tran nin3_v find v(xisrc.nin) at=859n
+meas tran vref0_v find v(vref) at=259n
+meas tran vref1_v find v(vref) at=459n
+meas tran vref2_v find v(vref) at=659n
+meas tran vref3_v find v(vref) at=859n
 print cell0_code cell1_code cell2_code cell3_code spread_lsb droop0_lsb droop3_lsb
+print slope0_mv_ns slope1_mv_ns slope2_mv_ns slope3_mv_ns
 .endc
 .end

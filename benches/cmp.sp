@@ -16,7 +16,7 @@ RIREF vsrc iref 20meg
 CIREF iref 0 1p
 
 * BIAS AND ITS LOADS
-XBIAS vdda 0 iref vbp vbpc vbnc vbcmp vref vrst vclr hantic_bias
+XBIAS vdda 0 iref vbp vbpc vbnc vbcmp vref vrst vclr vrd hantic_bias
 * gate loads of the current source and the array (estimates)
 CLBP vbp vdda 35p
 CLBPC vbpc vdda 0.4p

@@ -6,7 +6,7 @@ VSRC vsrc 0 {vdd}
 IREF vsrc iref 10u
 RIREF vsrc iref 20meg
 CIREF iref 0 1p
-XBIAS vdda 0 iref vbp vbpc vbnc vbcmp vref vrst vclr hantic_bias
+XBIAS vdda 0 iref vbp vbpc vbnc vbcmp vref vrst vclr vrd hantic_bias
 
 * COMPARATOR COPIES
 * 30 copies share one input swept about VREF. Each copy draws its own mismatch when

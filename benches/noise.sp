@@ -21,7 +21,7 @@ RIREF vsrc iref 20meg
 CIREF iref 0 1p
 
 * BIAS
-XBIAS vdda 0 iref vbp vbpc vbnc vbcmp vref vrst vclr hantic_bias
+XBIAS vdda 0 iref vbp vbpc vbnc vbcmp vref vrst vclr vrd hantic_bias
 
 * COMPARATOR AT ITS TRIP POINT
 XCMP vdda 0 vbcmp inp vref out hantic_cmp
@@ -33,8 +33,8 @@ RSENSE inp cell 3k
 XCELL cell 0 cap_cmim w=34.6u l=34.6u
 
 * CURRENT SOURCE WRITING AND RUNNING DOWN
-* P and RUN high: one write cascode takes the 32 units, one read cascode feeds the sink.
-XSRC vdda 0 vbp vbpc vbnc vdda vdda x y vgw hantic_isrc
+* P high: one write cascode takes the 32 units, and the read cascode, its gate on VBNC, feeds the sink.
+XSRC vdda 0 vbp vbpc vbnc vdda x y vgw hantic_isrc
 XMW cw vgw x vdda sg13_lv_pmos w=32u l=0.13u ng=4
 VSW cw cws 0
 VCW cws 0 0.5

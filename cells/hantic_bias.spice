@@ -1,4 +1,4 @@
-.subckt hantic_bias VDDA VSSA IREF VBP VBPC VBNC VBCMP VREF VRST VCLR
+.subckt hantic_bias VDDA VSSA IREF VBP VBPC VBNC VBCMP VREF VRST VCLR VRD
 
 * REFERENCE DIODES
 * Four unit sinks in parallel under a stacked diode. Every NMOS sink below is one
@@ -56,8 +56,8 @@ XRR VR0 VSSA VSSA rppd w=0.5u l=272u b=0
 XCR0 VR0 VSSA cap_cmim w=40u l=40u
 XCGR VGR VSSA cap_cmim w=26u l=26u
 * 40 um2 each, so VREF and VRST agree within 3 mV at 3 sigma
-XMNF1 VDDA VGR VREF VSSA sg13_lv_nmos w=20u l=2u ng=2
-XMNS1 VREF G1 VSSA VSSA sg13_lv_nmos w=8u l=8u ng=1
+XMNF1 VDDA VGR VREF VSSA sg13_lv_nmos w=160u l=2u ng=16
+XMNS1 VREF G1 VSSA VSSA sg13_lv_nmos w=64u l=8u ng=8
 XMNF2 VDDA VGR VRST VSSA sg13_lv_nmos w=20u l=2u ng=2
 XMNS2 VRST G1 VSSA VSSA sg13_lv_nmos w=8u l=8u ng=1
 * VREF takes 4 to 7 fC from the comparator as a cell is connected and about 8 fC over the
@@ -91,6 +91,12 @@ XMNSC VCLR G1 VSSA VSSA sg13_lv_nmos w=40u l=8u ng=5
 * at the end of a 16-cycle clear (1.9 mV on 10 pF), and 128 ns after a timeout both end
 * 2.1 mV high on the slow tail of VC0.
 XCCLR VCLR VSSA cap_cmim w=40u l=40u
+
+* VRD
+* R waits here while no cell is read. Small, so the read current it gives up at each read
+* start kicks VGC by little; its level only sets R's fixed share of the read.
+XMNFD VDDA VGC VRD VSSA sg13_lv_nmos w=20u l=1u
+XMNSD VRD G1 VSSA VSSA sg13_lv_nmos w=8u l=8u ng=1
 
 * WIRE ESTIMATES
 CWBP VBP VSSA 50f

@@ -1,4 +1,4 @@
-.subckt hantic_isrc VDDA VSSA VBP VBPC VBNC P RUN X Y VGW
+.subckt hantic_isrc VDDA VSSA VBP VBPC VBNC P X Y VGW
 
 * UNITS 1 TO 32 ONTO X
 * gm/ID 11 at 2.5 uA; 152 um2 each so unit 33 against the mean of 32 stays within 0.6% at 3 sigma
@@ -73,16 +73,6 @@ XIWN PB P VSSA VSSA sg13_lv_nmos w=0.5u l=0.13u
 * driver output swings VGW..VDDA; the pull-up is kept weak so the dummy lets go after the cell cascode has taken over
 XDWP GWD PB VDDA VDDA sg13_lv_pmos w=0.6u l=0.13u
 XDWN GWD PB VGW VSSA sg13_lv_nmos w=8u l=0.13u
-
-* READ DUMMY CASCODE
-* Feeds the sink from VDDA whenever RUN is low.
-XMRD VDDA GRD Y VSSA sg13_lv_nmos w=2u l=0.5u
-XIRP RB RUN VDDA VDDA sg13_lv_pmos w=1u l=0.13u
-XIRN RB RUN VSSA VSSA sg13_lv_nmos w=0.5u l=0.13u
-* transmission gate to VBNC while RUN is low, weak pull-down while it is high
-XDRN GRD RB VBNC VSSA sg13_lv_nmos w=1u l=0.13u
-XDRP GRD RUN VBNC VDDA sg13_lv_pmos w=2u l=0.13u
-XDRD GRD RUN VSSA VSSA sg13_lv_nmos w=0.3u l=0.5u
 
 * X REGULATION AMPLIFIER
 * Holds X on unit 33's drain through whichever write cascode conducts: its output VGW is

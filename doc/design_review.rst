@@ -8,7 +8,13 @@ the plan against the specification added R-1 to R-3. The first cut was then
 reviewed by reading its netlists, benches and posts, re-running its CI on a
 clean clone, a probed run of the cells bench and whole-converter runs at two
 crossings, which gave RV-1 to RV-8. A reading of the plan for the corners, the
-layout and the model against the specification gave W-1 to W-5.
+layout and the model against the specification gave W-1 to W-5. The converter
+with its current source and array drawn (commit 2ae6499) was reviewed by a
+clean-clone CI run, probed runs of the cellcharge bench and of a power-up deck,
+and one reading of the design for faults between its parts, which gave RV-9 to
+RV-14. RV-9 and RV-12 are below; RV-10, RV-11, RV-13 and RV-14 (STOP's timing,
+power-up, the benches' interval range and the datasheet's limits) are the next
+issue's.
 
 .. list-table::
    :header-rows: 1
@@ -218,6 +224,34 @@ layout and the model against the specification gave W-1 to W-5.
      - The README gives each block's area. The decoupling has not been
        resized yet.
      - the README's area table
+   * - RV-9
+     - The code depends on the traffic before it. The cellcharge bench at tt
+       without mismatch read 69.38 to 68.71 codes in read order, the first
+       rundown 0.6% slow: every read's end pulled VBNC 23 mV down through
+       the read cascodes' switched gates and 34 fF of RUN wiring, and it
+       recovered with about 150 ns.
+     - high
+     - One read cascode with its gate fixed on VBNC, each cell chosen by a
+       switch at its drain (R), and R held on a new follower, VRD, between
+       reads, so the sink never stops. Hold and clear switches of 4 um, so a
+       cell settles in the logic's shortest 32 ns, and a VREF follower at
+       20 uA. VBNC, NIN and VREF now agree within 0.04 mV at every read's
+       start, and the four slopes within 0.03% (design notes, "Read path
+       without history"). What is left is the coupling of the other cells
+       into the read node, which the repeat row still shows.
+     - cell_spread at every corner with samples; repeat at every corner;
+       fault_history; convert's residuals in make convert
+   * - RV-12
+     - hantic_cmp had four gain stages against the specification's
+       two-stage comparator.
+     - medium
+     - Two gain stages: the cascoded input pair on 30 kOhm loads, a second
+       pair onto an nmos mirror whose output E is the one high-impedance
+       node, and an inverter. 3.23 to 3.39 ns of delay and 44 to 65 uW at
+       the three corners against 2.90 to 2.97 ns and 47 to 76 uW (design
+       notes, "Two-stage comparator").
+     - the cmp and cmp_offset benches; conversion_time, noise and
+       cell_spread; the model refits from it
    * - W-1
      - New locked limits for the drawn current source and array fail every
        configuration's lock check until the project copies them.

@@ -273,8 +273,11 @@ from two separate inverter chains does not hold across layout or corners. The
 dummy's release should be taken from the cell's own gate driver, or from X
 itself, so that the handover cannot open a gap.
 
-Cell 0 reads high (open)
-------------------------
+Cell 0 reads high
+-----------------
+
+Traced and fixed in "Read path without history" below; the record of the
+first attempts follows.
 
 In the cells bench the four cells take one 4.1 ns interval each, written 80 ns
 apart, and are read back in order. In the first cut cell 0 read 0.3 to 1.2 LSB
@@ -307,6 +310,182 @@ Three attempts that did not move it:
 
 The row stays open. The slower first rundown and the higher first cell are
 still untraced.
+
+Read path without history
+-------------------------
+
+The cellcharge bench now prints each read's rundown slope over 20 to 100 ns of
+the read, and VBNC, NIN and VREF 1 ns before each read. On the tree of c919a62
+(`signoff sim signoff/hantic.toml cells --corner C --samples 0`, drawn blocks)
+it read:
+
+===========  =======================  ===========================  ==========
+Corner       Codes in read order      VBNC before each read (V)    Spread LSB
+===========  =======================  ===========================  ==========
+tt           69.32 68.98 68.81 68.65  0.5526 0.5391 0.5360 0.5352  0.667
+ss_cold      70.25 69.91 69.76 69.63  0.5950 0.5827 0.5801 0.5795  0.620
+===========  =======================  ===========================  ==========
+
+The slopes at tt were 1.1964, 1.2004, 1.2027 and 1.2039 mV/ns, and NIN rose
+0.17 mV over the four reads. The same bench on the schematics
+(`--schematic`) spread only 0.146 LSB with VBNC 2.5 mV apart, so most of the
+history came from wiring: 34 fF of RUN to VBNC in the drawn array, through
+which each read's start and end kicked VBNC, and through it Y and the sink.
+
+The read now takes no switching charge from a line that sets it:
+
+- One read cascode (w=2u l=0.5u) sits at the array's edge with its gate fixed
+  on VBNC and its drain on a shared node R. It conducts at all times, so the
+  sink, Y and NIN never see a read begin or end.
+- Each cell reaches R through its own transmission gate, selected by RUN and
+  RSEL as the cascode's gate was before. The comparator still senses the cell
+  through the sense switch, so the read switch's drop does not count.
+- Between reads a transmission gate holds R on VRD, a follower in hantic_bias
+  on VCLR's diode gate (w=20u l=1u over one 2.5 uA unit), which rests R 3 mV
+  under VREF at tt. The gate opens on RUN itself, ahead of the cell's switch,
+  because an overlap would lose cell charge into VRD. R's charge is conserved
+  through a read, since R runs down with the cell to the same trip level.
+- The read dummy and its driver left hantic_isrc, and RUN with them.
+
+Trials on the schematics (scratch trees, `signoff sim ... cells --corner C
+--samples 0 --schematic`):
+
+- R held on VCLR instead of VRD: VCLR took the sink's 2.5 uA between reads and
+  sat 6 mV lower than during a read. Every cell cleared to it then brought that
+  difference to VRST when armed, and VRST fell 0.77 mV over the four writes.
+  Spread 0.259 LSB at tt.
+- VRD from a w=5u l=0.5u follower: R rested at 0.274 V at tt (0.257 V at
+  ff_hot), the cascode sat in triode between reads, and Y rose 15 mV (38 mV at
+  ff_hot) through each read, which pumped NIN. Spread 0.036, 0.018 and 0.145
+  LSB at tt, ss_cold and ff_hot.
+- VRD at w=20u l=1u: 0.006 LSB at tt and 0.024 LSB at ff_hot, slopes within
+  0.014%.
+
+The repeat bench (below) then showed the write side at the logic's shortest
+times. A cell freed at full scale kept 10 mV above VCLR after a 32 ns clear
+through the 1 um and 2 um switch, and the hold dumped it into VRST, which rose
+1.2 mV and recovered with about 300 ns. The hold switch's pmos never conducted,
+because VRST lies below a pmos threshold at every corner. The hold switch is now
+one 4 um nmos and the clear switch 4 um each side. The VREF follower now runs
+at 20 uA (eight times the diode, at its density): at 2.5 uA VREF sat 0.5 mV
+low after a full-scale read at ff_hot when the next read followed 4 ns later.
+With the logic's 36 ns between reads the repeat bench on the schematics read
+0.068, 0.052 and 0.080 LSB at tt, ss_cold and ff_hot with the 2.5 uA follower,
+and 0.042 LSB at ff_hot with the 20 uA one.
+
+On the drawn array of this change (four-stage comparator,
+`signoff sim signoff/hantic.toml cells --corner C --samples 0`):
+
+===========  =======================  ==========  ===============================
+Corner       Codes in read order      Spread LSB  Slopes (mV/ns)
+===========  =======================  ==========  ===============================
+tt           67.89 67.83 67.84 67.78  0.109       1.1513 1.1512 1.1511 1.1509
+ss_cold      68.34 68.37 68.41 68.39  0.071       1.0823 1.0824 1.0825 1.0823
+ff_hot       66.25 66.18 66.18 66.10  0.142       1.2782 1.2781 1.2780 1.2777
+===========  =======================  ==========  ===============================
+
+VBNC, NIN and VREF agreed within 0.04 mV at the four reads' starts at every
+corner. What is left in the cellcharge bench is the cells' hold: a held cell
+floats beside the next cell written, and cell 0 drifts 0.06 to 0.11 LSB up in
+its 200 ns hold while cell 3 falls 0.02 to 0.04 LSB.
+
+Coupling into the read
+----------------------
+
+The repeat bench converts one 3.3 ns interval into cell 0 three times, at the
+logic's shortest times: after the quiet start, with cells 1 and 2 written
+(6.1 and 4 ns) during its read, and right after a 220 ns read of cell 1 at full
+scale. On the drawn array of the change above it read 0.246, 0.305 and 0.279
+LSB at tt, ss_cold and ff_hot (limit 0.25), with the second conversion 0.25 to
+0.30 LSB high every time. The other two agree within 0.1 LSB. Traced at tt on a
+copy of the run with its waveforms kept: each write of another cell during the
+read leaves cell 0 0.47 mV (6.1 ns) and 0.17 mV (4 ns) higher, rising through
+the write. P's edges couple 0.2 mV in and out again. From the extracted array
+each cell node couples 1.70 fF to RBUS, 1.34 fF to R, and 1.68 fF to its
+neighbour's top plate, about 4.7 fF into a read node of 2 pF, and a 270 mV
+write moves it by 0.6 mV.
+
+Most of it came from the switches' own C strips, which ran beside the R and
+RBUS wires up to their tracks (0.47 and 0.76 fF to R from the read switch's
+nmos and pmos, 0.86 and 0.76 fF to RBUS from the sense switch's), and the rest
+from the top plates 2.4 um apart. The array is now drawn so that C never runs
+beside R or RBUS:
+
+- There is no C track. Each C strip leaves its device on the side away from
+  the track channel, the pmos ones to a Metal2 bus above the pmos row and the
+  nmos ones to a bus below the nmos row, and a Metal3 column right of the
+  devices joins both buses to the top plate.
+- The read and sense switches keep their C contacts on the far half of the
+  strip and their R or RBUS contacts on the near half, and a grounded wire
+  takes the freed column between R or RBUS and the switch's gate.
+- A grounded Metal3 column at each cell's right edge separates the plate
+  column from the next cell's drops, and a grounded TopMetal1 shield, 1.64 um
+  wide on TopVia1 down to the bottom plates, lies between neighbouring top
+  plates, which took the gap between cells from 2.4 to 4.4 um and the pitch
+  from 37 to 39 um.
+
+From the extracted array, each cell now couples 0.10 to 0.14 fF into another
+cell's read node (R 0.05 to 0.07, RBUS 0.06, neighbour 0.02 fF), and R to the
+four read selects 0.44 fF against 2.21 fF. The repeat bench on it read 0.082,
+0.140 and 0.095 LSB at tt, ss_cold and ff_hot, and the cellcharge bench at tt
+without mismatch 0.013 LSB (0.109 before).
+
+Mismatch is now what spreads the cells. In the cellcharge bench at ss_cold,
+sample 2 (drawn array with the two-stage comparator) read 1.115 LSB, and cell 2
+wrote 2 mV (1.3%) less than the others. At the end of a write the dummy's
+gate falls 0.6 ns after P does, but the cell's gate rises through its 0.6 um
+pull-up and passes 0.7 V 1.28 to 1.34 ns after P, so both conduct for about 0.7
+ns and the share each cell keeps depends on its own devices. Cell 2's gate
+rose 67 ps before cell 0's. A 2.4 um pull-up on the schematics read 0.435,
+0.210 and 0.516 LSB at ss_cold against 0.619, 0.175 and 0.624, but on the drawn
+array sample 2 stayed at 1.086 LSB and the charge bench's bend rose to 0.234
+LSB at ss_cold, so it was not kept.
+
+
+Two-stage comparator
+--------------------
+
+The specification names a two-stage comparator, and the one of commit 643c0fd
+had four gain stages. It now has two and an inverter:
+
+- The input stage is unchanged: the cascoded pmos pair (w=40u l=0.5u each, 20
+  uA) on 30 kOhm loads, gain about 6, with A and B 0.29 V above ground.
+- The second stage is a pmos pair (w=3u l=0.25u, kept small because its
+  gate-drain capacitance is multiplied onto B) on nine tail units, 22 uA, into
+  an nmos mirror (w=2u l=2u). Its output E is the one high-impedance node,
+  resting near VSSA.
+- An inverter (nmos w=0.5u l=0.5u, pmos w=0.15u l=0.25u) drives OUT. Its nmos
+  has the mirror's length, so its threshold follows the mirror's over the
+  corners and the delay stays flat. Its pmos is weak because E rises only to
+  the second tail's node (0.75 V at ff_hot, 1.32 V supply).
+
+Figures of the cmp bench (`signoff sim signoff/hantic.toml cmp --corner C`,
+the tree of c919a62 with each comparator), the offset bench
+(`cmp_offset --samples 2`, 30 copies a sample) and the noise bench at tt:
+
+==========================  ===========================  ===========================
+Figure                      Four stages tt/ss_cold/ff    Two stages tt/ss_cold/ff
+==========================  ===========================  ===========================
+delay_ns                    2.90 / 2.91 / 2.97           3.23 / 3.26 / 3.39
+fall_ns                     0.87 / 0.69 / 1.18           1.50 / 1.27 / 2.29
+delay_fast_ns               2.57 / 2.58 / 2.64           2.98 / 2.99 / 3.12
+recovery_ns                 1.53 / 2.43 / 1.26           1.24 / 1.78 / 1.15
+power_uw                    60.3 / 46.8 / 76.0           54.4 / 44.5 / 65.1
+vref_pp_mv                  1.58 / 1.09 / 2.02           1.57 / 1.09 / 2.01
+trip offset, mV             -0.03 at tt                  +0.55 / +0.74 / +0.28
+offset sigma, mV (tt)       1.17 and 1.14                0.87 and 0.90
+offset sigma, mV (ss_cold)  1.00 and 1.00                0.78 and 0.83
+input noise, uV (tt)        114.7                        113.1
+==========================  ===========================  ===========================
+
+It trips 0.3 to 0.75 mV before the crossing, which the delay includes and the
+pedestal carries. An inverter sized to trip where E equals F slowed ff_hot to
+3.7 to 4.1 ns, because its pmos never turns off there. An output nmos at
+l=0.13u moved the trip point by 0.5 mV between corners (3.15 to 3.8 ns). A
+larger mirror (w=3u) or a longer pair (l=0.4u) took the offset towards zero but
+the delay to 3.6 to 4.1 ns, and a mirror of w=1u took the second pair out of
+saturation at ff_hot. Ten second-stage units gave 3.02 to 3.09 ns at 47.2 uW at
+ss_cold. The offset bench was not run at ff_hot.
 
 Width generator
 ---------------
@@ -349,11 +528,15 @@ sits in a pmos row over a channel of horizontal Metal2 tracks over an nmos row.
 Pmos terminals drop to their track on Metal3 and nmos terminals rise on Metal1,
 so the two rows never cross.
 
-In the array the four cells are translated copies at a 37 um pitch, with a
-10 um dummy MIM at each end whose plates are both on VSSA. The left dummy column
-also holds the shared TAKEN and BRST inverters and the RBUS reset gate. X, Y and
-RBUS each run between two grounded tracks. The top plate leaves each capacitor
-on a TopMetal1 tab and comes down on Metal3 to the cell's C track.
+In the array the storage cell is one gdstk cell, hantic_cell, placed four
+times at a 39 um pitch, with a 10 um dummy MIM at each end whose plates are
+both on VSSA and a grounded TopMetal1 shield between neighbouring cells. The
+left edge column holds the read cascode, the read dummy, the shared TAKEN, BRST
+and RUN inverters and the RBUS reset gate, and Y and VBNC stay inside it on
+short tracks with ground on both sides. R, RBUS, VRST and X each run between
+two grounded tracks, and CLR no longer lies beside VRST (0.017 fF a cell
+against 3.61 fF). The top plate comes down on a Metal3 column that joins the
+cell's C buses above and below its device rows ("Coupling into the read").
 
 In the current source the 33 units fill a 5 by 7 core with unit 33 in the middle
 and the right spare core site and a one-site ring as dummies (gate, drain and
@@ -382,9 +565,10 @@ The regulation amplifier sits in the logic rows right of the cascode logic
 The amplifier inputs U33 and X each run between two grounded tracks, and each
 gate of the pair rises straight from its segment to its track. VGW also runs
 between grounded tracks. XDWN is the last logic nmos, so the VGW track leaves it
-towards the amplifier without passing any P, PB, RUN or RB gate, and a grounded
-Metal1 column separates XDRD's RUN gate from XDWN's VGW strip (it cut the
-RUN to VGW capacitance from 0.25 fF to 0.01 fF). The only switching gate next to
+towards the amplifier without passing any P or PB gate. The read dummy, which
+stood beside it with a RUN gate behind a grounded Metal1 column, has left the
+block with its tracks (GRD, RB and RUN), and VBNC now runs between a VSSA and a
+VDDA track. The only switching gate next to
 VGW is PB on XDWN itself, at 0.10 fF.
 
 We draw XRZ after the kit's rppd PCell with b=0, one square contact in each head

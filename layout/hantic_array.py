@@ -1,4 +1,4 @@
-"""Layout of hantic_array: four storage cells in a row between two dummy edge columns."""
+"""Layout of hantic_array: four placements of the storage cell hantic_cell between two edge columns."""
 
 import sys
 from pathlib import Path
@@ -6,7 +6,7 @@ from pathlib import Path
 import gdstk
 
 sys.path.insert(0, str(Path(__file__).parent))
-from prims import METAL3, METAL5, TOPMETAL1, Rows, cmim, cut, label, rect, via_stack
+from prims import METAL2, METAL3, METAL5, TOPMETAL1, TOPVIA1, TOPVIA_SIZE, Rows, cmim, cut, label, rect, via_stack
 
 # SIZES
 CELLS = 4
@@ -15,25 +15,41 @@ WRITE_CASCODE_W = 32.0
 WRITE_CASCODE_L = 0.13
 WRITE_CASCODE_FINGERS = 4
 WRITE_DRIVER_W = 8.0            # XWDN, the tallest nmos
-CAP_GAP = 2.4                   # MIM to MIM, cell to cell and cell to dummy
+CAP_GAP = 2.4                   # MIM to MIM, left dummy to cell
+CELL_GAP = 4.4                  # MIM to MIM between cells, room for a grounded TopMetal1 shield at TM1.b
+SHIELD_WIDTH = 1.64
+RIGHT_GAP = 2.6                 # last cell's edge to the right dummy's MIM, whose top plate reaches its MIM edge
 DUMMY_CAP_WIDTH = 10.0
-EDGE_WIDTH = 13.0               # each dummy column
-RESERVED_WIDTH = 6.0            # pins and plate stacks right of each cell's devices
+EDGE_WIDTH = 15.0               # left column, wide enough for the shared devices left of the dummy's plate tabs
+RIGHT_WIDTH = 13.0
+RESERVED_WIDTH = 6.0            # pins and the plate column right of each cell's devices
+READ_GAP = 1.0                  # extra space right of the read switch, so its gates stay off X and VGW
 TRACK_PITCH = 0.5
 M3_WIDTH = 0.20
 
 # ROUTING TRACKS, BOTTOM TO TOP
-# X, Y and RBUS each run between two grounded tracks.
-TRACKS = ["VSSA", "Y", "VSSA", "GR", "VBNC", "RUN", "RA", "ER", "NR", "SB", "RSEL", "VSSA", "RBUS", "VSSA",
-          "VCLR", "CB", "CLR", "VRST", "EH", "HA", "NH", "TB", "WSEL", "P", "WA", "NW", "EW", "VGW", "GW", "C",
+# R, X, RBUS and VRST each run between two grounded tracks. The cell node C has no track: every
+# C strip leaves its device away from the channel, onto a bus above the pmos row or below the
+# nmos row, and both buses meet the plate column right of the devices.
+TRACKS = ["VSSA", "RA", "VSSA", "HA", "VSSA", "R", "VSSA", "RUN", "ER", "NR", "SB", "RSEL", "VSSA", "RBUS", "VSSA",
+          "VCLR", "CB", "CLR", "VSSA", "VRST", "VSSA", "EH", "NH", "TB", "WSEL", "P", "WA", "NW", "EW", "VGW", "GW",
           "VSSA", "X", "VSSA"]
-GLOBAL_NETS = {"VSSA", "Y", "X", "RBUS", "VBNC", "RUN", "VCLR", "VRST", "TB", "P", "VGW"}
-EDGE_TRACKS = {"TAKEN": TRACKS.index("WA"), "BRST": TRACKS.index("NW"), "BB": TRACKS.index("EW")}
-PORTS = ["X", "Y", "VGW", "VBNC", "VRST", "VCLR", "RBUS", "P", "RUN"]
+GROUNDS = [index for index, net in enumerate(TRACKS) if net == "VSSA"]
+GLOBAL_NETS = {"VSSA", "X", "R", "RBUS", "RUN", "VCLR", "VRST", "TB", "P", "VGW"}
+
+# The left column's own nets take the heights of cell nets, which do not reach it. Y and VBNC
+# sit where only grounded tracks are beside them, and VRD beside a grounded track and a gap.
+EDGE_TRACKS = {"Y": TRACKS.index("RA"), "VBNC": TRACKS.index("HA"), "RB": TRACKS.index("ER"),
+               "TAKEN": TRACKS.index("NR"), "BB": TRACKS.index("SB"), "BRST": TRACKS.index("RSEL"),
+               "VRD": TRACKS.index("EH")}
+PORTS = ["X", "VGW", "VRST", "VCLR", "RBUS", "P", "RUN"]
+EDGE_PORTS = ["Y", "VBNC", "VRD"]
 
 # DEVICES: name, width, length, fingers, nets of the strips left to right, gate net
 # VDDA strips of the pmos row run up to the rail, VSSA strips of the nmos row down to theirs.
+# The read switch comes first, so no gate column runs beside R's long wires and R ends early in the last cell.
 CELL_PMOS = [
+    ("RSP", 2.0, 0.13, 1, ["R", "C"], "NR"),
     ("MW", WRITE_CASCODE_W, WRITE_CASCODE_L, WRITE_CASCODE_FINGERS, ["X", "C"] * (WRITE_CASCODE_FINGERS // 2) + ["X"], "GW"),
     ("WDP", 0.6, 0.13, 1, ["VDDA", "GW"], "EW"),
     ("WIP", 0.6, 0.13, 1, ["VDDA", "EW"], "NW"),
@@ -42,17 +58,16 @@ CELL_PMOS = [
     ("HAP1", 0.5, 0.13, 1, ["VDDA", "NH"], "TB"),
     ("HAP2", 0.5, 0.13, 1, ["VDDA", "NH"], "WSEL"),
     ("HIP", 0.6, 0.13, 1, ["VDDA", "EH"], "NH"),
-    ("HSP", 2.0, 0.13, 1, ["VRST", "C"], "NH"),
     ("CIP", 0.6, 0.13, 1, ["VDDA", "CB"], "CLR"),
-    ("CSP", 2.0, 0.13, 1, ["VCLR", "C"], "CB"),
+    ("CSP", 4.0, 0.13, 1, ["VCLR", "C"], "CB"),
     ("SIP", 0.6, 0.13, 1, ["VDDA", "SB"], "RSEL"),
     ("SSP", 2.0, 0.13, 1, ["RBUS", "C"], "SB"),
     ("RIP", 0.6, 0.13, 1, ["VDDA", "ER"], "NR"),
-    ("RTP", 2.0, 0.13, 1, ["VBNC", "GR"], "NR"),
     ("RAP1", 0.5, 0.13, 1, ["VDDA", "NR"], "RUN"),
     ("RAP2", 0.5, 0.13, 1, ["VDDA", "NR"], "RSEL"),
 ]
 CELL_NMOS = [
+    ("RSN", 1.0, 0.13, 1, ["R", "C"], "ER"),
     ("WDN", WRITE_DRIVER_W, 0.13, 1, ["VGW", "GW"], "EW"),
     ("WIN", 0.3, 0.13, 1, ["VSSA", "EW"], "NW"),
     ("WAN2", 0.7, 0.13, 1, ["VSSA", "WA"], "WSEL"),
@@ -60,40 +75,58 @@ CELL_NMOS = [
     ("HAN2", 0.7, 0.13, 1, ["VSSA", "HA"], "WSEL"),
     ("HAN1", 0.7, 0.13, 1, ["HA", "NH"], "TB"),
     ("HIN", 0.3, 0.13, 1, ["VSSA", "EH"], "NH"),
-    ("HSN", 1.0, 0.13, 1, ["VRST", "C"], "EH"),
+    ("HSN", 4.0, 0.13, 1, ["VRST", "C"], "EH"),
     ("CIN", 0.3, 0.13, 1, ["VSSA", "CB"], "CLR"),
-    ("CSN", 1.0, 0.13, 1, ["VCLR", "C"], "CLR"),
+    ("CSN", 4.0, 0.13, 1, ["VCLR", "C"], "CLR"),
     ("SIN", 0.3, 0.13, 1, ["VSSA", "SB"], "RSEL"),
     ("SSN", 1.0, 0.13, 1, ["RBUS", "C"], "RSEL"),
     ("RIN", 0.3, 0.13, 1, ["VSSA", "ER"], "NR"),
-    ("RTN", 1.0, 0.13, 1, ["VBNC", "GR"], "ER"),
-    ("RDN", 0.3, 0.5, 1, ["VSSA", "GR"], "NR"),
     ("RAN2", 0.7, 0.13, 1, ["VSSA", "RA"], "RSEL"),
     ("RAN1", 0.7, 0.13, 1, ["RA", "NR"], "RUN"),
-    ("MR", 2.0, 0.5, 1, ["Y", "C"], "GR"),
-]
-EDGE_PMOS = [
-    ("ITP", 0.6, 0.13, 1, ["VDDA", "TB"], "TAKEN"),
-    ("IBP", 0.6, 0.13, 1, ["VDDA", "BB"], "BRST"),
-    ("SBP", 2.0, 0.13, 1, ["VCLR", "RBUS"], "BB"),
-]
-EDGE_NMOS = [
-    ("ITN", 0.3, 0.13, 1, ["VSSA", "TB"], "TAKEN"),
-    ("IBN", 0.3, 0.13, 1, ["VSSA", "BB"], "BRST"),
-    ("SBN", 1.0, 0.13, 1, ["VCLR", "RBUS"], "BRST"),
 ]
 CELL_PINS = ["WSEL", "CLR", "RSEL"]
 
+# The read and sense switches have half strips, so their C strips and the R and RBUS strips
+# beside them leave in opposite directions and do not run side by side. A grounded wire then
+# takes the C strip's place between R or RBUS and the switch's gate.
+SPLIT = {"RSP", "RSN", "SSP", "SSN"}
+
+# The read cascode comes first, so the short Y and VBNC tracks reach the left side and no other
+# device's wire crosses them. Pmos drops never reach as low as Y and VBNC.
+EDGE_PMOS = [
+    ("DSP", 2.0, 0.13, 1, ["R", "VRD"], "RUN"),
+    ("IRP", 0.6, 0.13, 1, ["VDDA", "RB"], "RUN"),
+    ("SBP", 2.0, 0.13, 1, ["VCLR", "RBUS"], "BB"),
+    ("IBP", 0.6, 0.13, 1, ["VDDA", "BB"], "BRST"),
+    ("ITP", 0.6, 0.13, 1, ["VDDA", "TB"], "TAKEN"),
+]
+EDGE_NMOS = [
+    ("MR", 2.0, 0.5, 1, ["Y", "R"], "VBNC"),
+    ("DSN", 1.0, 0.13, 1, ["R", "VRD"], "RB"),
+    ("IRN", 0.3, 0.13, 1, ["VSSA", "RB"], "RUN"),
+    ("SBN", 1.0, 0.13, 1, ["VCLR", "RBUS"], "BRST"),
+    ("IBN", 0.3, 0.13, 1, ["VSSA", "BB"], "BRST"),
+    ("ITN", 0.3, 0.13, 1, ["VSSA", "TB"], "TAKEN"),
+]
+
 # HEIGHTS
 PMOS_HEIGHT = max(WRITE_CASCODE_W / WRITE_CASCODE_FINGERS, 2.0)
-ROWS = Rows(y_vss=1.0, nmos_depth=WRITE_DRIVER_W, tracks=len(TRACKS), pmos_height=PMOS_HEIGHT, pitch=TRACK_PITCH)
-Y_PLATE = ROWS.y_vdd + 3.0                                     # bottom of the Metal5 plates
-Y_PLATE_STACK = Y_PLATE - 1.6
 TOP_TRACK = len(TRACKS) - 1
 
 LOGIC_WIDTH = max(Rows.width(CELL_PMOS), Rows.width(CELL_NMOS)) + 0.5
-CELL_PITCH = max(CAP_SIZE + CAP_GAP, LOGIC_WIDTH + RESERVED_WIDTH)
-WIDTH = 2 * EDGE_WIDTH + CELLS * CELL_PITCH
+CELL_PITCH = max(CAP_SIZE + CELL_GAP, LOGIC_WIDTH + RESERVED_WIDTH)
+PLATE_X = CELL_GAP / 2 + CAP_SIZE - 1.6
+RESERVED_X = PLATE_X - 3.2
+WIDTH = EDGE_WIDTH + CELLS * CELL_PITCH + RIGHT_WIDTH + RIGHT_GAP - CAP_GAP / 2
+
+
+def new_rows():
+    return Rows(y_vss=1.0, nmos_depth=WRITE_DRIVER_W, tracks=len(TRACKS), pmos_height=PMOS_HEIGHT, pitch=TRACK_PITCH)
+
+
+ROWS = new_rows()
+Y_PLATE = ROWS.y_vdd + 3.0                                     # bottom of the Metal5 plates
+Y_PLATE_STACK = Y_PLATE - 1.6
 
 
 def plate_stack(cell, x, y_track):
@@ -110,6 +143,40 @@ def ground_tab(cell, x, y_track):
     via_stack(cell, x, y_track, 2, 5, lower=False, across=True)
 
 
+def cell_plate(cell, rows):
+    """The cell's plate tab down to Metal3, and the plate column on down to the C bus under the
+    nmos row, with cuts onto both C buses."""
+    rect(cell, TOPMETAL1, PLATE_X - 0.82, Y_PLATE_STACK - 0.82, PLATE_X + 0.82, Y_PLATE + 2.0)
+    via_stack(cell, PLATE_X, Y_PLATE_STACK, 3, 6, across=True)
+    low = rows.away_y["nmos"]
+    rect(cell, METAL3, PLATE_X - M3_WIDTH / 2, low - 0.145, PLATE_X + M3_WIDTH / 2, Y_PLATE_STACK)
+    for kind in ("pmos", "nmos"):
+        y = rows.away_y[kind]
+        start, _ = rows.spans[("away", kind)]
+        rect(cell, METAL2, start - 0.2, y - Rows.TRACK_WIDTH / 2, PLATE_X + 0.2, y + Rows.TRACK_WIDTH / 2)
+        cut(cell, PLATE_X, y, 2)
+
+
+def guard_column(cell, rows, x):
+    """A grounded Metal3 column between the plate column and the next cell's read and sense drops."""
+    low, high = GROUNDS[1], GROUNDS[-2]
+    rect(cell, METAL3, x - M3_WIDTH / 2, rows.track_y(low) - 0.145, x + M3_WIDTH / 2, rows.track_y(high) + 0.145)
+    for index in GROUNDS[1:-1]:
+        cut(cell, x, rows.track_y(index), 2)
+
+
+def shield(cell, x):
+    """A grounded TopMetal1 strip between two top plates, on TopVia1s down to Metal5 joined to the bottom plate."""
+    top = Y_PLATE + 0.6 + CAP_SIZE + 0.6
+    half = SHIELD_WIDTH / 2
+    rect(cell, METAL5, CELL_GAP / 2 + CAP_SIZE, Y_PLATE, x + half + 0.1, top)
+    rect(cell, TOPMETAL1, x - half, Y_PLATE, x + half, top)
+    y = Y_PLATE + 1.0
+    while y + TOPVIA_SIZE < top - 0.8:
+        rect(cell, TOPVIA1, x - TOPVIA_SIZE / 2, y, x + TOPVIA_SIZE / 2, y + TOPVIA_SIZE)
+        y += 2.0
+
+
 def capacitor(cell, x, width):
     """A cap_cmim with its left MIM edge at x, its plate tab and ground tab near its right edge."""
     cmim(cell, x, Y_PLATE + 0.6, width, CAP_SIZE)
@@ -122,69 +189,99 @@ def ground_column(cell, x):
             ROWS.rise(cell, x, ROWS.y_vss, ROWS.track_y(index))
 
 
+def pin_x(pin):
+    return RESERVED_X + 0.6 + pin * 0.8
+
+
+def storage_cell(library):
+    """hantic_cell with its left side at x = 0: devices, its own tracks, input pins and capacitor.
+    The shared tracks, rails and wells are drawn by the array over every placement."""
+    cell = library.new_cell("hantic_cell")
+    rows = new_rows()
+    scope = lambda net: "all" if net in GLOBAL_NETS else "cell"
+    for kind, devices in (("pmos", CELL_PMOS), ("nmos", CELL_NMOS)):
+        end = rows.place(cell, devices[:1], 0.5, kind, scope, TRACKS.index, "C", SPLIT, GROUNDS)
+        end = rows.place(cell, devices[1:], end + READ_GAP, kind, scope, TRACKS.index, "C", SPLIT, GROUNDS)
+        assert end < RESERVED_X + Rows.GAP, f"{kind} row too long"
+
+    # inputs leave on Metal3 at the bottom edge
+    for pin, net in enumerate(CELL_PINS):
+        x, y = pin_x(pin), rows.track_y(TRACKS.index(net))
+        rect(cell, METAL3, x - M3_WIDTH / 2, 0.0, x + M3_WIDTH / 2, y + 0.145)
+        cut(cell, x, y, 2)
+        rows.reach(("cell", net), x)
+
+    plate_x, tab_x = capacitor(cell, CELL_GAP / 2, CAP_SIZE)
+    assert abs(plate_x - PLATE_X) < 1e-9
+    cell_plate(cell, rows)
+    ground_tab(cell, tab_x, rows.track_y(TOP_TRACK))
+    guard_column(cell, rows, CELL_PITCH - 0.8)
+    shield(cell, CELL_PITCH)
+
+    for (where, net), (low, high) in rows.spans.items():
+        if where == "cell":
+            rows.track(cell, TRACKS.index(net), low - 0.2, high + 0.2)
+    return cell
+
+
 def build():
     library = gdstk.Library("hantic_array", unit=1e-6, precision=1e-9)
-    cell = library.new_cell("hantic_array")
+    top = library.new_cell("hantic_array")
+    cell = storage_cell(library)
 
-    # LEFT EDGE: SHARED INVERTERS AND RBUS RESET, DUMMY CAPACITOR
+    # LEFT EDGE: SHARED INVERTERS, RBUS RESET, READ CASCODE AND READ DUMMY
     edge_track = lambda net: EDGE_TRACKS.get(net, TRACKS.index(net) if net in TRACKS else None)
     edge_scope = lambda net: "all" if net in GLOBAL_NETS else "edge"
-    ROWS.place(cell, EDGE_PMOS, 1.5, "pmos", edge_scope, edge_track)
-    ROWS.place(cell, EDGE_NMOS, 1.5, "nmos", edge_scope, edge_track)
-    plate_x, tab_x = capacitor(cell, EDGE_WIDTH - CAP_GAP / 2 - DUMMY_CAP_WIDTH, DUMMY_CAP_WIDTH)
-    plate_stack(cell, plate_x, ROWS.track_y(TOP_TRACK))
-    ground_tab(cell, tab_x, ROWS.track_y(TOP_TRACK))
-    ground_column(cell, 0.6)
+    end = ROWS.place(top, EDGE_PMOS, 1.5, "pmos", edge_scope, edge_track)
+    plate_x, tab_x = capacitor(top, EDGE_WIDTH - CAP_GAP / 2 - DUMMY_CAP_WIDTH, DUMMY_CAP_WIDTH)
+    assert end - Rows.GAP + 0.31 < tab_x - 0.38, "pmos drops too close to the dummy's ground tab"
+    ROWS.place(top, EDGE_NMOS, 1.5, "nmos", edge_scope, edge_track)
+    plate_stack(top, plate_x, ROWS.track_y(TOP_TRACK))
+    ground_tab(top, tab_x, ROWS.track_y(TOP_TRACK))
+    ground_column(top, 0.6)
+    for net in EDGE_PORTS:
+        ROWS.reach(("edge", net), 0.5)
 
     # STORAGE CELLS
     for index in range(CELLS):
         origin = EDGE_WIDTH + index * CELL_PITCH
-        scope = lambda net, index=index: "all" if net in GLOBAL_NETS else index
-        track = lambda net: TRACKS.index(net)
-        end = ROWS.place(cell, CELL_PMOS, origin + 0.5, "pmos", scope, track)
-        assert end - origin < CELL_PITCH - RESERVED_WIDTH + Rows.GAP, "pmos row too long"
-        end = ROWS.place(cell, CELL_NMOS, origin + 0.5, "nmos", scope, track)
-        assert end - origin < CELL_PITCH - RESERVED_WIDTH + Rows.GAP, "nmos row too long"
-
-        # inputs leave on Metal3 at the bottom edge
+        top.add(gdstk.Reference(cell, (origin, 0)))
+        # Labels count only on shapes of the top cell, so each pin has a stub of its own there.
         for pin, net in enumerate(CELL_PINS):
-            x = origin + CELL_PITCH - RESERVED_WIDTH + 0.6 + pin * 0.8
-            y = ROWS.track_y(TRACKS.index(net))
-            rect(cell, METAL3, x - M3_WIDTH / 2, 0.0, x + M3_WIDTH / 2, y + 0.145)
-            cut(cell, x, y, 2)
-            label(cell, 3, f"{net}{index}", x, 0.3)
-            ROWS.reach((index, net), x)
-
-        plate_x, tab_x = capacitor(cell, origin + CAP_GAP / 2, CAP_SIZE)
-        plate_stack(cell, plate_x, ROWS.track_y(TRACKS.index("C")))
-        ROWS.reach((index, "C"), plate_x)
-        ground_tab(cell, tab_x, ROWS.track_y(TOP_TRACK))
+            x = origin + pin_x(pin)
+            rect(top, METAL3, x - M3_WIDTH / 2, 0.0, x + M3_WIDTH / 2, 0.6)
+            label(top, 3, f"{net}{index}", x, 0.3)
 
     # RIGHT EDGE: DUMMY CAPACITOR
     right = EDGE_WIDTH + CELLS * CELL_PITCH
-    plate_x, tab_x = capacitor(cell, right + CAP_GAP / 2, DUMMY_CAP_WIDTH)
-    plate_stack(cell, plate_x, ROWS.track_y(TOP_TRACK))
-    ground_tab(cell, tab_x, ROWS.track_y(TOP_TRACK))
-    ground_column(cell, WIDTH - 0.6)
+    plate_x, tab_x = capacitor(top, right + RIGHT_GAP, DUMMY_CAP_WIDTH)
+    plate_stack(top, plate_x, ROWS.track_y(TOP_TRACK))
+    ground_tab(top, tab_x, ROWS.track_y(TOP_TRACK))
+    ground_column(top, WIDTH - 0.6)
 
     # TRACKS
+    # R runs from the read cascode to the right side of the last cell, so every cell sees it alike.
+    # The other shared tracks span the array.
     for index, net in enumerate(TRACKS):
-        if net in GLOBAL_NETS:
-            ROWS.track(cell, index, 0.3, WIDTH - 0.3)
+        if net in GLOBAL_NETS and net != "R":
+            ROWS.track(top, index, 0.3, WIDTH - 0.3)
             if net in PORTS:
-                label(cell, 2, net, 0.9, ROWS.track_y(index))
+                label(top, 2, net, 0.9, ROWS.track_y(index))
+    low, _ = ROWS.spans[("all", "R")]
+    ROWS.track(top, TRACKS.index("R"), low - 0.2, right)
     for (scope, net), (low, high) in ROWS.spans.items():
-        if scope == "all":
+        if scope != "edge":
             continue
-        index = EDGE_TRACKS[net] if scope == "edge" and net in EDGE_TRACKS else TRACKS.index(net)
-        ROWS.track(cell, index, low - 0.2, high + 0.2)
-        if net in ("TAKEN", "BRST"):
-            label(cell, 2, net, low, ROWS.track_y(index))
+        ROWS.track(top, EDGE_TRACKS[net], low - 0.2, high + 0.2)
+        if net in EDGE_PORTS:
+            label(top, 2, net, 0.9, ROWS.track_y(EDGE_TRACKS[net]))
+        elif net in ("TAKEN", "BRST"):
+            label(top, 2, net, low, ROWS.track_y(EDGE_TRACKS[net]))
 
     # RAILS, TAPS AND WELLS
-    ROWS.rails(cell, 0.3, WIDTH - 0.3)
-    label(cell, 1, "VDDA", 0.8, ROWS.y_vdd)
-    label(cell, 1, "VSSA", 0.8, ROWS.y_vss)
+    ROWS.rails(top, 0.3, WIDTH - 0.3)
+    label(top, 1, "VDDA", 0.8, ROWS.y_vdd)
+    label(top, 1, "VSSA", 0.8, ROWS.y_vss)
     return library
 
 

@@ -35,29 +35,23 @@ UNIT_PITCH_Y = 0.8 + 1.0 + 1.2 + UNIT_W / UNIT_FINGERS + 0.9 + 0.9
 
 # LOGIC ROWS, TRACKS BOTTOM TO TOP
 # VGW, U33, X and Y each run between two grounded tracks.
-LOGIC_TRACKS = ["VSSA", "Y", "VSSA", "VGW", "VSSA", "GRD", "RB", "RUN", "VBNC", "VDDA", "PB", "P", "GWD", "VBPC",
+LOGIC_TRACKS = ["VSSA", "Y", "VSSA", "VGW", "VSSA", "VBNC", "VDDA", "PB", "P", "GWD", "VBPC",
                 "NIN", "NA", "NAB", "T1", "O1", "D2", "DD", "VSSA", "U33", "VSSA", "X", "VSSA"]
 LOGIC_PMOS = [
     ("MWD", WRITE_DUMMY_W, 0.13, WRITE_DUMMY_FINGERS, ["X", "DD"] * (WRITE_DUMMY_FINGERS // 2) + ["X"], "GWD"),
     ("MC33", 1.0, 0.13, 1, ["U33", "NIN"], "VBPC"),
     ("DWP", 0.6, 0.13, 1, ["VDDA", "GWD"], "PB"),
     ("IWP", 1.0, 0.13, 1, ["VDDA", "PB"], "P"),
-    ("IRP", 1.0, 0.13, 1, ["VDDA", "RB"], "RUN"),
-    ("DRP", 2.0, 0.13, 1, ["VBNC", "GRD"], "RUN"),
 ]
-# XDWN comes last, so the VGW track leaves it towards the amplifier without passing any P or RUN gate.
-# Its VGW strip is kept apart from XDRD by a grounded column.
+# XDWN comes last, so the VGW track leaves it towards the amplifier without passing any P gate.
+# Its VGW strip is kept apart from XMCI's VBNC gate by a grounded column.
 LOGIC_NMOS = [
     ("MDD", DIODE_W, 0.13, DIODE_FINGERS, ["VSSA", "DD"] * (DIODE_FINGERS // 2) + ["VSSA"], "DD"),
     ("IWN", 0.5, 0.13, 1, ["VSSA", "PB"], "P"),
     ("MCI", 2.0, 0.5, 1, ["NA", "NIN"], "VBNC"),
-    ("MRD", 2.0, 0.5, 1, ["VDDA", "Y"], "GRD"),
-    ("IRN", 0.5, 0.13, 1, ["VSSA", "RB"], "RUN"),
-    ("DRN", 1.0, 0.13, 1, ["VBNC", "GRD"], "RB"),
-    ("DRD", 0.3, 0.5, 1, ["VSSA", "GRD"], "RUN"),
     ("DWN", 8.0, 0.13, 1, ["VGW", "GWD"], "PB"),
 ]
-LOGIC_PORTS = ["Y", "VBNC", "RUN", "P", "VBPC", "X", "VGW"]
+LOGIC_PORTS = ["Y", "VBNC", "P", "VBPC", "X", "VGW"]
 
 # REGULATION AMPLIFIER
 # The input pair is ABBA in two-finger segments and the mirror load one shared-source
@@ -246,7 +240,7 @@ def build():
     end = LOGIC.place(cell, LOGIC_PMOS, LEFT, "pmos", scope, track_of)
     end = max(end, LOGIC.place(cell, LOGIC_NMOS[:-1], LEFT, "nmos", scope, track_of))
 
-    # A grounded Metal1 line keeps XDRD's RUN gate column off XDWN's VGW strip.
+    # A grounded Metal1 line keeps XMCI's VBNC gate column off XDWN's VGW strip.
     LOGIC.rise(cell, end, LOGIC.y_vss, LOGIC.track_y(track_of("VGW") + 1))
     end = LOGIC.place(cell, LOGIC_NMOS[-1:], end + Rows.GAP, "nmos", scope, track_of)
     amplifier = build_amplifier(cell, end + 0.5, scope, track_of)

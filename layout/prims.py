@@ -128,7 +128,7 @@ class Mos:
     strip. `strips` are the centres of the source and drain Metal1 strips, left to right.
     """
 
-    def __init__(self, cell, kind, x, y, w, l, ng=1, gate_side=-1, implants=True):
+    def __init__(self, cell, kind, x, y, w, l, ng=1, gate_side=-1, implants=True, halves=None):
         self.kind, self.w, self.l, self.ng = kind, w, l, ng
         finger = snap(w / ng)
         self.y0, self.y1 = y, y + finger
@@ -142,9 +142,22 @@ class Mos:
         x0 = self.strips[0] - CONT_SIZE / 2 - CONT_IN_ACTIV
         x1 = self.strips[-1] + CONT_SIZE / 2 + CONT_IN_ACTIV
         self.activ = rect(cell, ACTIV, x0, self.y0, x1, self.y1)
-        for strip in self.strips:
-            contact_column(cell, strip, self.y0, self.y1)
-            rect(cell, METAL1, strip - CONT_SIZE / 2, self.y0, strip + CONT_SIZE / 2, self.y1)
+        for strip, half in zip(self.strips, halves or [None] * len(self.strips)):
+            if half is None:
+                contact_column(cell, strip, self.y0, self.y1)
+                rect(cell, METAL1, strip - CONT_SIZE / 2, self.y0, strip + CONT_SIZE / 2, self.y1)
+                continue
+            # A half strip keeps only the contacts on its own side of the middle, so two strips
+            # that leave the device in opposite directions run side by side nowhere.
+            middle = (self.y0 + self.y1) / 2
+            kept = [y for y in contact_positions(self.y0, self.y1)
+                    if (y + CONT_SIZE / 2 < middle) == (half == "low")]
+            for y in kept:
+                rect(cell, CONT, strip - CONT_SIZE / 2, y, strip + CONT_SIZE / 2, y + CONT_SIZE)
+            if half == "low":
+                rect(cell, METAL1, strip - CONT_SIZE / 2, self.y0, strip + CONT_SIZE / 2, kept[-1] + CONT_SIZE + M1_ENDCAP)
+            else:
+                rect(cell, METAL1, strip - CONT_SIZE / 2, kept[0] - M1_ENDCAP, strip + CONT_SIZE / 2, self.y1)
 
         # GATES, BAR AND PAD
         edge = self.y0 if gate_side < 0 else self.y1
@@ -226,6 +239,7 @@ class Rows:
         self.y_pmos = self.y_stack + 1.0                                  # bottom edge of every pmos
         self.pmos_height = pmos_height
         self.y_vdd = self.y_pmos + pmos_height + 0.9
+        self.away_y = {"pmos": self.y_pmos + 3.4, "nmos": y_vss + 1.0}
         self.spans = {}
 
     def track_y(self, index):
@@ -239,18 +253,29 @@ class Rows:
     def width(cls, devices):
         return sum(fingers * (2 * CONT_TO_GATE + CONT_SIZE + l) + 2 * cls.GAP for _, _, l, fingers, _, _ in devices)
 
-    def place(self, cell, devices, x, kind, scope, track_of):
-        """Devices are (name, w, l, fingers, nets of the strips left to right, gate net)."""
+    def place(self, cell, devices, x, kind, scope, track_of, away=None, split=(), grounds=()):
+        """Devices are (name, w, l, fingers, nets of the strips left to right, gate net).
+
+        Strips of the net `away` leave on the far side of their row, on Metal1 to a bus of their own at
+        `away_y[kind]`. Devices named in `split` get half strips (see `guard`).
+        """
         for name, w, l, fingers, nets, gate in devices:
+            halves = None
+            if name in split:
+                far, near = ("high", "low") if kind == "pmos" else ("low", "high")
+                halves = [far if net == away else near for net in nets]
             if kind == "pmos":
-                device = Mos(cell, "pmos", x, self.y_pmos, w, l, fingers, gate_side=-1, implants=False)
+                device = Mos(cell, "pmos", x, self.y_pmos, w, l, fingers, gate_side=-1, implants=False, halves=halves)
             else:
-                device = Mos(cell, "nmos", x, self.y_nmos - w / fingers, w, l, fingers, gate_side=+1)
+                device = Mos(cell, "nmos", x, self.y_nmos - w / fingers, w, l, fingers, gate_side=+1, halves=halves)
             columns = list(zip(device.strips, nets)) + [(device.gate_x, gate)]
             for column, (cx, net) in enumerate(columns):
                 is_gate = column == len(columns) - 1
                 start = device.gate_y if is_gate else (device.y0 if kind == "pmos" else device.y1)
                 if net is None:
+                    continue
+                if net == away and not is_gate:
+                    self.leave(cell, cx, device, kind)
                     continue
                 if kind == "pmos" and net == "VDDA":
                     rect(cell, METAL1, cx - 0.08, start if is_gate else device.y1, cx + 0.08, self.y_vdd)
@@ -258,6 +283,8 @@ class Rows:
                 if kind == "nmos" and net == "VSSA":
                     rect(cell, METAL1, cx - 0.08, self.y_vss, cx + 0.08, start if is_gate else device.y0)
                     continue
+                if is_gate and name in split:
+                    self.guard(cell, device, kind, nets, gate, away, track_of, grounds)
                 y = self.track_y(track_of(net))
                 if kind == "pmos":
                     rect(cell, METAL1, cx - 0.08, self.y_stack, cx + 0.08, start)
@@ -267,6 +294,34 @@ class Rows:
                 self.reach((scope(net), net), cx)
             x = device.gate_x + self.GAP
         return x
+
+    def leave(self, cell, x, device, kind):
+        """Metal1 from a strip away from the channel to its bus, and a cut onto the bus."""
+        y = self.away_y[kind]
+        if kind == "pmos" and y > device.y1:
+            rect(cell, METAL1, x - 0.08, device.y1 - 0.1, x + 0.08, y)
+        if kind == "nmos":
+            rect(cell, METAL1, x - 0.08, y, x + 0.08, device.y0 + 0.1)
+        rect(cell, METAL1, x - 0.105, y - 0.145, x + 0.105, y + 0.145)
+        cut(cell, x, y, 1)
+        self.reach(("away", kind), x)
+
+    def guard(self, cell, device, kind, nets, gate, away, track_of, grounds):
+        """A grounded wire in the away strip's column on the channel side, between the device's other
+        strip and its gate, to the first grounded track past the shorter of the two."""
+        x = device.strips[nets.index(away)]
+        beside = [track_of(net) for net in nets if net != away] + [track_of(gate)]
+        if kind == "pmos":
+            index = max(g for g in grounds if g < max(beside))
+            y = self.track_y(index)
+            rect(cell, METAL3, x - 0.10, y - 0.145, x + 0.10, self.y_stack - 0.155)
+            cut(cell, x, y, 2)
+        else:
+            index = min(g for g in grounds if g > min(beside))
+            y = self.track_y(index)
+            rect(cell, METAL1, x - 0.08, (device.y0 + device.y1) / 2 + 0.1, x + 0.08, y)
+            rect(cell, METAL1, x - 0.105, y - 0.145, x + 0.105, y + 0.145)
+            cut(cell, x, y, 1)
 
     def drop(self, cell, x, y):
         """Metal1 to Metal3 under the pmos row, then Metal3 down to the track at y."""

@@ -11,7 +11,7 @@ RIREF vsrc iref 10meg
 CIREF iref 0 2p
 
 * BIAS AND ITS LOADS
-XBIAS vdda 0 iref vbp vbpc vbnc vbcmp vref vrst vclr hantic_bias
+XBIAS vdda 0 iref vbp vbpc vbnc vbcmp vref vrst vclr vrd hantic_bias
 * gate loads of the current source and the array (estimates)
 CLBP vbp vdda 35p
 CLBPC vbpc vdda 0.4p

@@ -32,5 +32,14 @@ def body():
     print(f"error_lsb = {linearity.fixed_slope_error_lsb(intervals, codes):.4f}")
     print(f"unrounded_error_lsb = {linearity.fixed_slope_error_lsb(intervals, [r.unrounded for _, r in rows]):.4f}")
 
+    # RESIDUALS
+    # The unrounded codes against their own line through all five, so a conversion that
+    # remembers the traffic before it stands out (the first follows a quiet spell).
+    unrounded = [read.unrounded for _, read in rows]
+    slope, offset = linearity.line(intervals, unrounded)
+    print(f"line_codes_per_ns = {slope:.3f}")
+    for index, (interval, code) in enumerate(zip(intervals, unrounded)):
+        print(f"residual{index}_lsb = {code - (slope * interval + offset):.3f}")
+
 
 bench.main(body)

@@ -2,16 +2,17 @@
 
 HANTIC is a time-to-charge interval converter for the packet-timestamp unit of an Ethernet switch on IHP SG13G2. It measures the interval between a port's frame-start edge and the 250 MHz timestamp clock with a 62.5 ps LSB, which gives the coarse counter sub-clock precision.
 
-A current I charges one of four cap_cmim storage cells for the length of the interval. The cell is later run down by I/32 while the 500 MHz counter clock is counted, until a comparator sees the cell back at its start level. The LSB is Tcnt × (I/32) / I = 2 ns / 32, so it is set by a current ratio, and neither the capacitor nor the absolute current enters it. Four cells let frames arrive while an earlier one is still being read. The gain holds only if the 32 units see the same drain voltage as unit 33, which sets the sink, so an amplifier in the current source drives the gate of whichever write cascode conducts and holds their common drain X on unit 33's drain. Every analog block is hand-written SPICE on sg13_lv devices and the kit's cap_cmim, and the control logic is synthesisable SystemVerilog that runs inside ngspice through d_cosim. The current source and the storage array are drawn with gdstk, and every bench simulates their extracted netlists.
+A current I charges one of four cap_cmim storage cells for the length of the interval. The cell is later run down by I/32 while the 500 MHz counter clock is counted, until a comparator sees the cell back at its start level. The LSB is Tcnt × (I/32) / I = 2 ns / 32, so it is set by a current ratio, and neither the capacitor nor the absolute current enters it. Four cells let frames arrive while an earlier one is still being read. Every cell is run down through one shared cascode whose gate stays on its bias, the cell chosen by a switch at the cascode's drain, so a read leaves the lines that set the next conversion where they were. The gain holds only if the 32 units see the same drain voltage as unit 33, which sets the sink, so an amplifier in the current source drives the gate of whichever write cascode conducts and holds their common drain X on unit 33's drain. Every analog block is hand-written SPICE on sg13_lv devices and the kit's cap_cmim, and the control logic is synthesisable SystemVerilog that runs inside ngspice through d_cosim. The current source and the storage array are drawn with gdstk, and every bench simulates their extracted netlists.
 
 ```
   IREF -> [hantic_bias] --VBP,VBPC--> [hantic_isrc] 32 units --X--> write cascodes --+
                 |                      |  amplifier holds X on unit 33's drain  |     |
                 |                      |  --VGW--> gate of the conducting cascode+     |
-                |         --VBNC----->     unit 33 -> NMOS 1:1 --Y--> read cascodes -+
-                |--VREF (quiet)-------------------------------------+                |
+                |         --VBNC----->     unit 33 -> NMOS 1:1 --Y--> read cascode --R--+
+                |--VREF (quiet)-------------------------------------+    (gate on VBNC) |
                 |--VRST (armed cell only)-------------+             |       [hantic_array]
                 |--VCLR (takes reset charge)----------+             |       4 x 1.8 pF cells
+                |--VRD (holds R between reads)--------+             |
   FRAME, CLKTS, CLKCNT, WRST -> [hantic_wgen] --P, TAKEN--> isrc, array            |
                                                                     +--[hantic_cmp]<-RBUS
   hantic_ctrl (SystemVerilog, d_cosim) <-- CMP, P, TAKEN, FRAME            |
@@ -64,10 +65,10 @@ Every bench starts from an operating point, which is a quiet spell: the first co
 
 | Block | Area | How |
 |---|---|---|
-| hantic_isrc | 171.2 x 169.8 um (0.029 mm2) | drawn |
-| hantic_array | 174.0 x 77.3 um (0.013 mm2) | drawn |
+| hantic_isrc | 171.2 x 168.3 um (0.029 mm2) | drawn |
+| hantic_array | 176.0 x 78.3 um (0.014 mm2) | drawn |
 | hantic_bias | 0.030 mm2 of MIM (44 pF) and 2,000 um2 of gate, about 0.040 mm2 estimated | not drawn |
-| hantic_cmp | 140 um2 of gate, 17 devices | not drawn |
+| hantic_cmp | 146 um2 of gate, 12 transistors, two gain stages | not drawn |
 | hantic_wgen | 112 small devices | not drawn |
 
 The references take most of the area. Their decoupling (VRST 20 pF, VREF 10 pF, VCLR 2.4 pF, VBNC 1.9 pF, VBPC 1 pF) is sized from the charge each line takes per event and the instant at which it is used, in the design notes under "Bias decoupling".
