@@ -16,7 +16,7 @@ CIREF iref 0 2p
 * inductor closes it at DC and the capacitor feeds the test signal.
 XBIAS vdda 0 iref vbp vbpc vbnc vbcmp vref vrst vclr vrd hantic_bias
 XISRC vdda 0 vbp vbpc vbnc p x y vgw hantic_isrc
-XARRAY vdda 0 x y vgwa vbnc vrst vclr rbus p taken run brst
+XARRAY vdda 0 x y vgwa vbnc vrst vclr vrd rbus p taken run brst
 + wsel3 wsel2 wsel1 wsel0 clr3 clr2 clr1 clr0 rsel3 rsel2 rsel1 rsel0 hantic_array
 LOPEN vgw vgwa 1e6
 COPEN vgwa test 1

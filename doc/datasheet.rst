@@ -130,9 +130,9 @@ Operating conditions
 Electrical characteristics
 --------------------------
 
-Figures from the clean-clone CI run of commit f4ae646 on 2026-12-23, with
+Figures from the clean-clone CI run of commit 70f0649 on 2026-12-23, with
 the current source and the storage array extracted and the other blocks on
-their schematics.
+their schematics. That run failed on model_agreement (README, Results).
 
 .. list-table::
    :header-rows: 1
@@ -144,29 +144,29 @@ their schematics.
      - ff_hot
    * - LSB, from a line through three intervals (gain)
      - 61.25 to 63.75 ps
-     - 62.01 to 62.29
-     - 62.64 to 62.89
-     - 62.77 to 62.94
+     - 62.11 to 62.36
+     - 62.59 to 62.86
+     - 62.75 to 63.20
    * - INL, nine intervals 2.15 to 5.85 ns (sweep)
      - 1 LSB
-     - 0.10 to 0.14
+     - 0.11 to 0.18
      -
      -
    * - Cell spread, four cells for one interval (cells)
      - 1 LSB
-     - 0.44 to 0.74
-     - 0.61 to 1.08
-     - 0.44 to 0.77
+     - 0.38 to 0.56
+     - 0.31 to 1.12
+     - 0.14 to 0.71
    * - Test-mode difference against the gain line (gain)
      - 1 LSB
-     - 0.00 to 0.28
-     - 0.15 to 0.84
-     - 0.05 to 0.31
+     - 0.09 to 0.35
+     - 0.13 to 0.59
+     - 0.00 to 0.24
    * - Full-scale conversion, interval start to VALID (gain)
      - 250 ns
-     - 228.4
-     - 234.3 to 234.4
-     - 222.3
+     - 224.4
+     - 228.4 to 230.4
+     - 220.3
    * - Metastable window of the width generator (meta)
      - 15 ps
      - 3e-8
@@ -179,9 +179,9 @@ their schematics.
      - 54 ps
    * - Droop, fourth cell of a full-scale burst (hold)
      - 0.25 LSB
-     - 0.110
-     - 0.107
-     - 0.088
+     - 0.017
+     - 0.017
+     - -0.016 (a rise)
    * - Single-shot noise, .noise estimate (noise)
      - 0.4 LSB rms
      - 0.112
@@ -189,14 +189,21 @@ their schematics.
      - 0.119
    * - Whole converter, five frames against 16 codes/ns (convert)
      - 2 LSB
-     - 0.46
+     - 0.26
      - 0.34
-     - 0.46
+     - 0.64
+   * - One interval after a quiet spell, during writes, after a full-scale
+       read (repeat)
+     - 0.25 LSB
+     - 0.082
+     - 0.140
+     - 0.095
 
-The cell spread misses its limit in one sample of three at ss_cold. The four
-cells read in the order they were written and read, by 0.6 to 0.8 LSB
-without mismatch, so a system that needs the full 1 LSB across cells should
-use hold mode, in which every code comes from one cell. The noise figure is
+The cell spread misses its limit in one sample of three at ss_cold. Without
+mismatch the four cells agree within 0.013 LSB at tt, and what spreads them is
+mismatch in each cell's share of the write charge, so a system that needs the
+full 1 LSB across cells should use hold mode, in which every code comes from
+one cell. The noise figure is
 an estimate from .noise of the integrator and the comparator, because
 ngspice has no periodic noise analysis and its devices are silent in a
 transient.

@@ -237,8 +237,10 @@ issue's.
        cell settles in the logic's shortest 32 ns, and a VREF follower at
        20 uA. VBNC, NIN and VREF now agree within 0.04 mV at every read's
        start, and the four slopes within 0.03% (design notes, "Read path
-       without history"). What is left is the coupling of the other cells
-       into the read node, which the repeat row still shows.
+       without history"). The array is drawn so that a cell couples 0.10
+       to 0.14 fF into another's read node (4.7 fF before), and repeat reads
+       0.08 to 0.14 LSB (CI of 70f0649). The cell spread with mismatch stays
+       open, and model_agreement failed after this change (signoff/pending).
      - cell_spread at every corner with samples; repeat at every corner;
        fault_history; convert's residuals in make convert
    * - RV-12

@@ -22,44 +22,45 @@ A current I charges one of four cap_cmim storage cells for the length of the int
 
 ## Results
 
-The figures below come from the clean-clone CI run of commit f4ae646 on 2026-12-23 (`bash .ci/run`, which runs `signoff run` on signoff/array.toml, signoff/hantic.toml and signoff/isrc.toml). Transistor figures have the current source and the storage array extracted from their drawn layouts and the bias, comparator and width generator on their schematics with estimated wire loads. Model figures come from the real-number model fitted at the same corner, and logic figures from the RTL in Icarus and the stock OpenROAD flow. Rows with mismatch give the range over three fixed-seed samples at each corner.
+The figures below come from the clean-clone CI run of commit 70f0649 on 2026-12-23 (`bash .ci/run`, which runs `signoff run` on signoff/array.toml, signoff/hantic.toml and signoff/isrc.toml). That run failed: the converter's configuration ended SIGNOFF FAIL on model_agreement, and on x_loop_margin, whose deck still gave the array its old port list. The deck is fixed since (`signoff sim signoff/hantic.toml xloop --corner tt`: 53.9 degrees), model_agreement stands in signoff/pending, and the current source's configuration did not run, so its row comes from the CI of f4ae646. No CI has run on the fixes yet. Transistor figures have the current source and the storage array extracted from their drawn layouts and the bias, comparator and width generator on their schematics with estimated wire loads. Model figures come from the real-number model fitted at the same corner, and logic figures from the RTL in Icarus and the stock OpenROAD flow. Rows with mismatch give the range over three fixed-seed samples at each corner.
 
 | Row | Limit | tt | ss_cold | ff_hot | Status |
 |---|---|---|---|---|---|
-| LSB, whole converter (gain) | 61.25 to 63.75 ps | 62.01 to 62.29 | 62.64 to 62.89 | 62.77 to 62.94 | met |
-| LSB, drawn current source (isrc, charge) | 61.25 to 63.75 ps | 62.00 to 62.32 | 62.61 to 62.83 | 62.81 to 62.90 | met |
-| Cell spread (cells, per-cell charge and rundown) | at most 1 LSB | 0.44 to 0.74 | 0.61 to 1.08 | 0.44 to 0.77 | unmet, pending |
-| Cell spread, drawn array (array, cellcharge) | at most 1 LSB | 0.44 to 0.72 | 0.63 to 1.20 | 0.43 to 0.77 | unmet, pending |
-| INL, 2.15 to 5.85 ns (sweep) | at most 1 LSB | 0.10 to 0.14 | | | met |
-| INL of the model, nine intervals (model) | at most 1 LSB | 0.175 | 0.218 | 0.085 | met |
-| Model against transistors, nine intervals (agreement) | at most 1 LSB | 0.51 | | | met |
+| LSB, whole converter (gain) | 61.25 to 63.75 ps | 62.11 to 62.36 | 62.59 to 62.86 | 62.75 to 63.20 | met |
+| LSB, drawn current source (isrc, charge; CI of f4ae646) | 61.25 to 63.75 ps | 62.00 to 62.32 | 62.61 to 62.83 | 62.81 to 62.90 | met then, not run |
+| Cell spread (cells, per-cell charge and rundown) | at most 1 LSB | 0.38 to 0.56 | 0.31 to 1.12 | 0.14 to 0.71 | unmet, pending |
+| Cell spread, drawn array (array, cellcharge) | at most 1 LSB | 0.42 to 0.55 | 0.30 to 1.27 | 0.14 to 0.71 | unmet, pending |
+| INL, 2.15 to 5.85 ns (sweep) | at most 1 LSB | 0.11 to 0.18 | | | met |
+| INL of the model, nine intervals (model) | at most 1 LSB | 0.171 | 0.093 | 0.101 | met |
+| Model against transistors, nine intervals (agreement) | at most 1 LSB | 1.20 | | | unmet, pending |
 | Metastable window (meta) | at most 15 ps | 3e-8 ps | 0.012 ps | 4e-13 ps, extrapolated | met |
 | Decision offset D (meta) | budget 100 ps | 72 ps | 112 ps | 54 ps | over budget at ss_cold, inside the benches' 150 ps keep-out |
-| Full-scale conversion (gain) | at most 250 ns | 228.4 | 234.3 to 234.4 | 222.3 | met |
-| Test-mode difference (gain) | at most 1 LSB | 0.00 to 0.28 | 0.15 to 0.84 | 0.05 to 0.31 | met |
-| Analog power at 1 MS/s (power) | at most 0.5 mW | 0.274 mW | | | met |
-| Whole converter, five frames (convert) | at most 2 LSB | 0.46 | 0.34 | 0.46 | met |
+| Full-scale conversion (gain) | at most 250 ns | 224.4 | 228.4 to 230.4 | 220.3 | met |
+| Test-mode difference (gain) | at most 1 LSB | 0.09 to 0.35 | 0.13 to 0.59 | 0.00 to 0.24 | met |
+| Analog power at 1 MS/s (power) | at most 0.5 mW | 0.296 mW | | | met |
+| Whole converter, five frames (convert) | at most 2 LSB | 0.26 | 0.34 | 0.64 | met |
 | Logic bench failures around the model (logic) | 0 | 0 | | | met |
 | Logic outputs unknown after reset (logic) | 0 | 0 | | | met |
 | Worst setup slack after routing, slow and fast corners, 5% derate (flow) | at least 0 ns | 0.051 | | | met |
 | Worst hold slack after routing, slow and fast corners, 5% derate (flow) | at least 0 ns | 0.107 | | | met |
 | Routing and antenna violations (flow) | 0 | 0 | | | met |
-| DNL from a code density of the model, nominal fit (model, stretch) | at most 0.2 LSB | 0.065 | 0.048 | 0.081 | met, without fitted mismatch |
+| DNL from a code density of the model, nominal fit (model, stretch) | at most 0.2 LSB | 0.045 | 0.042 | 0.039 | met, without fitted mismatch |
 | Single-shot noise, .noise estimate (noise, stretch) | at most 0.4 LSB | 0.112 | 0.109 | 0.119 | met |
-| Droop of the fourth cell of a full-scale burst (hold, own row) | at most 0.25 LSB | 0.110 | 0.107 | 0.088 | met |
-| Phase margin of the X loop (xloop, own row) | at least 45 degrees | 53.8 | 55.0 | 52.8 | met |
+| Droop of the fourth cell of a full-scale burst (hold, own row) | at most 0.25 LSB | 0.017 | 0.017 | -0.016 (a rise) | met |
+| One interval after a quiet spell, during writes and after a full-scale read (repeat, own row) | at most 0.25 LSB | 0.082 | 0.140 | 0.095 | met |
+| Phase margin of the X loop (xloop, own row) | at least 45 degrees | no value (deck fault, fixed after) | | | error in that run |
 | STOP and code from different decisions (races, stop_edge, own row) | 0 | 0 | | | met |
 | Frames racing ARM with a wrong code (races, arm_race, own row) | 0 | 0 | | | met |
-| Frame after a 16-cycle reset with four full cells (restart, own row) | at most 1 LSB | 0.50 | | | met |
+| Frame after a 16-cycle reset with four full cells (restart, own row) | at most 1 LSB | 0.00 | | | met |
 | Frame after a read timed out with CMP held high (timeout, convert_timeout, own row) | at most 1 LSB | 0.0 | | | met |
 
-The current source's own configuration ends SIGNOFF PASS. The converter's and the array's end SIGNOFF OPEN, on the cell spread alone. The three planted faults of the converter's configuration (fault_wgen, fault_logic and fault_model) each failed their row, and the array's layout fault failed lvs.
+The array's configuration ended SIGNOFF OPEN on the cell spread alone. The four planted faults of the converter's configuration (fault_wgen, fault_logic, fault_model and fault_history) each failed their row, and the array's layout fault failed lvs.
 
-The model reads 0.13 to 0.51 LSB above the transistors over the nine intervals at tt, against an aim of 0.25 LSB, and its LSB is 62.13 ps against the transistors' 62.28 ps in the same run. The DNL row runs the nominal fit at each corner: mismatch fitted from the samples is not built, which signoff/pending lists. The datasheet (doc/datasheet.rst) gives the pins, timing and plots.
+The model reads 0.69 to 1.20 LSB above the transistors over the nine intervals at tt, and its LSB is 62.62 ps against the transistors' 62.17 ps in the same run (0.51 LSB and 62.13 against 62.28 ps in the CI of f4ae646). That came with the new read path and is not traced yet (signoff/pending). The DNL row runs the nominal fit at each corner: mismatch fitted from the samples is not built, which signoff/pending lists. The datasheet (doc/datasheet.rst) gives the pins, timing and plots.
 
-The convert bench writes frames of 5.7, 2.3, 3.4 and 4.6 ns into the four cells while cell 0 is still being read, and a fifth of 3.8 ns into cell 0 soon after it is freed and armed again. Its figure is the worst distance of the integer codes from a line of 16 codes/ns with a free offset. At tt the codes, less the logic's latency of 2.5 counts, were 98.0, 43.0, 60.5, 80.0 and 67.0 (unrounded 98.32, 42.93, 60.79, 79.84 and 66.94), with no code before the first frame. With kit buffers instead of inverters on the logic's outputs (CI of dd14d0a) the unrounded codes agreed within 0.01 and the first integer code was 98.5, so the figure moved from 0.86 to 0.46 LSB on one half count. The test-mode figure of 0.84 LSB at ss_cold (sample 1) is also a half count: the pair's unrounded difference was 64.04 codes against 63.66 from the line, and its integer codes differ by 64.5. The meta window is femtoseconds because the synchroniser regenerates with a time constant of 27 to 98 ps. The timeout bench holds CMP high through one read of the held cell, as a comparator that never trips would, and checks the next frame into that cell against one before. A run ends as a timeout at count 127, just above full scale, because a longer run leaves the sink mirror in triode and the next read 2 LSB off (design notes, "Sink mirror memory after a timeout").
+The convert bench writes frames of 5.7, 2.3, 3.4 and 4.6 ns into the four cells while cell 0 is still being read, and a fifth of 3.8 ns into cell 0 soon after it is freed and armed again. Its figure is the worst distance of the integer codes from a line of 16 codes/ns with a free offset. At tt the unrounded codes, less the logic's latency of 2.5 counts, were 96.55, 41.89, 59.94, 79.24 and 66.22, and against a line through all five (16.08 codes/ns) their residuals were -0.19, -0.19, +0.17, +0.18 and +0.03 LSB. The first conversion after the quiet start no longer stands out (it lay 0.82 LSB above a line through the other four in the CI of f4ae646). The meta window is femtoseconds because the synchroniser regenerates with a time constant of 27 to 98 ps. The timeout bench holds CMP high through one read of the held cell, as a comparator that never trips would, and checks the next frame into that cell against one before. A run ends as a timeout at count 127, just above full scale, because a longer run leaves the sink mirror in triode and the next read 2 LSB off (design notes, "Sink mirror memory after a timeout").
 
-Every bench starts from an operating point, which is a quiet spell: the first conversion of each deck sees every bias line at rest, which a conversion inside a burst does not. The gain, sweep and cells figures all include such a first conversion, and in the CI of f4ae646 the first of convert's five conversions at tt lay 0.82 LSB above a line through the other four (16.03 codes/ns). The LSB holds to 1% at every corner, but not for the reason the plan gave. X is held within 1 mV of unit 33's drain at rest, but each write still starts with a 10 to 18 mV excursion that the 25 MHz loop has not removed when P ends, and the remaining gain error rests on how the loop settles. The cells read in the order they were written and read, by 0.6 to 0.8 LSB without mismatch, and mismatch took the spread past 1 LSB in one sample of three at ss_cold in this run (at every corner in the CI of c0ae733). doc/notes.rst gives both cases with their trials, doc/crossings.rst the four crossings run outside CI, and signoff/pending every row and part that is still open.
+Every bench starts from an operating point, which is a quiet spell. Each cell is now run down through one read cascode whose gate stays on VBNC, chosen by a switch at the cascode's drain, and R waits on its own follower between reads, so VBNC, NIN and VREF agree within 0.04 mV at the start of every read and the four rundown slopes within 0.03%. The repeat row converts one interval after a quiet spell, with other cells written during its read, and right after a full-scale read, at the logic's shortest times. Without mismatch the four cells now agree within 0.013 LSB at tt. What still spreads them with mismatch is each cell's share of the write charge at the end of its write (design notes, "Coupling into the read"). The LSB holds to 1% at every corner, but X is held within 1 mV of unit 33's drain only at rest, and each write still starts with a 10 to 18 mV excursion. doc/notes.rst gives the traces and trials, doc/crossings.rst the four crossings run outside CI, and signoff/pending every row and part that is still open.
 
 ## Area
 
@@ -75,7 +76,7 @@ The references take most of the area. Their decoupling (VRST 20 pF, VREF 10 pF, 
 
 ## Running it
 
-The main job, the whole converter on transistors at the typical corner, printing each conversion's interval, cell, unrounded and integer code:
+The main job, the whole converter on transistors at the typical corner, printing each conversion's interval, cell, unrounded and integer code, and each unrounded code's residual from a line through all five:
 
     make convert
 
@@ -88,7 +89,8 @@ The block benches run without the counter clock and the logic, with P, RUN and t
 | Bench | Configuration | What it shows |
 |---|---|---|
 | charge | signoff/isrc.toml | three intervals into cell 0 and run down: LSB, bend, and X against unit 33's drain at rest and through the write |
-| cellcharge | signoff/array.toml | one 4.1 ns interval into each cell, written back to back and read in order: the four codes and their spread |
+| cellcharge | signoff/array.toml | one 4.1 ns interval into each cell, written back to back and read in order: the four codes and their spread, each read's rundown slope, and VBNC, NIN and VREF before each read |
+| repeat | signoff/hantic.toml | one 3.3 ns interval into cell 0 after a quiet spell, with cells written during its read, and right after a full-scale read, at the logic's shortest times: the largest difference of the three codes |
 | hold | signoff/hantic.toml | four full-scale intervals, the fourth cell read behind three rundowns: its droop |
 | xloop | signoff/hantic.toml | loop gain, unity-gain frequency and phase margin of the X regulation amplifier |
 | cmp | signoff/hantic.toml | the comparator's delay on two rundown ramps, offset, recovery, power, and the bias voltages |
@@ -159,7 +161,7 @@ Times per run in the clean-clone CI run of commit f4ae646 on 2026-12-23, eight r
 | hantic | fault_wgen, fault_model, fault_logic | 3, 3, 1 | | 378 s for the three | |
 | isrc | charge | 9 | 0.76 us | 48 to 70 s | 57 to 74 s |
 
-The CI of f4ae646 exited 0 in 60.4 minutes of wall time and 351.9 CPU minutes (user and system, from `/usr/bin/time`). The meta, model and flow benches did not change between the two CIs, and took 1.76 (flow), 1.91 (model) and 1.99 (meta) times as long in this one, taking the middle of each range, so this machine runs about half as fast. Scaled by those ratios, the CI would have taken 177 to 200 CPU minutes and 30 to 34 minutes on the machine of dd14d0a, against 212 CPU minutes and 35 minutes there before. That is an estimate, not a run: on this machine the CI is over the limit of 200 CPU minutes and the aim of 30 minutes, and ci_time stays in signoff/pending.
+The CI of 70f0649, on the same machine with the read path, the two-stage comparator and the repeat bench and its fault added, stopped after the converter's configuration (model_agreement failed, so the current source's configuration did not run) at 58.2 minutes and 364.4 CPU minutes. The CI of f4ae646 exited 0 in 60.4 minutes of wall time and 351.9 CPU minutes (user and system, from `/usr/bin/time`). The meta, model and flow benches did not change between the two CIs, and took 1.76 (flow), 1.91 (model) and 1.99 (meta) times as long in this one, taking the middle of each range, so this machine runs about half as fast. Scaled by those ratios, the CI would have taken 177 to 200 CPU minutes and 30 to 34 minutes on the machine of dd14d0a, against 212 CPU minutes and 35 minutes there before. That is an estimate, not a run: on this machine the CI is over the limit of 200 CPU minutes and the aim of 30 minutes, and ci_time stays in signoff/pending.
 
 The cuts since dd14d0a, each checked against a control started at the same moment (design notes, "Bench run time against CI time"):
 
