@@ -22,12 +22,12 @@ A current I charges one of four cap_cmim storage cells for the length of the int
 
 ## Results
 
-The figures below come from the clean-clone CI run of commit 70f0649 on 2026-12-23 (`bash .ci/run`, which runs `signoff run` on signoff/array.toml, signoff/hantic.toml and signoff/isrc.toml). That run failed: the converter's configuration ended SIGNOFF FAIL on model_agreement, and on x_loop_margin, whose deck still gave the array its old port list. The deck is fixed since (`signoff sim signoff/hantic.toml xloop --corner tt`: 53.9 degrees), model_agreement stands in signoff/pending, and the current source's configuration did not run, so its row comes from the CI of f4ae646. No CI has run on the fixes yet. Transistor figures have the current source and the storage array extracted from their drawn layouts and the bias, comparator and width generator on their schematics with estimated wire loads. Model figures come from the real-number model fitted at the same corner, and logic figures from the RTL in Icarus and the stock OpenROAD flow. Rows with mismatch give the range over three fixed-seed samples at each corner.
+The figures below come from the clean-clone CI run of commit 70f0649 on 2026-12-23 (`bash .ci/run`, which runs `signoff run` on signoff/array.toml, signoff/hantic.toml and signoff/isrc.toml). That run failed: the converter's configuration ended SIGNOFF FAIL on model_agreement, and on x_loop_margin, whose deck still gave the array its old port list. The deck is fixed since (`signoff sim signoff/hantic.toml xloop --corner tt`: 53.9 degrees), model_agreement stands in signoff/pending, and the current source's configuration did not run in it, so its row comes from a run of that configuration alone on ed549b1. No CI has run on the fixes yet. Transistor figures have the current source and the storage array extracted from their drawn layouts and the bias, comparator and width generator on their schematics with estimated wire loads. Model figures come from the real-number model fitted at the same corner, and logic figures from the RTL in Icarus and the stock OpenROAD flow. Rows with mismatch give the range over three fixed-seed samples at each corner.
 
 | Row | Limit | tt | ss_cold | ff_hot | Status |
 |---|---|---|---|---|---|
 | LSB, whole converter (gain) | 61.25 to 63.75 ps | 62.11 to 62.36 | 62.59 to 62.86 | 62.75 to 63.20 | met |
-| LSB, drawn current source (isrc, charge; CI of f4ae646) | 61.25 to 63.75 ps | 62.00 to 62.32 | 62.61 to 62.83 | 62.81 to 62.90 | met then, not run |
+| LSB, drawn current source (isrc, charge; `signoff run signoff/isrc.toml` on ed549b1, SIGNOFF PASS, outside CI) | 61.25 to 63.75 ps | 62.12 to 62.35 | 62.27 to 62.53 | 62.79 to 63.13 | met |
 | Cell spread (cells, per-cell charge and rundown) | at most 1 LSB | 0.38 to 0.56 | 0.31 to 1.12 | 0.14 to 0.71 | unmet, pending |
 | Cell spread, drawn array (array, cellcharge) | at most 1 LSB | 0.42 to 0.55 | 0.30 to 1.27 | 0.14 to 0.71 | unmet, pending |
 | INL, 2.15 to 5.85 ns (sweep) | at most 1 LSB | 0.11 to 0.18 | | | met |
