@@ -448,11 +448,16 @@ Model agreement after the read path (open)
 In the CI of 70f0649 the model read 0.69 to 1.20 LSB above the transistors over
 the nine sweep intervals at tt (1.20 at 3.07 ns), against 0.13 to 0.51 LSB in
 the CI of f4ae646, and its LSB was 62.62 ps against the transistors' 62.17 ps.
-The fitted read steps came out at +3.2 to +4.5 mV. The fit refers the rundown
-to the cell and RBUS, whose share it takes from two levels of cell 0, but R
-(84 fF) now joins the cell from VRD at every read and runs down with it, and
-the model bench's cells deck does not save R. This is a lead, not yet traced or
-tried, and the row stands in signoff/pending.
+Two leads, neither traced nor tried yet:
+
+- The fit refers the rundown to the cell and RBUS, whose share it takes from
+  two levels of cell 0, but R (84 fF) now joins the cell from VRD at every read
+  and runs down with it, and the model bench's cells deck does not save R.
+- The comparator's fitted offset is now +0.55 mV (-0.03 mV for the four-stage
+  one) and its delay term 2.93 ns (2.36 ns), and the model applies the delay
+  after the crossing of VREF plus the offset.
+
+The row stands in signoff/pending.
 
 Two-stage comparator
 --------------------
