@@ -45,8 +45,8 @@ XSSN C RSEL RBUS VSSA sg13_lv_nmos w=1u l=0.13u
 XSSP C SB RBUS VDDA sg13_lv_pmos w=2u l=0.13u
 
 * CLEAR SWITCH TO VCLR
-* 4 um each, so a cell freed at full scale is on VCLR within 0.1 mV after a 32 ns clear;
-* at 1 um and 2 um it kept 10 mV, which the hold then dumped into VRST.
+* 4 um each. At 1 um and 2 um a cell freed at full scale kept 10 mV over VCLR after a 32 ns
+* clear, which the hold then dumped into VRST.
 XCIP CB CLR VDDA VDDA sg13_lv_pmos w=0.6u l=0.13u
 XCIN CB CLR VSSA VSSA sg13_lv_nmos w=0.3u l=0.13u
 XCSN C CLR VCLR VSSA sg13_lv_nmos w=4u l=0.13u

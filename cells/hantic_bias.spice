@@ -33,9 +33,8 @@ XMPNC NPNC VBP VDDA VDDA sg13_lv_pmos w=19u l=8u ng=2
 XMPNK VBNC VBPC NPNC VDDA sg13_lv_pmos w=1u l=0.13u
 XMNCB VBNC VBNC NNC VSSA sg13_lv_nmos w=2u l=0.5u
 XMNCT NNC VBNC VSSA VSSA sg13_lv_nmos w=0.6u l=4u
-* RUN couples 31 fC in at each read start and 46 fC out at its end (34 fF in the array
-* wiring), 15 and 23 mV here. Kept at 1.9 pF: four times the current moved the cells'
-* spread by 0.01 LSB only, because what VBNC does reaches the code only through Y.
+* Only fixed gates load it (the read cascode and the sink's input cascode), so no read
+* kicks it. The 1.9 pF dates from when the read cascodes' gates switched on it.
 XCBNC VBNC VSSA cap_cmim w=36u l=36u
 
 * COMPARATOR TAIL BIAS
@@ -55,7 +54,9 @@ XMNR VGR VGR VR0 VSSA sg13_lv_nmos w=20u l=2u ng=2
 XRR VR0 VSSA VSSA rppd w=0.5u l=272u b=0
 XCR0 VR0 VSSA cap_cmim w=40u l=40u
 XCGR VGR VSSA cap_cmim w=26u l=26u
-* 40 um2 each, so VREF and VRST agree within 3 mV at 3 sigma
+* VRST's follower is one diode's size, 40 um2. VREF's is eight at eight times the current, the
+* same density, so it recovers from each read in tens of ns; at 2.5 uA it sat 0.5 mV low after
+* a full-scale read at ff_hot.
 XMNF1 VDDA VGR VREF VSSA sg13_lv_nmos w=160u l=2u ng=16
 XMNS1 VREF G1 VSSA VSSA sg13_lv_nmos w=64u l=8u ng=8
 XMNF2 VDDA VGR VRST VSSA sg13_lv_nmos w=20u l=2u ng=2
@@ -93,8 +94,8 @@ XMNSC VCLR G1 VSSA VSSA sg13_lv_nmos w=40u l=8u ng=5
 XCCLR VCLR VSSA cap_cmim w=40u l=40u
 
 * VRD
-* R waits here while no cell is read. Small, so the read current it gives up at each read
-* start kicks VGC by little; its level only sets R's fixed share of the read.
+* R waits here while no cell is read. At w=20u l=1u it rests R 3 mV under VREF at tt; a
+* w=5u l=0.5u follower rested it 84 mV under, and the read cascode sat in triode between reads.
 XMNFD VDDA VGC VRD VSSA sg13_lv_nmos w=20u l=1u
 XMNSD VRD G1 VSSA VSSA sg13_lv_nmos w=8u l=8u ng=1
 

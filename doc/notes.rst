@@ -459,6 +459,24 @@ Two leads, neither traced nor tried yet:
 
 The row stands in signoff/pending.
 
+Bench slips of the read-path change
+-----------------------------------
+
+- The xloop deck instantiates the array itself, and its port list was not
+  given VRD when the array's ports changed, so every xloop run of the CI of
+  70f0649 stopped on "Too few parameters for subcircuit type hantic_array".
+  Cause: the ports were changed by an edit over the decks that matched the
+  array's line in blocks.inc, while xloop feeds the array's VGW from its own
+  node (vgwa). Fix (ed549b1): VRD in the xloop deck; at tt it reads 53.9
+  degrees.
+- The repeat bench's first timeline held each cell on VRST for 22 ns before its
+  frame and left RUN low for 4 ns between reads, both shorter than the logic
+  allows (33 ns and 36 ns). It read 0.72 LSB at ss_cold on the schematics from
+  those two alone. Cause: the bench's brief gave 20 ns on VRST and 2 ns of BRST.
+  Fix (70f0649): the timeline follows the logic's shortest times, from
+  rtl/hantic_ctrl.sv (16-cycle clear, 16 cycles from WSEL to ARM, the clear
+  before the next read).
+
 Two-stage comparator
 --------------------
 

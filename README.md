@@ -28,9 +28,9 @@ The figures below come from the clean-clone CI run of commit 70f0649 on 2026-12-
 |---|---|---|---|---|---|
 | LSB, whole converter (gain) | 61.25 to 63.75 ps | 62.11 to 62.36 | 62.59 to 62.86 | 62.75 to 63.20 | met |
 | LSB, drawn current source (isrc, charge; `signoff run signoff/isrc.toml` on ed549b1, SIGNOFF PASS, outside CI) | 61.25 to 63.75 ps | 62.12 to 62.35 | 62.27 to 62.53 | 62.79 to 63.13 | met |
-| Cell spread (cells, per-cell charge and rundown) | at most 1 LSB | 0.38 to 0.56 | 0.31 to 1.12 | 0.14 to 0.71 | unmet, pending |
+| Cell spread (cells, per-cell charge and rundown, from the operating point's quiet spell) | at most 1 LSB | 0.38 to 0.56 | 0.31 to 1.12 | 0.14 to 0.71 | unmet, pending |
 | Cell spread, drawn array (array, cellcharge) | at most 1 LSB | 0.42 to 0.55 | 0.30 to 1.27 | 0.14 to 0.71 | unmet, pending |
-| INL, 2.15 to 5.85 ns (sweep) | at most 1 LSB | 0.11 to 0.18 | | | met |
+| INL, 2.15 to 5.85 ns (sweep: one held cell, conversions 184 to 288 ns apart and no writes during reads) | at most 1 LSB | 0.11 to 0.18 | | | met |
 | INL of the model, nine intervals (model) | at most 1 LSB | 0.171 | 0.093 | 0.101 | met |
 | Model against transistors, nine intervals (agreement) | at most 1 LSB | 1.20 | | | unmet, pending |
 | Metastable window (meta) | at most 15 ps | 3e-8 ps | 0.012 ps | 4e-13 ps, extrapolated | met |
