@@ -442,22 +442,73 @@ array sample 2 stayed at 1.086 LSB and the charge bench's bend rose to 0.234
 LSB at ss_cold, so it was not kept.
 
 
-Model agreement after the read path (open)
-------------------------------------------
+Model agreement after the read path
+-----------------------------------
 
 In the CI of 70f0649 the model read 0.69 to 1.20 LSB above the transistors over
 the nine sweep intervals at tt (1.20 at 3.07 ns), against 0.13 to 0.51 LSB in
 the CI of f4ae646, and its LSB was 62.62 ps against the transistors' 62.17 ps.
-Two leads, neither traced nor tried yet:
+We traced it on `signoff sim signoff/hantic.toml agreement --corner tt` of
+86ea8d4 (error 1.2028 LSB, as in that CI), with R added to the cells deck's
+saved nodes, by taking the model's pieces one at a time against cell 0's
+waveform in the sweep:
 
-- The fit refers the rundown to the cell and RBUS, whose share it takes from
-  two levels of cell 0, but R (84 fF) now joins the cell from VRD at every read
-  and runs down with it, and the model bench's cells deck does not save R.
-- The comparator's fitted offset is now +0.55 mV (-0.03 mV for the four-stage
-  one) and its delay term 2.93 ns (2.36 ns), and the model applies the delay
-  after the crossing of VREF plus the offset.
+- The model's written level was 2.2 to 2.9 mV above the cell's held level in
+  the sweep at every interval, while the armed level agreed within 0.1 mV and
+  the write slopes within 0.1% once the write was under way. The cells deck
+  drove P and TAKEN from kit buffers with the same edges, but in the converter
+  they come from the width generator, whose TAKEN follows P by 117 ps and
+  whose P edges are sharper. On scratch copies of the cells deck, TAKEN 117 ps
+  late took 0.9 mV off each write (the hold switch lets go of the cell later,
+  while the write cascode is already turning on), and a sharper P another
+  0.7 mV at equal width. The write start runs at 41 instead of 44 mV/ns from
+  1.0 to 1.5 ns after P in the converter.
+- Once the write matched, the model's LSB read 0.33% long. The share of the
+  cell's swing that reaches RBUS came out 0.854 from the cells deck against
+  0.860 from the start levels of the sweep's nine reads. In the cells deck
+  RBUS stood 10 mV higher before the last three reads than before the first,
+  because clearing cells 1 to 3 after their short reads, from mid-swing,
+  kicked VCLR up by 27 mV, and the RBUS reset carried what was left of it
+  into the next read. A converter's cell is cleared after a whole rundown,
+  near VCLR.
+- The comparator trips on RBUS, which runs down about 0.4 mV above the pair
+  near the trip, so the cells deck's comparator fell 0.51 ns after the fit
+  predicted (cmp_in_place_ns).
 
-The row stands in signoff/pending.
+R's share was not a cause. R follows the cell 4 to 12 mV below it through the
+read switch, and the share taken from cell 0's two levels includes it.
+
+The fixes are in the model bench only:
+
+- The cells deck takes P and TAKEN from hantic_wgen, with CLKTS, ARM and
+  frames timed so that the writes are 5.8, 3.9 and 2.5 ns, and clears cells 1
+  to 3 only at the end.
+- The write fit skips the first 2 ns of P instead of 1 ns, so the hold
+  switch's release falls into the write step. At ss_cold the write slope dips
+  to 28 mV/ns 1.5 ns after P before it settles at 40 mV/ns, and the fit's
+  residual was 270 uV with the old deck and 224 uV with the new one and a
+  1.6 ns skip. With 2 ns it is 7 uV at ss_cold and 1.5 uV at tt.
+- The referred scale is shifted so that the trip level stands where RBUS,
+  not the pair, reaches it.
+
+On the scratch refits of the same transistor sweep the error fell to 0.43 LSB
+with the first two fixes and to 0.26 LSB with all three, and cmp_in_place_ns
+to 0.18 ns. With the change, `signoff sim signoff/hantic.toml agreement --corner tt` read
+0.283 LSB (model LSB 62.45 ps against the transistors' 62.17 ps,
+cmp_in_place_ns 0.18) with a 1.6 ns write skip, and a refit of the same
+waveforms with the committed 2 ns skip 0.284 LSB. The model bench at ss_cold
+and ff_hot (`signoff sim signoff/hantic.toml model --corner C`) read
+model_inl 0.187 and 0.106 LSB, dnl 0.050 and 0.043 LSB and model LSB 63.20
+and 63.01 ps.
+
+The rundown fit's residual at ss_cold stays at 221 uV, against 18 uV at
+ff_hot and 28 uV at tt. At ss_cold the read switch conducts poorly near the
+top of the swing (1.08 V and -20 C leave both its devices near threshold at
+0.6 V), so R starts a read 116 mV below the cell and closes to 10 mV by its
+end, while RBUS lags the cell by 70 mV 8 ns into the read. Both take charge
+in a way that depends on the level, which the three-term rundown fits only
+roughly. The transistor INL at ss_cold meets its limit (CI of 70f0649), so
+this is recorded here and not changed.
 
 Bench slips of the read-path change
 -----------------------------------
@@ -911,7 +962,9 @@ model/cmp.sp and model/wgen.sp (the model bench). Four fits failed first:
 
 Taking the comparator delay from cell 0's own trip in the cells deck moved
 the model 0.38 LSB away from the transistor sweep, so that figure is only
-printed (cmp_in_place_ns) and the delay comes from model/cmp.sp.
+printed (cmp_in_place_ns) and the delay comes from model/cmp.sp. Most of that
+trip difference was RBUS lagging the pair, which the fit now takes into the
+trip level ("Model agreement after the read path").
 
 The plan's slip for fault_model, the sink's read cascode gate on the wrong
 bias, does not bend the sink enough to move the model's INL: the 26 um sink

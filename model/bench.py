@@ -103,7 +103,7 @@ def run_all(folders, jobs=JOBS):
 
 def fit_cells(folder, vdd, vddd, cmp_offset):
     """Every cell, slope and step parameter from model/cells.sp."""
-    names = ["p", "run", "cmp", "rbus", "vref", "vrst", "vclr", "c0", "c1", "c2", "c3"]
+    names = ["p", "run", "cmp", "rbus", "vref", "vrst", "vclr", "c0", "c1", "c2", "c3", "r"]
     waves = load(folder / "cells.txt", names)
     t = waves["time"]
     p_rises = fit.edges(t, waves["p"], vddd / 2, "rise", 5)
@@ -128,7 +128,7 @@ def fit_cells(folder, vdd, vddd, cmp_offset):
 
     # WRITE SLOPE FROM THE WRITTEN LEVELS
     # The cell charges for about 0.6 ns after P falls, by an amount that grows with the write,
-    # so the levels after cell 0's 6.5 ns and 2.5 ns writes rise 0.75% less steeply than the
+    # so the levels after cell 0's 5.8 ns and 2.5 ns writes rise 0.9% less steeply than the
     # ramp during P did (tt). The ramp keeps the bend, and sw0 is scaled to the levels.
     sw0 = fit.match_write(v_rst, widths[0], ended[0], widths[4], ended[4], write["sw0"], write["sw1"],
                           write["sw2"])
@@ -136,9 +136,10 @@ def fit_cells(folder, vdd, vddd, cmp_offset):
              for n in range(5)]
 
     # SHARE OF THE CELL'S SWING ON RBUS
-    # A read runs down the cell together with RBUS and the comparator's input, and at ss_cold
-    # the sense switch leaves RBUS up to 16 mV above the cell in mid-swing. The charge of the
-    # pair, gain * cell + (1 - gain) * RBUS, follows the sink alone. Its start is
+    # A read runs down the cell together with R, which waits on VRD and follows the cell a few
+    # mV below it through the read switch, and with RBUS and the comparator's input, which the
+    # sense switch leaves up to 16 mV above the cell in mid-swing at ss_cold. The charge of
+    # the pair, gain * cell + (1 - gain) * RBUS, follows the sink alone. Its start is
     # gain * held + intercept, and cell 0's two levels give both, a few passes settling the
     # gain. The rundown is fitted in the cell's own terms, shifted so that the trip level stays
     # at v_ref + cmp_offset, and the read step holds only what the line leaves (the charge
@@ -157,7 +158,16 @@ def fit_cells(folder, vdd, vddd, cmp_offset):
     pairs = [gain * cell + (1 - gain) * waves["rbus"] for cell in cells]
     bus_rundown = fit.fit_rundown(t, pairs[0], run_rises[0], v_ref)
     intercept = bus_rundown["start"] - gain * held[0]
-    shift = trip - (trip - intercept) / gain
+
+    # RBUS LAG AT THE TRIP
+    # RBUS runs down through the sense switch behind the cell, about 0.8 mV above the pair at
+    # tt, and the comparator trips on RBUS. The pair level at which RBUS reaches the trip level
+    # is the one that the referred scale puts at the trip level.
+    crossing = fit.first_after(fit.crossings(t, waves["rbus"] - trip, 0.0, "fall"), run_rises[0] + 8e-9)
+    if crossing is None:
+        raise MeasureError("RBUS never reached the trip level in cell 0's rundown")
+    lag = fit.mean_level(t, waves["rbus"] - pairs[0], crossing - 20e-9, crossing - 2e-9)
+    shift = trip - (trip - lag - intercept) / gain
     referred = [(pair - intercept) / gain + shift for pair in pairs]
 
     rundown = fit.fit_rundown(t, referred[0], run_rises[0], v_ref)
@@ -182,7 +192,7 @@ def fit_cells(folder, vdd, vddd, cmp_offset):
         **{f"droop{k}": droops[k] for k in range(4)},
         **{f"rstep{k}": read_steps[k] for k in range(4)},
     }, {"write_rms_v": write["rms_v"], "rundown_rms_v": rundown["rms_v"], "start0": rundown["start"],
-        "run0": run_rises[0], "cmp0": cmp_fall, "bus_gain": gain,
+        "run0": run_rises[0], "cmp0": cmp_fall, "bus_gain": gain, "rbus_lag_v": lag,
         "ramp_sw0": write["sw0"], "step_spread_v": max(steps) - min(steps)}
 
 

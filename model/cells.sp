@@ -20,28 +20,48 @@ XCMP vdda 0 vbcmp rbus vref cmp hantic_cmp
 XCMPLOAD cmp_logic cmp vddd 0 sg13g2_buf_1
 
 * CONTROL
-* Cell k is cleared until 10 + 50k ns, settles on VRST from 12 + 50k ns and takes P at
-* 46 + 50k ns: 6.5 ns into cell 0, whose write and full rundown give both slopes, and 4 ns
-* into the others. Cell 0 is read from 212 ns to 440 ns. Cells 1 to 3 are then read for
-* 30 ns each, 34 ns apart as after a 16-cycle clear, which is enough for their read steps.
-* Cell 0 takes a second write of 2.5 ns at 510 ns, during cell 1's read, and is read last.
-* Its two levels give the share of the cell's swing that reaches RBUS, since RBUS and the
-* comparator's input add about 7% to the cell's capacitance during a read.
-VP p_src 0 pwl(0 0 46n 0 46.03n {vddd} 52.5n {vddd} 52.53n 0 96n 0 96.03n {vddd} 100n {vddd} 100.03n 0
-+ 146n 0 146.03n {vddd} 150n {vddd} 150.03n 0 196n 0 196.03n {vddd} 200n {vddd} 200.03n 0
-+ 510n 0 510.03n {vddd} 512.5n {vddd} 512.53n 0)
-VTAKEN taken_src 0 pwl(0 0 46n 0 46.03n {vddd} 58n {vddd} 58.03n 0 96n 0 96.03n {vddd} 108n {vddd} 108.03n 0
-+ 146n 0 146.03n {vddd} 158n {vddd} 158.03n 0 196n 0 196.03n {vddd} 208n {vddd} 208.03n 0
-+ 510n 0 510.03n {vddd} 522n {vddd} 522.03n 0)
+* Cell k is cleared until 10 + 50k ns and settles on VRST from 12 + 50k ns. P and TAKEN come
+* from the width generator, as in the converter, whose TAKEN follows P by a gate and whose P
+* edges are sharper than a kit buffer's; with a buffer on each the cells wrote 2.5 mV more than
+* in the sweep at tt. CLKTS rises at 1 + 4k ns and a frame is caught by the fall 2 ns before
+* the rise that ends P. Frames at 47.2, 97.1, 145.1 and 197.1 ns write 5.8 ns into cell 0,
+* whose write and full rundown give both slopes, and 3.9 ns into the others. ARM falls 1 ns
+* after each WSEL, which clears TAKEN. Cell 0 is read from 212 ns to 440 ns. Cells 1 to 3 are
+* then read for 30 ns each, 34 ns apart as after a 16-cycle clear, which is enough for their
+* read steps. They are cleared only at the end: a cell cleared from mid-swing kicks VCLR up by
+* 27 mV, far more than a cell cleared after a whole rundown in the converter, and the RBUS
+* reset carried what was left of it into the next read's start, which took the share of the
+* cell's swing on RBUS 0.7% low. Cell 0 takes a second write of 2.5 ns from a frame at 510.5
+* ns, during cell 1's read, and is read last. Its two levels give the share of the cell's swing
+* that reaches RBUS, since R, RBUS and the comparator's input add to the cell's capacitance
+* during a read.
+VCLKTS clkts_src 0 pulse(0 {vdd} 0.985n 30p 30p 1.97n 4n)
+RCLKTS clkts_src clkts 100
+* CLKCNT reaches the width generator only through its test launcher, which TMODE gates off,
+* so it is held low here; with it running the deck took 45% longer and the fit moved no sweep
+* code of the model by more than 0.05 LSB at tt.
+VCLKCNT clkcnt 0 0
+VFRAME frame_src 0 pwl(0 0 47.185n 0 47.215n {vdd} 50n {vdd} 50.03n 0 97.085n 0 97.115n {vdd} 100n {vdd} 100.03n 0
++ 145.085n 0 145.115n {vdd} 148n {vdd} 148.03n 0 197.085n 0 197.115n {vdd} 200n {vdd} 200.03n 0
++ 510.485n 0 510.515n {vdd} 512.5n {vdd} 512.53n 0)
+RFRAME frame_src frame 100
+VWRST wrst_src 0 pwl(0 {vddd} 3n {vddd} 3.03n 0)
+VARM arm_src 0 pwl(0 0 40n 0 40.03n {vddd} 57n {vddd} 57.03n 0 90n 0 90.03n {vddd} 107n {vddd} 107.03n 0
++ 138n 0 138.03n {vddd} 157n {vddd} 157.03n 0 190n 0 190.03n {vddd} 207n {vddd} 207.03n 0
++ 503n 0 503.03n {vddd} 521n {vddd} 521.03n 0)
+XBWRST wrst wrst_src vddd 0 sg13g2_buf_2
+XBARM arm arm_src vddd 0 sg13g2_buf_2
+XWGEN vdda 0 wrst frame clkts clkcnt arm 0 0 0 p taken hantic_wgen
+XBTAKEN taken_logic taken vddd 0 sg13g2_buf_1
 VWSEL0 wsel0_src 0 pwl(0 0 12n 0 12.03n {vddd} 56n {vddd} 56.03n 0 476n 0 476.03n {vddd} 520n {vddd} 520.03n 0)
 VWSEL1 wsel1_src 0 pulse(0 {vddd} 62n 30p 30p 44n 10u)
 VWSEL2 wsel2_src 0 pulse(0 {vddd} 112n 30p 30p 44n 10u)
 VWSEL3 wsel3_src 0 pulse(0 {vddd} 162n 30p 30p 44n 10u)
 VCLR0 clr0_src 0 pwl(0 {vddd} 10n {vddd} 10.03n 0 441n 0 441.03n {vddd} 474n {vddd} 474.03n 0
 + 697n 0 697.03n {vddd})
-VCLR1 clr1_src 0 pwl(0 {vddd} 60n {vddd} 60.03n 0 505n 0 505.03n {vddd})
-VCLR2 clr2_src 0 pwl(0 {vddd} 110n {vddd} 110.03n 0 569n 0 569.03n {vddd})
-VCLR3 clr3_src 0 pwl(0 {vddd} 160n {vddd} 160.03n 0 633n 0 633.03n {vddd})
+VCLR1 clr1_src 0 pwl(0 {vddd} 60n {vddd} 60.03n 0 697n 0 697.03n {vddd})
+VCLR2 clr2_src 0 pwl(0 {vddd} 110n {vddd} 110.03n 0 697n 0 697.03n {vddd})
+VCLR3 clr3_src 0 pwl(0 {vddd} 160n {vddd} 160.03n 0 697n 0 697.03n {vddd})
 VRSEL0 rsel0_src 0 pwl(0 0 212n 0 212.03n {vddd} 440n {vddd} 440.03n 0 666n 0 666.03n {vddd} 696n {vddd} 696.03n 0)
 VRSEL1 rsel1_src 0 pulse(0 {vddd} 474n 30p 30p 30n 10u)
 VRSEL2 rsel2_src 0 pulse(0 {vddd} 538n 30p 30p 30n 10u)
@@ -52,8 +72,6 @@ VRUN run_src 0 pwl(0 0 212n 0 212.03n {vddd} 440n {vddd} 440.03n 0 474n 0 474.03
 VBRST brst_src 0 pwl(0 {vddd} 210n {vddd} 210.03n 0 440n 0 440.03n {vddd} 472n {vddd} 472.03n 0
 + 504n 0 504.03n {vddd} 536n {vddd} 536.03n 0 568n 0 568.03n {vddd} 600n {vddd} 600.03n 0 632n 0 632.03n {vddd}
 + 664n {vddd} 664.03n 0 696n 0 696.03n {vddd})
-XBP p p_src vddd 0 sg13g2_buf_2
-XBTAKEN taken taken_src vddd 0 sg13g2_buf_2
 XBRUN run run_src vddd 0 sg13g2_buf_2
 XBBRST brst brst_src vddd 0 sg13g2_buf_2
 XBWSEL0 wsel0 wsel0_src vddd 0 sg13g2_buf_2
@@ -72,9 +90,9 @@ XBRSEL3 rsel3 rsel3_src vddd 0 sg13g2_buf_2
 .options method=gear reltol=1e-4
 .tran 100p 700n
 .control
-save p run cmp rbus vref vrst vclr xarray.c0 xarray.c1 xarray.c2 xarray.c3
+save p run cmp rbus vref vrst vclr xarray.c0 xarray.c1 xarray.c2 xarray.c3 xarray.r
 run
 wrdata cells.txt v(p) v(run) v(cmp) v(rbus) v(vref) v(vrst) v(vclr)
-+ v(xarray.c0) v(xarray.c1) v(xarray.c2) v(xarray.c3)
++ v(xarray.c0) v(xarray.c1) v(xarray.c2) v(xarray.c3) v(xarray.r)
 .endc
 .end
