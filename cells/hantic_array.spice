@@ -9,10 +9,13 @@ XWAP1 NW P VDDA VDDA sg13_lv_pmos w=0.5u l=0.13u
 XWAP2 NW WSEL VDDA VDDA sg13_lv_pmos w=0.5u l=0.13u
 XWAN1 NW P WA VSSA sg13_lv_nmos w=0.7u l=0.13u
 XWAN2 WA WSEL VSSA VSSA sg13_lv_nmos w=0.7u l=0.13u
-XWIP EW NW VDDA VDDA sg13_lv_pmos w=0.6u l=0.13u
-XWIN EW NW VSSA VSSA sg13_lv_nmos w=0.3u l=0.13u
+XWIP EW NW VDDA VDDA sg13_lv_pmos w=1.2u l=0.13u  $ drives XWDP's long gate at the write start
+XWIN EW NW VSSA VSSA sg13_lv_nmos w=2u l=0.13u  $ EW falls in tens of ps, so its mismatch no longer sets the write end
 * gate driver swings VDDA..VGW; strong pull-down, weak pull-up, so steering on X is make-before-break
-XWDP GW EW VDDA VDDA sg13_lv_pmos w=0.6u l=0.13u
+* The pull-up sets when the cell lets go, so it is long for matching: a 0.6u/0.13u one put 35 ps
+* between cells' ends. Slower ones (2u/1u, 3u/0.75u) matched better but the longer overlap on X
+* bent the charge line by another 0.05 LSB.
+XWDP GW EW VDDA VDDA sg13_lv_pmos w=2u l=0.5u
 XWDN GW EW VGW VSSA sg13_lv_nmos w=8u l=0.13u
 
 * READ SWITCH TO R
@@ -29,12 +32,16 @@ XRSP C NR R VDDA sg13_lv_pmos w=2u l=0.13u
 * HOLD SWITCH TO VRST
 * Closed while selected and not yet taken. VRST lies below a pmos threshold at every corner,
 * so the switch is an nmos alone, 4 um so that 32 ns on VRST settle a cell to 0.01 mV at ss_cold.
+* EW opens it too, ahead of the write cascode's gate. Opened by TAKEN alone it let go 0.8 ns into
+* the write, and the 0.2 to 2.5 mV it took into VRST set most of the cell spread.
 XHAP1 NH TB VDDA VDDA sg13_lv_pmos w=0.5u l=0.13u
 XHAP2 NH WSEL VDDA VDDA sg13_lv_pmos w=0.5u l=0.13u
 XHAN1 NH TB HA VSSA sg13_lv_nmos w=0.7u l=0.13u
 XHAN2 HA WSEL VSSA VSSA sg13_lv_nmos w=0.7u l=0.13u
-XHIP EH NH VDDA VDDA sg13_lv_pmos w=0.6u l=0.13u
+XHIP HP NH VDDA VDDA sg13_lv_pmos w=0.6u l=0.13u
+XHIQ EH EW HP VDDA sg13_lv_pmos w=0.6u l=0.13u
 XHIN EH NH VSSA VSSA sg13_lv_nmos w=0.3u l=0.13u
+XHIW EH EW VSSA VSSA sg13_lv_nmos w=2u l=0.13u  $ twice XWDN's speed on a tenth of its load, so EH is down before GW
 XHSN C EH VRST VSSA sg13_lv_nmos w=4u l=0.13u
 
 * SENSE SWITCH TO RBUS

@@ -32,7 +32,7 @@ M3_WIDTH = 0.20
 # C strip leaves its device away from the channel, onto a bus above the pmos row or below the
 # nmos row, and both buses meet the plate column right of the devices.
 TRACKS = ["VSSA", "RA", "VSSA", "HA", "VSSA", "R", "VSSA", "RUN", "ER", "NR", "SB", "RSEL", "VSSA", "RBUS", "VSSA",
-          "VCLR", "CB", "CLR", "VSSA", "VRST", "VSSA", "EH", "NH", "TB", "WSEL", "P", "WA", "NW", "EW", "VGW", "GW",
+          "VCLR", "CB", "CLR", "VSSA", "VRST", "VSSA", "EH", "HP", "NH", "TB", "WSEL", "P", "WA", "NW", "EW", "VGW", "GW",
           "VSSA", "X", "VSSA"]
 GROUNDS = [index for index, net in enumerate(TRACKS) if net == "VSSA"]
 GLOBAL_NETS = {"VSSA", "X", "R", "RBUS", "RUN", "VCLR", "VRST", "TB", "P", "VGW"}
@@ -51,13 +51,14 @@ EDGE_PORTS = ["Y", "VBNC", "VRD"]
 CELL_PMOS = [
     ("RSP", 2.0, 0.13, 1, ["R", "C"], "NR"),
     ("MW", WRITE_CASCODE_W, WRITE_CASCODE_L, WRITE_CASCODE_FINGERS, ["X", "C"] * (WRITE_CASCODE_FINGERS // 2) + ["X"], "GW"),
-    ("WDP", 0.6, 0.13, 1, ["VDDA", "GW"], "EW"),
-    ("WIP", 0.6, 0.13, 1, ["VDDA", "EW"], "NW"),
+    ("WDP", 2.0, 0.5, 1, ["VDDA", "GW"], "EW"),
+    ("WIP", 1.2, 0.13, 1, ["VDDA", "EW"], "NW"),
     ("WAP1", 0.5, 0.13, 1, ["VDDA", "NW"], "P"),
     ("WAP2", 0.5, 0.13, 1, ["VDDA", "NW"], "WSEL"),
     ("HAP1", 0.5, 0.13, 1, ["VDDA", "NH"], "TB"),
     ("HAP2", 0.5, 0.13, 1, ["VDDA", "NH"], "WSEL"),
-    ("HIP", 0.6, 0.13, 1, ["VDDA", "EH"], "NH"),
+    ("HIP", 0.6, 0.13, 1, ["VDDA", "HP"], "NH"),
+    ("HIQ", 0.6, 0.13, 1, ["HP", "EH"], "EW"),
     ("CIP", 0.6, 0.13, 1, ["VDDA", "CB"], "CLR"),
     ("CSP", 4.0, 0.13, 1, ["VCLR", "C"], "CB"),
     ("SIP", 0.6, 0.13, 1, ["VDDA", "SB"], "RSEL"),
@@ -69,12 +70,13 @@ CELL_PMOS = [
 CELL_NMOS = [
     ("RSN", 1.0, 0.13, 1, ["R", "C"], "ER"),
     ("WDN", WRITE_DRIVER_W, 0.13, 1, ["VGW", "GW"], "EW"),
-    ("WIN", 0.3, 0.13, 1, ["VSSA", "EW"], "NW"),
+    ("WIN", 2.0, 0.13, 1, ["VSSA", "EW"], "NW"),
     ("WAN2", 0.7, 0.13, 1, ["VSSA", "WA"], "WSEL"),
     ("WAN1", 0.7, 0.13, 1, ["WA", "NW"], "P"),
     ("HAN2", 0.7, 0.13, 1, ["VSSA", "HA"], "WSEL"),
     ("HAN1", 0.7, 0.13, 1, ["HA", "NH"], "TB"),
     ("HIN", 0.3, 0.13, 1, ["VSSA", "EH"], "NH"),
+    ("HIW", 2.0, 0.13, 1, ["VSSA", "EH"], "EW"),
     ("HSN", 4.0, 0.13, 1, ["VRST", "C"], "EH"),
     ("CIN", 0.3, 0.13, 1, ["VSSA", "CB"], "CLR"),
     ("CSN", 4.0, 0.13, 1, ["VCLR", "C"], "CLR"),
