@@ -439,7 +439,133 @@ ns and the share each cell keeps depends on its own devices. Cell 2's gate
 rose 67 ps before cell 0's. A 2.4 um pull-up on the schematics read 0.435,
 0.210 and 0.516 LSB at ss_cold against 0.619, 0.175 and 0.624, but on the drawn
 array sample 2 stayed at 1.086 LSB and the charge bench's bend rose to 0.234
-LSB at ss_cold, so it was not kept.
+LSB at ss_cold, so it was not kept. The trace that followed found the hold switch
+opening late as well ("Hold opening and write end").
+
+
+Hold opening and write end
+--------------------------
+
+Each cell now stops taking the write current on well-matched devices, and its hold switch is
+open before the write starts:
+
+- The hold switch's driver is a NOR of NH and EW (XHIP and XHIQ in series, XHIN and XHIW in
+  parallel). EW opens the hold as the write starts, and TAKEN keeps it open after P ends.
+- XWIN is 2 um, so EW falls 0.2 ns after NW at the end of the write on the drawn array
+  (0.36 ns before). XWIP is 1.2 um to drive the larger pull-up.
+- The write cascode's gate pull-up XWDP is w=2u l=0.5u (it was 0.6u/0.13u). Its delay sets
+  when the cell lets go after the dummy has taken X.
+
+In the layout, the stack node HP has its own track between EH and NH, and the array is 0.5 um
+taller (185.40 x 78.30 um).
+
+Trace
+~~~~~
+
+We traced ss_cold sample 2 of the drawn array at 86ea8d4 (1.271 LSB). A copy of the run folder
+saved each cell's NW, EW, GW, NH and EH, the dummy's GWD and the cell nodes, with ``write``
+after ``run``. Each cell's effective start and end come from a line fitted to C over 2.5 to
+4.5 ns of its write and taken back to the levels before and after. Times are from P's rising
+or falling edge at the bench source:
+
+==========================  =======  =======  =======  =======
+Cell                        0        1        2        3
+==========================  =======  =======  =======  =======
+GW falls past 0.7 V, ns     0.974    0.967    0.977    0.996
+EH falls past 0.54 V, ns    1.731    1.784    1.800    1.738
+Charge into VRST, mV        1.55     1.74     2.50     0.21
+EW falls (end), ns          0.843    0.833    0.796    0.809
+GW rises past 0.7 V, ns     1.357    1.348    1.289    1.306
+Effective start, ns         1.230    1.225    1.258    1.209
+Effective end, ns           5.248    5.249    5.223    5.236
+Effective width, ns         4.018    4.024    3.965    4.027
+==========================  =======  =======  =======  =======
+
+The hold switch opened on TAKEN through the shared TB inverter and the cell's NAND and
+inverter, all minimum size, and on the drawn array this took 0.74 to 0.82 ns longer than the
+write path took to lower GW. For that time the write current went into C while C was still
+tied to VRST through the 4 um switch near its threshold (EH 1.08 V, VRST 0.38 V at ss_cold).
+The charge it took into VRST (the deficit against the fitted ramp between 1.25 and 2.3 ns)
+varied between cells by 2.3 mV, about 0.9 LSB, and was largest in cell 2. The rest came from
+the end. The 0.3 um XWIN pulled down XWDP and XWDN's gates, and its spread set 47 ps of EW's
+fall. XWDP set another 22 ps. On the schematics the hold change alone did not help (below),
+so there the end dominated.
+
+What we tried
+~~~~~~~~~~~~~
+
+All figures are at ss_cold with 3 samples. Cellcharge spread is in LSB. The charge bench
+gives LSB in ps and bend in LSB, and the "no mismatch" figures are from ``--samples 0``.
+
+==================================  ===================  ===================  ======================
+Variant                             Spread, schematic    Spread, drawn        Charge, drawn, no
+                                                                              mismatch
+==================================  ===================  ===================  ======================
+86ea8d4                             0.619/0.175/0.624    0.692/1.271/0.304    62.50 ps, 0.159
+Hold on EW only                     0.340/0.663/0.761    0.243/0.855/1.139    62.10 ps, 0.332
+Hold, XWIN 2u, XWDP 0.6u/0.13u      0.133/0.366/0.666    0.320/0.427/0.365    62.28 ps, 0.167
+Hold, XWIN 2u, XWDP 2u/0.5u (kept)  0.125/0.171/0.404    0.487/0.566/0.398    62.15 ps, 0.179
+Hold, XWIN 2u, XWDP 4u/0.5u                              0.457/0.543/0.379
+Hold, XWIN 1u/0.5u, XWDP 2u/0.5u                         0.718/0.896/0.292    62.11 ps, 0.235
+Hold, XWIN 2u, XWDP 2u/1u           0.191/0.149/0.231
+Hold, XWIN 2u, XWDP 3u/0.75u        0.169/0.147/0.240
+==================================  ===================  ===================  ======================
+
+- Slower pull-ups (2u/1u and 3u/0.75u) matched best on the schematics. They kept both
+  cascodes on together for longer, and X fell by up to 90 mV, so the charge bench's bend on
+  the schematics rose to 0.182 and 0.183 LSB at ss_cold sample 1 (0.130 before).
+- A faster one (4u/0.5u) and a slow EW (XWIN 1u/0.5u) both lowered the drawn LSB and raised
+  its bend.
+- With the 0.6u/0.13u pull-up and a fast EW, XWDP's own spread moved the cells' GW rise by
+  35 ps in schematic sample 3, though the drawn array happened to read well.
+
+Every variant that opens the hold on EW lowers the charge bench's LSB without mismatch by 0.1
+to 0.4 ps, the hold change alone too. The step from the 2.2 ns to the 4.0 ns interval grows by
+0.13 to 0.38 codes and the next step by 0.01 to 0.14 codes. We did not trace this further. At 2.2 ns, NH is up
+1.1 ns before EW falls (ss_cold, drawn), so the hold does not close again after the write.
+Note that the new devices shift the mismatch draws of every device netlisted after them, so a
+sample before and after the change is not the same draw.
+
+Results
+~~~~~~~
+
+Tree of ab123ca with ``signoff sim signoff/array.toml cellcharge --corner C``,
+``signoff sim signoff/isrc.toml charge --corner C`` (both with ``-j 3``, ``--schematic`` for
+the schematics, ``--samples 0`` without mismatch). The figures before are from the same
+commands on 86ea8d4:
+
+=====================================  ========================  ========================
+Figure                                 86ea8d4                   ab123ca
+=====================================  ========================  ========================
+cell_spread, drawn, ss_cold            0.692/1.271/0.304         0.487/0.566/0.398
+cell_spread, drawn, tt                 0.552/0.419/0.454         0.386/0.246/0.377
+cell_spread, drawn, ff_hot             0.712/0.141/0.539         0.516/0.340/0.362
+cell_spread, schematic, ss_cold        0.619/0.175/0.624         0.125/0.171/0.404
+cell_spread, schematic, tt             0.239/0.391/0.458         0.211/0.118/0.501
+cell_spread, schematic, ff_hot         0.357/0.661/0.491         0.346/0.306/0.921
+no mismatch, drawn, ss/tt/ff           0.140/0.011/0.033         0.018/0.007/0.011
+no mismatch, schematic, ss/tt/ff       0.023/0.017/0.025         0.012/0.021/0.034
+charge LSB ps, drawn, ss_cold          62.27/62.53/62.44         61.92/61.99/62.29
+charge LSB ps, drawn, tt               62.12/62.30/62.35         61.83/62.05/62.17
+charge LSB ps, drawn, ff_hot           62.79/63.01/63.13         62.63/62.86/62.99
+charge bend LSB, drawn, ss_cold        0.193/0.158/0.170         0.214/0.176/0.162
+charge bend LSB, drawn, tt             0.120/0.125/0.150         0.153/0.167/0.168
+charge bend LSB, drawn, ff_hot         0.088/0.120/0.104         0.142/0.149/0.165
+charge, no mismatch, drawn, ss/tt/ff   62.50/62.31/62.99 ps,     62.15/61.98/62.75 ps,
+                                       bend 0.159/0.136/0.103    bend 0.179/0.166/0.138
+=====================================  ========================  ========================
+
+The worst drawn spread is now 0.566 LSB, so the row is met but not its aim of 0.5 LSB. The
+charge bench's LSB is 0.2 to 0.35 ps lower and its bend 0.02 to 0.05 LSB higher.
+
+What is left
+~~~~~~~~~~~~
+
+In the schematic ff_hot sample 3 (0.921 LSB), the cells' ends agree within 4 ps, but cell 1
+starts 32 to 44 ps early and X sits 5 to 7 mV lower during its write than during the others. The
+spread that remains is in the write cascodes themselves: at l=0.13u the 2 nm length draw moves
+their current by 1.5% at one sigma, and X's own capacitance gives up or takes charge in proportion to how
+far X sits from where the dummy left it. A longer write cascode has not been tried.
 
 
 Model agreement after the read path (open)
