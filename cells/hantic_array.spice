@@ -5,11 +5,14 @@ XC C VSSA cap_cmim w=34.6u l=34.6u
 * WRITE
 * gm/ID 16 at 80 uA and short, so its gate swings fast; the same part at every cell and in the dummy keeps X still
 XMW C GW X VDDA sg13_lv_pmos w=32u l=0.13u ng=4
-XWAP1 NW P VDDA VDDA sg13_lv_pmos w=0.5u l=0.13u
+* EW carries XWDP's long gate and the hold driver, so the stage before it and XWIP are wider.
+* With 0.7u, 0.7u and 1.2u, GW fell 0.1 ns later on the drawn array, after the dummy had let
+* go, and the larger rise of X at the start moved the charge bench's LSB by -0.3 ps.
+XWAP1 NW P VDDA VDDA sg13_lv_pmos w=1u l=0.13u
 XWAP2 NW WSEL VDDA VDDA sg13_lv_pmos w=0.5u l=0.13u
-XWAN1 NW P WA VSSA sg13_lv_nmos w=0.7u l=0.13u
-XWAN2 WA WSEL VSSA VSSA sg13_lv_nmos w=0.7u l=0.13u
-XWIP EW NW VDDA VDDA sg13_lv_pmos w=1.2u l=0.13u  $ drives XWDP's long gate at the write start
+XWAN1 NW P WA VSSA sg13_lv_nmos w=1.4u l=0.13u
+XWAN2 WA WSEL VSSA VSSA sg13_lv_nmos w=1.4u l=0.13u
+XWIP EW NW VDDA VDDA sg13_lv_pmos w=2.4u l=0.13u
 XWIN EW NW VSSA VSSA sg13_lv_nmos w=2u l=0.13u  $ EW falls 0.2 ns after NW (0.36 ns at 0.3u), so its mismatch moves the write end less
 * gate driver swings VDDA..VGW; strong pull-down, weak pull-up, so steering on X is make-before-break
 * The pull-up sets when the cell lets go, so it is long for matching: a 0.6u/0.13u one spread
