@@ -13,7 +13,7 @@ XWAP2 NW WSEL VDDA VDDA sg13_lv_pmos w=0.5u l=0.13u
 XWAN1 NW P WA VSSA sg13_lv_nmos w=1.4u l=0.13u
 XWAN2 WA WSEL VSSA VSSA sg13_lv_nmos w=1.4u l=0.13u
 XWIP EW NW VDDA VDDA sg13_lv_pmos w=2.4u l=0.13u
-XWIN EW NW VSSA VSSA sg13_lv_nmos w=2u l=0.13u  $ EW falls 0.2 ns after NW (0.36 ns at 0.3u), so its mismatch moves the write end less
+XWIN EW NW VSSA VSSA sg13_lv_nmos w=2u l=0.13u  $ EW falls 0.15 ns after NW (0.36 ns at 0.3u), so its mismatch moves the write end less
 * gate driver swings VDDA..VGW; strong pull-down, weak pull-up, so steering on X is make-before-break
 * The pull-up sets when the cell lets go, so it is long for matching: a 0.6u/0.13u one spread
 * the cells' gate rises over 35 ps. Slower ones (2u/1u, 3u/0.75u) matched better, but the

@@ -451,10 +451,12 @@ open before the write starts:
 
 - The hold switch's driver is a NOR of NH and EW (XHIP and XHIQ in series, XHIN and XHIW in
   parallel). EW opens the hold as the write starts, and TAKEN keeps it open after P ends.
-- XWIN is 2 um, so EW falls 0.2 ns after NW at the end of the write on the drawn array
-  (0.36 ns before). XWIP is 1.2 um to drive the larger pull-up.
+- XWIN is 2 um, so EW falls 0.15 ns after NW at the end of the write on the drawn array
+  (0.36 ns before).
 - The write cascode's gate pull-up XWDP is w=2u l=0.5u (it was 0.6u/0.13u). Its delay sets
   when the cell lets go after the dummy has taken X.
+- EW now carries XWDP's long gate and the hold driver, so XWIP is 2.4 um and the write NAND
+  1u (XWAP1) and 1.4u (XWAN1, XWAN2).
 
 In the layout, the stack node HP has its own track between EH and NH, and the array is 0.5 um
 taller (185.40 x 78.30 um).
@@ -489,27 +491,30 @@ The charge it took into VRST (the deficit against the fitted ramp between 1.25 a
 varied between cells by 2.3 mV, about 0.9 LSB, and was largest in cell 2. The rest came from
 the end. The 0.3 um XWIN pulled down XWDP and XWDN's gates, and its spread set 47 ps of EW's
 fall. XWDP set another 22 ps. On the schematics the hold change alone did not help (below),
-so there the end dominated.
+so there the end dominated. With the change, EH falls 0.67 to 0.69 ns after P in the same
+sample, 0.1 ns ahead of GW.
 
 What we tried
 ~~~~~~~~~~~~~
 
-All figures are at ss_cold with 3 samples. Cellcharge spread is in LSB. The charge bench
-gives LSB in ps and bend in LSB, and the "no mismatch" figures are from ``--samples 0``.
+All figures are at ss_cold. Cellcharge spread is in LSB over the 3 samples. The charge bench
+is run without mismatch (``--samples 0``) and gives the LSB and the bend. The first column
+after the variant is the schematic spread.
 
-==================================  ===================  ===================  ======================
-Variant                             Spread, schematic    Spread, drawn        Charge, drawn, no
-                                                                              mismatch
-==================================  ===================  ===================  ======================
-86ea8d4                             0.619/0.175/0.624    0.692/1.271/0.304    62.50 ps, 0.159
-Hold on EW only                     0.340/0.663/0.761    0.243/0.855/1.139    62.10 ps, 0.332
-Hold, XWIN 2u, XWDP 0.6u/0.13u      0.133/0.366/0.666    0.320/0.427/0.365    62.28 ps, 0.167
-Hold, XWIN 2u, XWDP 2u/0.5u (kept)  0.125/0.171/0.404    0.487/0.566/0.398    62.15 ps, 0.179
-Hold, XWIN 2u, XWDP 4u/0.5u                              0.457/0.543/0.379
-Hold, XWIN 1u/0.5u, XWDP 2u/0.5u                         0.718/0.896/0.292    62.11 ps, 0.235
-Hold, XWIN 2u, XWDP 2u/1u           0.191/0.149/0.231
-Hold, XWIN 2u, XWDP 3u/0.75u        0.169/0.147/0.240
-==================================  ===================  ===================  ======================
+=========================================  ===================  ===================  =================
+Variant                                    Spread, schematic    Spread, drawn        Charge, drawn
+=========================================  ===================  ===================  =================
+86ea8d4                                    0.619/0.175/0.624    0.692/1.271/0.304    62.50 ps, 0.159
+Hold on EW only                            0.340/0.663/0.761    0.243/0.855/1.139    62.10 ps, 0.332
+Hold, XWIN 2u, XWDP 0.6u/0.13u             0.133/0.366/0.666    0.320/0.427/0.365    62.28 ps, 0.167
+Hold, XWIN 2u, XWDP 2u/0.5u                0.125/0.171/0.404    0.487/0.566/0.398    62.15 ps, 0.179
+Hold, XWIN 2u, XWDP 4u/0.5u                                     0.457/0.543/0.379
+Hold, XWIN 1u/0.5u, XWDP 2u/0.5u                                0.718/0.896/0.292    62.11 ps, 0.235
+Hold, XWIN 2u, XWDP 2u/1u                  0.191/0.149/0.231
+Hold, XWIN 2u, XWDP 3u/0.75u               0.169/0.147/0.240
+Hold, XWIN 2u, XWDP 2u/0.5u, wider NAND    0.141/0.171/0.369    0.264/0.620/0.246    62.39 ps, 0.142
+and XWIP (kept)
+=========================================  ===================  ===================  =================
 
 - Slower pull-ups (2u/1u and 3u/0.75u) matched best on the schematics. They kept both
   cascodes on together for longer, and X fell by up to 90 mV, so the charge bench's bend on
@@ -518,54 +523,68 @@ Hold, XWIN 2u, XWDP 3u/0.75u        0.169/0.147/0.240
   its bend.
 - With the 0.6u/0.13u pull-up and a fast EW, XWDP's own spread moved the cells' GW rise by
   35 ps in schematic sample 3, though the drawn array happened to read well.
+- Every variant with the old NAND and XWIP lowered the drawn LSB by 0.1 to 0.4 ps. With XWIP
+  at 1.2u, GW fell past 0.7 V 0.1 ns later than before (1.07 to 1.11 ns against 0.97 to
+  1.00 ns), while the dummy's gate passes 0.7 V at 0.94 ns. X then rose 25 to 28 mV at the
+  start (19 to 21 mV before), and it was still 5 mV higher 1.5 ns into the write. The
+  amplifier returns X over several ns, so a longer write took more of that charge, which
+  steepened the code line. With the wider NAND and XWIP, GW passes 0.7 V at 0.77 to 0.80 ns,
+  before the dummy's gate at 0.97 ns, X rises 14 to 16 mV, and the LSB is back within 0.1 to
+  0.2 ps of 86ea8d4.
 
-Every variant that opens the hold on EW lowers the charge bench's LSB without mismatch by 0.1
-to 0.4 ps, the hold change alone too. The step from the 2.2 ns to the 4.0 ns interval grows by
-0.13 to 0.38 codes and the next step by 0.01 to 0.14 codes. We did not trace this further. At 2.2 ns, NH is up
-1.1 ns before EW falls (ss_cold, drawn), so the hold does not close again after the write.
-Note that the new devices shift the mismatch draws of every device netlisted after them, so a
-sample before and after the change is not the same draw.
+At 2.2 ns, NH is up 1.1 ns before EW falls (ss_cold, drawn), so the hold does not close again
+after the shortest write. Note that the new devices shift the mismatch draws of every device
+netlisted after them, so a sample before and after the change is not the same draw.
 
 Results
 ~~~~~~~
 
-Tree of ab123ca with ``signoff sim signoff/array.toml cellcharge --corner C``,
+Tree of 089d7ac with ``signoff sim signoff/array.toml cellcharge --corner C`` and
 ``signoff sim signoff/isrc.toml charge --corner C`` (both with ``-j 3``, ``--schematic`` for
 the schematics, ``--samples 0`` without mismatch). The figures before are from the same
 commands on 86ea8d4:
 
 =====================================  ========================  ========================
-Figure                                 86ea8d4                   ab123ca
+Figure                                 86ea8d4                   089d7ac
 =====================================  ========================  ========================
-cell_spread, drawn, ss_cold            0.692/1.271/0.304         0.487/0.566/0.398
-cell_spread, drawn, tt                 0.552/0.419/0.454         0.386/0.246/0.377
-cell_spread, drawn, ff_hot             0.712/0.141/0.539         0.516/0.340/0.362
-cell_spread, schematic, ss_cold        0.619/0.175/0.624         0.125/0.171/0.404
-cell_spread, schematic, tt             0.239/0.391/0.458         0.211/0.118/0.501
-cell_spread, schematic, ff_hot         0.357/0.661/0.491         0.346/0.306/0.921
-no mismatch, drawn, ss/tt/ff           0.140/0.011/0.033         0.018/0.007/0.011
-no mismatch, schematic, ss/tt/ff       0.023/0.017/0.025         0.012/0.021/0.034
-charge LSB ps, drawn, ss_cold          62.27/62.53/62.44         61.92/61.99/62.29
-charge LSB ps, drawn, tt               62.12/62.30/62.35         61.83/62.05/62.17
-charge LSB ps, drawn, ff_hot           62.79/63.01/63.13         62.63/62.86/62.99
-charge bend LSB, drawn, ss_cold        0.193/0.158/0.170         0.214/0.176/0.162
-charge bend LSB, drawn, tt             0.120/0.125/0.150         0.153/0.167/0.168
-charge bend LSB, drawn, ff_hot         0.088/0.120/0.104         0.142/0.149/0.165
-charge, no mismatch, drawn, ss/tt/ff   62.50/62.31/62.99 ps,     62.15/61.98/62.75 ps,
-                                       bend 0.159/0.136/0.103    bend 0.179/0.166/0.138
+cell_spread, drawn, ss_cold            0.692/1.271/0.304         0.264/0.620/0.246
+cell_spread, drawn, tt                 0.552/0.419/0.454         0.275/0.458/0.447
+cell_spread, drawn, ff_hot             0.712/0.141/0.539         0.248/0.495/0.461
+cell_spread, schematic, ss_cold        0.619/0.175/0.624         0.141/0.171/0.369
+cell_spread, schematic, tt             0.239/0.391/0.458         0.232/0.167/0.515
+cell_spread, schematic, ff_hot         0.357/0.661/0.491         0.353/0.308/0.945
+no mismatch, drawn, ss/tt/ff           0.140/0.011/0.033         0.030/0.018/0.008
+no mismatch, schematic, ss/tt/ff       0.023/0.017/0.025         0.012/0.016/0.031
+charge LSB ps, drawn, ss_cold          62.27/62.53/62.44         62.22/62.44/62.44
+charge LSB ps, drawn, tt               62.12/62.30/62.35         61.96/62.24/62.23
+charge LSB ps, drawn, ff_hot           62.79/63.01/63.13         62.72/63.02/63.04
+charge bend LSB, drawn, ss_cold        0.193/0.158/0.170         0.136/0.131/0.135
+charge bend LSB, drawn, tt             0.120/0.125/0.150         0.129/0.149/0.132
+charge bend LSB, drawn, ff_hot         0.088/0.120/0.104         0.114/0.134/0.133
+charge LSB ps, drawn, no mismatch      62.50/62.31/62.99         62.39/62.10/62.90
+charge bend LSB, drawn, no mismatch    0.159/0.136/0.103         0.142/0.017/0.113
+charge LSB ps, schematic, ss_cold      62.80/62.19/62.80         62.79/62.13/62.80
+charge bend LSB, schematic, ss_cold    0.130/0.103/0.090         0.126/0.105/0.099
 =====================================  ========================  ========================
 
-The worst drawn spread is now 0.566 LSB, so the row is met but not its aim of 0.5 LSB. The
-charge bench's LSB is 0.2 to 0.35 ps lower and its bend 0.02 to 0.05 LSB higher.
+The worst drawn spread is now 0.620 LSB, so the row is met but not its aim of 0.5 LSB. The
+charge bench's LSB is within 0.2 ps of what it was. Its bend is lower at ss_cold and up to
+0.03 LSB higher at ff_hot.
 
 What is left
 ~~~~~~~~~~~~
 
-In the schematic ff_hot sample 3 (0.921 LSB), the cells' ends agree within 4 ps, but cell 1
-starts 32 to 44 ps early and X sits 5 to 7 mV lower during its write than during the others. The
-spread that remains is in the write cascodes themselves: at l=0.13u the 2 nm length draw moves
-their current by 1.5% at one sigma, and X's own capacitance gives up or takes charge in proportion to how
-far X sits from where the dummy left it. A longer write cascode has not been tried.
+In the drawn ss_cold sample 2 (0.620 LSB) the effective widths still span 36 ps. The starts
+span 27 ps: GW falls 0.768 to 0.800 ns after P, following NW's fall (14 ps) and EW's rise
+(23 ps). The ends span 22 ps (GW passes 0.7 V 0.987 to 1.014 ns after P ends). The write
+NAND and XWIP are now the devices to size or lengthen next.
+
+In the schematic ff_hot sample 3 (0.921 LSB with the old NAND), the cells' ends agree within
+4 ps, but cell 1 starts 32 to 44 ps early and X sits 5 to 7 mV lower during its write than
+during the others. The spread that remains is in the write cascodes themselves: at l=0.13u
+the 2 nm length draw moves their current by 1.5% at one sigma, and X's own capacitance gives
+up or takes charge in proportion to how far X sits from where the dummy left it. A longer
+write cascode has not been tried.
 
 
 Model agreement after the read path (open)
