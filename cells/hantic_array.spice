@@ -5,14 +5,20 @@ XC C VSSA cap_cmim w=34.6u l=34.6u
 * WRITE
 * gm/ID 16 at 80 uA and short, so its gate swings fast; the same part at every cell and in the dummy keeps X still
 XMW C GW X VDDA sg13_lv_pmos w=32u l=0.13u ng=4
-XWAP1 NW P VDDA VDDA sg13_lv_pmos w=0.5u l=0.13u
+* EW carries XWDP's long gate and the hold driver, so the stage before it and XWIP are wider.
+* With 0.7u, 0.7u and 1.2u, GW fell 0.1 ns later on the drawn array, after the dummy had let
+* go, and the larger rise of X at the start moved the charge bench's LSB by -0.3 ps.
+XWAP1 NW P VDDA VDDA sg13_lv_pmos w=1u l=0.13u
 XWAP2 NW WSEL VDDA VDDA sg13_lv_pmos w=0.5u l=0.13u
-XWAN1 NW P WA VSSA sg13_lv_nmos w=0.7u l=0.13u
-XWAN2 WA WSEL VSSA VSSA sg13_lv_nmos w=0.7u l=0.13u
-XWIP EW NW VDDA VDDA sg13_lv_pmos w=0.6u l=0.13u
-XWIN EW NW VSSA VSSA sg13_lv_nmos w=0.3u l=0.13u
+XWAN1 NW P WA VSSA sg13_lv_nmos w=1.4u l=0.13u
+XWAN2 WA WSEL VSSA VSSA sg13_lv_nmos w=1.4u l=0.13u
+XWIP EW NW VDDA VDDA sg13_lv_pmos w=2.4u l=0.13u
+XWIN EW NW VSSA VSSA sg13_lv_nmos w=2u l=0.13u  $ EW falls 0.15 ns after NW (0.36 ns at 0.3u), so its mismatch moves the write end less
 * gate driver swings VDDA..VGW; strong pull-down, weak pull-up, so steering on X is make-before-break
-XWDP GW EW VDDA VDDA sg13_lv_pmos w=0.6u l=0.13u
+* The pull-up sets when the cell lets go, so it is long for matching: a 0.6u/0.13u one spread
+* the cells' gate rises over 35 ps. Slower ones (2u/1u, 3u/0.75u) matched better, but the
+* longer overlap on X bent the charge line by another 0.05 LSB.
+XWDP GW EW VDDA VDDA sg13_lv_pmos w=2u l=0.5u
 XWDN GW EW VGW VSSA sg13_lv_nmos w=8u l=0.13u
 
 * READ SWITCH TO R
@@ -29,12 +35,16 @@ XRSP C NR R VDDA sg13_lv_pmos w=2u l=0.13u
 * HOLD SWITCH TO VRST
 * Closed while selected and not yet taken. VRST lies below a pmos threshold at every corner,
 * so the switch is an nmos alone, 4 um so that 32 ns on VRST settle a cell to 0.01 mV at ss_cold.
+* EW opens it too, ahead of the write cascode's gate. Opened by TAKEN alone it let go 0.8 ns into
+* the write, and the 0.2 to 2.5 mV it took into VRST set most of the cell spread.
 XHAP1 NH TB VDDA VDDA sg13_lv_pmos w=0.5u l=0.13u
 XHAP2 NH WSEL VDDA VDDA sg13_lv_pmos w=0.5u l=0.13u
 XHAN1 NH TB HA VSSA sg13_lv_nmos w=0.7u l=0.13u
 XHAN2 HA WSEL VSSA VSSA sg13_lv_nmos w=0.7u l=0.13u
-XHIP EH NH VDDA VDDA sg13_lv_pmos w=0.6u l=0.13u
+XHIP HP NH VDDA VDDA sg13_lv_pmos w=0.6u l=0.13u
+XHIQ EH EW HP VDDA sg13_lv_pmos w=0.6u l=0.13u
 XHIN EH NH VSSA VSSA sg13_lv_nmos w=0.3u l=0.13u
+XHIW EH EW VSSA VSSA sg13_lv_nmos w=2u l=0.13u  $ twice XWDN's speed on a tenth of its load, so EH is down before GW
 XHSN C EH VRST VSSA sg13_lv_nmos w=4u l=0.13u
 
 * SENSE SWITCH TO RBUS
