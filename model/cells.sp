@@ -22,7 +22,7 @@ XCMPLOAD cmp_logic cmp vddd 0 sg13g2_buf_1
 * CONTROL
 * Cell k is cleared until 10 + 50k ns and settles on VRST from 12 + 50k ns. P and TAKEN come
 * from the width generator, as in the converter, whose TAKEN follows P by a gate and whose P
-* edges are sharper than a kit buffer's; with a buffer on each the cells wrote 2.5 mV more than
+* edges are sharper than a kit buffer's; with a buffer on each the cells of 86ea8d4 wrote 2.5 mV more
 * in the sweep at tt. CLKTS rises at 1 + 4k ns and a frame is caught by the fall 2 ns before
 * the rise that ends P. Frames at 47.2, 97.1, 145.1 and 197.1 ns write 5.8 ns into cell 0,
 * whose write and full rundown give both slopes, and 3.9 ns into the others. ARM falls 1 ns
