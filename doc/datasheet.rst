@@ -130,9 +130,9 @@ Operating conditions
 Electrical characteristics
 --------------------------
 
-Figures from the clean-clone CI run of commit 70f0649 on 2026-12-23, with
-the current source and the storage array extracted and the other blocks on
-their schematics. That run failed on model_agreement (README, Results).
+Figures from the clean-clone CI run of commit b8a7d52 on 2026-12-23 (SIGNOFF
+PASS on every configuration), with the current source and the storage array
+extracted and the other blocks on their schematics.
 
 .. list-table::
    :header-rows: 1
@@ -144,29 +144,29 @@ their schematics. That run failed on model_agreement (README, Results).
      - ff_hot
    * - LSB, from a line through three intervals (gain)
      - 61.25 to 63.75 ps
-     - 62.11 to 62.36
-     - 62.59 to 62.86
-     - 62.75 to 63.20
+     - 61.90 to 62.30
+     - 62.44 to 62.59
+     - 62.62 to 63.03
    * - INL, nine intervals 2.15 to 5.85 ns (sweep)
      - 1 LSB
-     - 0.11 to 0.18
+     - 0.06 to 0.19
      -
      -
    * - Cell spread, four cells for one interval (cells)
      - 1 LSB
-     - 0.38 to 0.56
-     - 0.31 to 1.12
-     - 0.14 to 0.71
+     - 0.24 to 0.47
+     - 0.22 to 0.60
+     - 0.24 to 0.51
    * - Test-mode difference against the gain line (gain)
      - 1 LSB
-     - 0.09 to 0.35
-     - 0.13 to 0.59
-     - 0.00 to 0.24
+     - 0.12 to 0.20
+     - 0.08 to 0.59
+     - 0.01 to 0.13
    * - Full-scale conversion, interval start to VALID (gain)
      - 250 ns
-     - 224.4
      - 228.4 to 230.4
-     - 220.3
+     - 234.4 to 236.4
+     - 224.3 to 226.3
    * - Metastable window of the width generator (meta)
      - 15 ps
      - 3e-8
@@ -179,9 +179,9 @@ their schematics. That run failed on model_agreement (README, Results).
      - 54 ps
    * - Droop, fourth cell of a full-scale burst (hold)
      - 0.25 LSB
-     - 0.017
-     - 0.017
-     - -0.016 (a rise)
+     - 0.020
+     - 0.021
+     - -0.014 (a rise)
    * - Single-shot noise, .noise estimate (noise)
      - 0.4 LSB rms
      - 0.112
@@ -189,21 +189,21 @@ their schematics. That run failed on model_agreement (README, Results).
      - 0.119
    * - Whole converter, five frames against 16 codes/ns (convert)
      - 2 LSB
-     - 0.26
-     - 0.34
-     - 0.64
+     - 0.44
+     - 0.16
+     - 0.44
    * - One interval after a quiet spell, during writes, after a full-scale
        read (repeat)
      - 0.25 LSB
-     - 0.082
-     - 0.140
-     - 0.095
+     - 0.092
+     - 0.084
+     - 0.089
 
-The cell spread misses its limit in one sample of three at ss_cold. Without
-mismatch the four cells agree within 0.013 LSB at tt, and what spreads them is
-mismatch in each cell's share of the write charge, so a system that needs the
-full 1 LSB across cells should use hold mode, in which every code comes from
-one cell. The noise figure is
+The cell spread is what mismatch leaves between the four cells' writes, with
+their hold switches opened by the write path ahead of the write and the write
+ended on matched devices. A system that needs better than 0.6 LSB across
+cells should use hold mode, in which every code comes from one cell. The
+noise figure is
 an estimate from .noise of the integrator and the comparator, because
 ngspice has no periodic noise analysis and its devices are silent in a
 transient.
@@ -221,8 +221,8 @@ Timing
      - 34.6 ns + 32.0 x interval at tt, 222 ns at 5.85 ns
      - sweep at tt, run datasheet_sweep of d1762fe (Plots)
    * - Full-scale conversion, interval start to VALID
-     - 228.4 ns at tt, 236.4 ns at ss_cold, 222.3 ns at ff_hot
-     - gain, CI of dd14d0a
+     - 230.4 ns at tt, 236.4 ns at ss_cold, 226.3 ns at ff_hot (worst sample)
+     - gain, CI of b8a7d52
    * - STOP after the CLKTS edge that ended the interval
      - 3 CLKCNT cycles
      - RTL, logic bench
@@ -259,8 +259,8 @@ Power and area
 --------------
 
 Analog supply power at one million conversions a second, one full-scale
-conversion in each microsecond: 0.274 mW at tt (limit 0.5 mW, power bench,
-CI of dd14d0a). IREF's own 10 uA is supplied from outside and is not counted.
+conversion in each microsecond: 0.296 mW at tt (limit 0.5 mW, power bench,
+CI of b8a7d52). IREF's own 10 uA is supplied from outside and is not counted.
 
 .. list-table::
    :header-rows: 1
@@ -269,10 +269,10 @@ CI of dd14d0a). IREF's own 10 uA is supplied from outside and is not counted.
      - Area
      - How
    * - hantic_isrc
-     - 171.2 x 169.8 um
+     - 171.2 x 168.3 um
      - drawn
    * - hantic_array
-     - 174.0 x 77.3 um
+     - 185.4 x 78.3 um
      - drawn
    * - hantic_bias
      - about 0.040 mm2, most of it 44 pF of MIM decoupling
@@ -289,7 +289,7 @@ analog core as the logic sees it. Its parameters are fitted at each corner
 from block benches of the same netlists (current source and array with the
 bias and comparator, the comparator alone, the width generator alone), and
 it runs around the RTL in Icarus. Figures from the clean-clone CI run of
-commit dd14d0a.
+commit b8a7d52.
 
 .. list-table::
    :header-rows: 1
@@ -301,27 +301,27 @@ commit dd14d0a.
      - ff_hot
    * - Model INL, nine intervals (model)
      - 1 LSB
-     - 0.175
-     - 0.218
-     - 0.085
+     - 0.173
+     - 0.199
+     - 0.104
    * - Model LSB (model)
      -
-     - 62.13 ps
-     - 62.53 ps
-     - 62.85 ps
+     - 62.08 ps
+     - 62.57 ps
+     - 62.84 ps
    * - Model against transistors, nine intervals (agreement)
      - 1 LSB
-     - 0.51
+     - 0.46
      -
      -
    * - DNL, code density of 4096 intervals, nominal fit (model, stretch)
      - 0.2 LSB
-     - 0.065
-     - 0.048
-     - 0.081
+     - 0.060
+     - 0.049
+     - 0.049
 
-The model reads 0.13 to 0.51 LSB above the transistors over the nine
-intervals at tt, and its LSB lies within 0.2% of the transistors' (62.28 ps
+The model reads 0.16 to 0.47 LSB below the transistors over the nine
+intervals at tt, and its LSB lies within 0.2% of the transistors' (62.17 ps
 in the same agreement run). The DNL comes from the nominal fit at each corner. Mismatch fitted from the
 samples is not built, so it holds no cell-to-cell or sample-to-sample
 spread.
@@ -330,7 +330,7 @@ Logic
 -----
 
 hantic_ctrl runs on CLKCNT. Its self-checking bench around the model gave 0
-failures and its reset test 0 unknown outputs (logic bench, CI of dd14d0a).
+failures and its reset test 0 unknown outputs (logic bench, CI of b8a7d52).
 The kit's stock OpenROAD flow, timed after routing at its slow (1.08 V,
 125 C) and fast (1.32 V, -40 C) corners with a 5% derate, gave a worst setup
 slack of 0.051 ns, a worst hold slack of 0.107 ns and no

@@ -239,8 +239,16 @@ issue's.
        start, and the four slopes within 0.03% (design notes, "Read path
        without history"). The array is drawn so that a cell couples 0.10
        to 0.14 fF into another's read node (4.7 fF before), and repeat reads
-       0.08 to 0.14 LSB (CI of 70f0649). The cell spread with mismatch stays
-       open, and model_agreement failed after this change (signoff/pending).
+       0.08 to 0.14 LSB (CI of 70f0649). With mismatch the cells were then
+       spread by each hold switch opening late, on TAKEN through minimum-size
+       gates, and by the write end on minimum devices. The hold switch now
+       opens on the write path's own inverter and the write ends on a 2 um
+       inverter and a 2u/0.5u pull-up (design notes, "Hold opening and
+       write end"). In the CI of b8a7d52 the cell spread reads 0.22 to 0.60
+       LSB (converter) and 0.25 to 0.62 LSB (array), and repeat 0.08 to
+       0.09 LSB. model_agreement, which failed after the read path (1.20
+       LSB), was traced to the model bench's cells deck and reads 0.46 LSB
+       (design notes, "Model agreement after the read path").
      - cell_spread at every corner with samples; repeat at every corner;
        fault_history; convert's residuals in make convert
    * - RV-12

@@ -644,7 +644,9 @@ cmp_in_place_ns 0.18) with a 1.6 ns write skip, and a refit of the same
 waveforms with the committed 2 ns skip 0.284 LSB. The model bench at ss_cold
 and ff_hot (`signoff sim signoff/hantic.toml model --corner C`) read
 model_inl 0.187 and 0.106 LSB, dnl 0.050 and 0.043 LSB and model LSB 63.20
-and 63.01 ps.
+and 63.01 ps. In the CI of b8a7d52, with the storage cell of "Hold opening
+and write end", the agreement read 0.46 LSB: the model lies 0.16 to 0.47 LSB
+below the transistors, with an LSB of 62.08 ps against their 62.17 ps.
 
 The rundown fit's residual at ss_cold stays at 221 uV, against 18 uV at
 ff_hot and 28 uV at tt. At ss_cold the read switch conducts poorly near the

@@ -22,52 +22,52 @@ A current I charges one of four cap_cmim storage cells for the length of the int
 
 ## Results
 
-The figures below come from the clean-clone CI run of commit 70f0649 on 2026-12-23 (`bash .ci/run`, which runs `signoff run` on signoff/array.toml, signoff/hantic.toml and signoff/isrc.toml). That run failed: the converter's configuration ended SIGNOFF FAIL on model_agreement, and on x_loop_margin, whose deck still gave the array its old port list. The deck is fixed since (`signoff sim signoff/hantic.toml xloop --corner tt`: 53.9 degrees), model_agreement stands in signoff/pending, and the current source's configuration did not run in it, so its row comes from a run of that configuration alone on ed549b1. No CI has run on the fixes yet. Transistor figures have the current source and the storage array extracted from their drawn layouts and the bias, comparator and width generator on their schematics with estimated wire loads. Model figures come from the real-number model fitted at the same corner, and logic figures from the RTL in Icarus and the stock OpenROAD flow. Rows with mismatch give the range over three fixed-seed samples at each corner.
+The figures below come from the clean-clone CI run of commit b8a7d52 on 2026-12-23 (`bash .ci/run` with an empty HOME and ../shared beside the clone, which runs `signoff run` on signoff/array.toml, signoff/hantic.toml and signoff/isrc.toml). It exited 0, and all three configurations ended SIGNOFF PASS. Transistor figures have the current source and the storage array extracted from their drawn layouts and the bias, comparator and width generator on their schematics with estimated wire loads, which is why signoff writes "met on the schematic" for the converter's rows. Model figures come from the real-number model fitted at the same corner, and logic figures from the RTL in Icarus and the stock OpenROAD flow. Rows with mismatch give the range over three fixed-seed samples at each corner.
 
 | Row | Limit | tt | ss_cold | ff_hot | Status |
 |---|---|---|---|---|---|
-| LSB, whole converter (gain) | 61.25 to 63.75 ps | 62.11 to 62.36 | 62.59 to 62.86 | 62.75 to 63.20 | met |
-| LSB, drawn current source (isrc, charge; `signoff run signoff/isrc.toml` on ed549b1, SIGNOFF PASS, outside CI) | 61.25 to 63.75 ps | 62.12 to 62.35 | 62.27 to 62.53 | 62.79 to 63.13 | met |
-| Cell spread (cells, per-cell charge and rundown, from the operating point's quiet spell) | at most 1 LSB | 0.38 to 0.56 | 0.31 to 1.12 | 0.14 to 0.71 | unmet, pending |
-| Cell spread, drawn array (array, cellcharge) | at most 1 LSB | 0.42 to 0.55 | 0.30 to 1.27 | 0.14 to 0.71 | unmet, pending |
-| INL, 2.15 to 5.85 ns (sweep: one held cell, conversions 184 to 288 ns apart and no writes during reads) | at most 1 LSB | 0.11 to 0.18 | | | met |
-| INL of the model, nine intervals (model) | at most 1 LSB | 0.171 | 0.093 | 0.101 | met |
-| Model against transistors, nine intervals (agreement) | at most 1 LSB | 1.20 | | | unmet, pending |
+| LSB, whole converter (gain) | 61.25 to 63.75 ps | 61.90 to 62.30 | 62.44 to 62.59 | 62.62 to 63.03 | met |
+| LSB, drawn current source (isrc, charge) | 61.25 to 63.75 ps | 61.96 to 62.24 | 62.22 to 62.44 | 62.72 to 63.04 | met |
+| Cell spread (cells, per-cell charge and rundown, from the operating point's quiet spell) | at most 1 LSB | 0.24 to 0.47 | 0.22 to 0.60 | 0.24 to 0.51 | met |
+| Cell spread, drawn array (array, cellcharge) | at most 1 LSB | 0.28 to 0.46 | 0.25 to 0.62 | 0.25 to 0.50 | met |
+| INL, 2.15 to 5.85 ns (sweep: one held cell, conversions 184 to 288 ns apart and no writes during reads) | at most 1 LSB | 0.06 to 0.19 | | | met |
+| INL of the model, nine intervals (model) | at most 1 LSB | 0.173 | 0.199 | 0.104 | met |
+| Model against transistors, nine intervals (agreement) | at most 1 LSB | 0.46 | | | met |
 | Metastable window (meta) | at most 15 ps | 3e-8 ps | 0.012 ps | 4e-13 ps, extrapolated | met |
-| Decision offset D (meta) | budget 100 ps | 72 ps | 112 ps | 54 ps | over budget at ss_cold, inside the benches' 150 ps keep-out |
-| Full-scale conversion (gain) | at most 250 ns | 224.4 | 228.4 to 230.4 | 220.3 | met |
-| Test-mode difference (gain) | at most 1 LSB | 0.09 to 0.35 | 0.13 to 0.59 | 0.00 to 0.24 | met |
+| Decision offset D (meta, model) | budget 100 ps | 72 ps | 112 ps | 54 ps | over budget at ss_cold, inside the benches' 150 ps keep-out |
+| Full-scale conversion (gain) | at most 250 ns | 228.4 to 230.4 | 234.4 to 236.4 | 224.3 to 226.3 | met |
+| Test-mode difference (gain) | at most 1 LSB | 0.12 to 0.20 | 0.08 to 0.59 | 0.01 to 0.13 | met |
 | Analog power at 1 MS/s (power) | at most 0.5 mW | 0.296 mW | | | met |
-| Whole converter, five frames (convert) | at most 2 LSB | 0.26 | 0.34 | 0.64 | met |
+| Whole converter, five frames (convert) | at most 2 LSB | 0.44 | 0.16 | 0.44 | met |
 | Logic bench failures around the model (logic) | 0 | 0 | | | met |
 | Logic outputs unknown after reset (logic) | 0 | 0 | | | met |
 | Worst setup slack after routing, slow and fast corners, 5% derate (flow) | at least 0 ns | 0.051 | | | met |
 | Worst hold slack after routing, slow and fast corners, 5% derate (flow) | at least 0 ns | 0.107 | | | met |
 | Routing and antenna violations (flow) | 0 | 0 | | | met |
-| DNL from a code density of the model, nominal fit (model, stretch) | at most 0.2 LSB | 0.045 | 0.042 | 0.039 | met, without fitted mismatch |
+| DNL from a code density of the model, nominal fit (model, stretch) | at most 0.2 LSB | 0.060 | 0.049 | 0.049 | met, without fitted mismatch |
 | Single-shot noise, .noise estimate (noise, stretch) | at most 0.4 LSB | 0.112 | 0.109 | 0.119 | met |
-| Droop of the fourth cell of a full-scale burst (hold, own row) | at most 0.25 LSB | 0.017 | 0.017 | -0.016 (a rise) | met |
-| One interval after a quiet spell, during writes and after a full-scale read (repeat, own row) | at most 0.25 LSB | 0.082 | 0.140 | 0.095 | met |
-| Phase margin of the X loop (xloop, own row) | at least 45 degrees | no value (deck fault, fixed after) | | | error in that run |
+| Droop of the fourth cell of a full-scale burst (hold, own row) | at most 0.25 LSB | 0.020 | 0.021 | -0.014 (a rise) | met |
+| One interval after a quiet spell, during writes and after a full-scale read (repeat, own row) | at most 0.25 LSB | 0.092 | 0.084 | 0.089 | met |
+| Phase margin of the X loop (xloop, own row) | at least 45 degrees | 53.9 | 55.0 | 52.9 | met |
 | STOP and code from different decisions (races, stop_edge, own row) | 0 | 0 | | | met |
 | Frames racing ARM with a wrong code (races, arm_race, own row) | 0 | 0 | | | met |
-| Frame after a 16-cycle reset with four full cells (restart, own row) | at most 1 LSB | 0.00 | | | met |
+| Frame after a 16-cycle reset with four full cells (restart, own row) | at most 1 LSB | 0.50 | | | met |
 | Frame after a read timed out with CMP held high (timeout, convert_timeout, own row) | at most 1 LSB | 0.0 | | | met |
 
-The array's configuration ended SIGNOFF OPEN on the cell spread alone. The four planted faults of the converter's configuration (fault_wgen, fault_logic, fault_model and fault_history) each failed their row, and the array's layout fault failed lvs.
+The four planted faults of the converter's configuration (fault_wgen, fault_logic, fault_model and fault_history) each failed their row, and the array's layout fault failed lvs. The restart row compares integer codes, which come in half counts, so its 0.50 is one half code (0.00 in the CI of 70f0649).
 
-The model reads 0.69 to 1.20 LSB above the transistors over the nine intervals at tt, and its LSB is 62.62 ps against the transistors' 62.17 ps in the same run (0.51 LSB and 62.13 against 62.28 ps in the CI of f4ae646). That came with the new read path and is not traced yet (signoff/pending). The DNL row runs the nominal fit at each corner: mismatch fitted from the samples is not built, which signoff/pending lists. The datasheet (doc/datasheet.rst) gives the pins, timing and plots.
+The model reads 0.16 to 0.47 LSB below the transistors over the nine intervals at tt, and its LSB is 62.08 ps against the transistors' 62.17 ps in the same run. After the read path of RV-9 it had read 0.69 to 1.20 LSB above them (CI of 70f0649). The model bench's cells deck drove P and TAKEN from kit buffers, which wrote the cells 2.5 mV higher than the width generator does in the converter, and cleared cells from mid-swing, which kicked VCLR and with it the next reads' RBUS. The deck now takes P and TAKEN from hantic_wgen, and the fit places the trip level where RBUS, not the cell, reaches it (design notes, "Model agreement after the read path"). The DNL row runs the nominal fit at each corner: mismatch fitted from the samples is not built, which signoff/pending lists. The datasheet (doc/datasheet.rst) gives the pins, timing and plots.
 
-The convert bench writes frames of 5.7, 2.3, 3.4 and 4.6 ns into the four cells while cell 0 is still being read, and a fifth of 3.8 ns into cell 0 soon after it is freed and armed again. Its figure is the worst distance of the integer codes from a line of 16 codes/ns with a free offset. At tt the unrounded codes, less the logic's latency of 2.5 counts, were 96.55, 41.89, 59.94, 79.24 and 66.22, and against a line through all five (16.08 codes/ns) their residuals were -0.19, -0.19, +0.17, +0.18 and +0.03 LSB. The first conversion after the quiet start no longer stands out (it lay 0.82 LSB above a line through the other four in the CI of f4ae646). The meta window is femtoseconds because the synchroniser regenerates with a time constant of 27 to 98 ps. The timeout bench holds CMP high through one read of the held cell, as a comparator that never trips would, and checks the next frame into that cell against one before. A run ends as a timeout at count 127, just above full scale, because a longer run leaves the sink mirror in triode and the next read 2 LSB off (design notes, "Sink mirror memory after a timeout").
+The convert bench writes frames of 5.7, 2.3, 3.4 and 4.6 ns into the four cells while cell 0 is still being read, and a fifth of 3.8 ns into cell 0 soon after it is freed and armed again. Its figure is the worst distance of the integer codes from a line of 16 codes/ns with a free offset. At tt the unrounded codes, less the logic's latency of 2.5 counts, were 96.09, 41.18, 59.27, 78.58 and 65.66, and against a line through all five (16.14 codes/ns) their residuals were -0.15, -0.18, +0.15, +0.09 and +0.09 LSB. The meta window is femtoseconds because the synchroniser regenerates with a time constant of 27 to 98 ps. The timeout bench holds CMP high through one read of the held cell, as a comparator that never trips would, and checks the next frame into that cell against one before. A run ends as a timeout at count 127, just above full scale, because a longer run leaves the sink mirror in triode and the next read 2 LSB off (design notes, "Sink mirror memory after a timeout").
 
-Every bench starts from an operating point, which is a quiet spell. Each cell is now run down through one read cascode whose gate stays on VBNC, chosen by a switch at the cascode's drain, and R waits on its own follower between reads, so VBNC, NIN and VREF agree within 0.04 mV at the start of every read and the four rundown slopes within 0.03%. The repeat row converts one interval after a quiet spell, with other cells written during its read, and right after a full-scale read, at the logic's shortest times. Without mismatch the four cells now agree within 0.013 LSB at tt. What still spreads them with mismatch is each cell's share of the write charge at the end of its write (design notes, "Coupling into the read"). The LSB holds to 1% at every corner, but X is held within 1 mV of unit 33's drain only at rest, and each write still starts with a 10 to 18 mV excursion. doc/notes.rst gives the traces and trials, doc/crossings.rst the four crossings run outside CI, and signoff/pending every row and part that is still open.
+Every bench starts from an operating point, which is a quiet spell. Each cell is run down through one read cascode whose gate stays on VBNC, chosen by a switch at the cascode's drain, and R waits on its own follower between reads, so VBNC, NIN and VREF agree within 0.04 mV at the start of every read and the four rundown slopes within 0.03%. The repeat row converts one interval after a quiet spell, with other cells written during its read, and right after a full-scale read, at the logic's shortest times. With mismatch, each cell's hold switch used to open on TAKEN through minimum-size gates 0.8 ns into the write, and the charge each cell lost into VRST in that time spread the cells by up to 1.27 LSB. The write path's own inverter now opens it ahead of the write, and the write ends on a 2 um inverter and a 2u/0.5u gate pull-up (design notes, "Hold opening and write end"). The full-scale conversion came out 4 to 6 ns longer than in the CI of 70f0649 with that change. We take it to be the write charge that is no longer lost at the start, but that has not been traced. The LSB holds to 1% at every corner, but X is held within 1 mV of unit 33's drain only at rest, and each write still starts with a 10 to 18 mV excursion. doc/notes.rst gives the traces and trials, doc/crossings.rst the four crossings run outside CI, and signoff/pending every row and part that is still open.
 
 ## Area
 
 | Block | Area | How |
 |---|---|---|
 | hantic_isrc | 171.2 x 168.3 um (0.029 mm2) | drawn |
-| hantic_array | 176.0 x 78.3 um (0.014 mm2) | drawn |
+| hantic_array | 185.4 x 78.3 um (0.0145 mm2) | drawn |
 | hantic_bias | 0.030 mm2 of MIM (44 pF) and 2,000 um2 of gate, about 0.040 mm2 estimated | not drawn |
 | hantic_cmp | 146 um2 of gate, 12 transistors, two gain stages | not drawn |
 | hantic_wgen | 112 small devices | not drawn |
@@ -139,29 +139,32 @@ The logic bench (`make logic`, tests/rtl/tb_hantic_ctrl.sv) runs hantic_ctrl aro
 
 Each run is one ngspice thread. `make signoff` lets signoff run SIGNOFF_JOBS at a time (one a core, eight at most), and the three configurations run one after another (array, hantic, isrc). signoff starts the runs in the order of the specification's rows, so in the converter's configuration the agreement bench starts after about thirty other runs and the sequence benches (the project's own rows) last, and their ends set its wall time. The model bench runs its three block decks three at a time inside one signoff job. A whole-converter bench simulates about 530 transistors in the five blocks (the drawn two extracted, 74 of them the current source's dummies) and 58 more in the logic interface's 24 kit cells, with the clocks forcing about 25 time points a nanosecond. The block benches have no clocks and no logic.
 
-Times per run in the clean-clone CI run of commit f4ae646 on 2026-12-23, eight runs at a time, from each run folder's timestamps (start of the run to its last file), beside the CI of dd14d0a, also eight at a time, on a machine that ran the same decks about twice as fast:
+Times per run in the clean-clone CI runs of commits b8a7d52 and f4ae646 on 2026-12-23 and of dd14d0a before them, eight runs at a time, from each run folder's timestamps (start of the run to its last file). The CIs of b8a7d52 and dd14d0a ran on a machine about twice as fast as the one of f4ae646:
 
-| Configuration | Bench | Runs | Simulated | f4ae646 | dd14d0a |
-|---|---|---|---|---|---|
-| array | cellcharge | 9 | 1.02 us | 61 to 77 s | 87 to 102 s |
-| hantic | gain | 9 | 1.27 us | 800 to 857 s | 419 to 506 s |
-| hantic | sweep | 3 | 2.22 us | 1289 to 1324 s | 713 to 740 s |
-| hantic | agreement (sweep deck, fit and model) | 1 | 2.22 us and the model bench | 1367 s | 669 s |
-| hantic | convert | 3 | 1.035 us | 572 to 635 s | 313 to 375 s |
-| hantic | restart | 1 | 1.625 us | 990 s | 464 s |
-| hantic | races | 1 | 1.04 us | 619 s | 323 s |
-| hantic | timeout | 1 | 0.885 us | 514 s | 265 s |
-| hantic | power | 1 | 0.5 us | 299 s | 151 s |
-| hantic | cells (cellcharge deck) | 9 | 1.02 us | 54 to 75 s | 73 to 81 s |
-| hantic | hold | 3 | 1.14 us | 61 to 65 s | 80 to 98 s |
-| hantic | model (three block decks at once, fit, model) | 3 | | 181 to 188 s | 87 to 106 s |
-| hantic | flow (OpenROAD, two threads) | 1 | | 252 s | 143 s |
-| hantic | meta | 3 | 48 short runs | 108 to 117 s | 53 to 60 s |
-| hantic | noise, xloop, logic | 3, 3, 1 | | under 16 s | under 10 s |
-| hantic | fault_wgen, fault_model, fault_logic | 3, 3, 1 | | 378 s for the three | |
-| isrc | charge | 9 | 0.76 us | 48 to 70 s | 57 to 74 s |
+| Configuration | Bench | Runs | Simulated | b8a7d52 | f4ae646 | dd14d0a |
+|---|---|---|---|---|---|---|
+| array | cellcharge | 9 | 1.02 us | 33 to 49 s | 61 to 77 s | 87 to 102 s |
+| hantic | gain | 9 | 1.27 us | 412 to 502 s | 800 to 857 s | 419 to 506 s |
+| hantic | sweep | 3 | 2.22 us | 738 to 754 s | 1289 to 1324 s | 713 to 740 s |
+| hantic | agreement (sweep deck, fit and model) | 1 | 2.22 us and the model bench | 764 s | 1367 s | 669 s |
+| hantic | convert | 3 | 1.035 us | 296 to 369 s | 572 to 635 s | 313 to 375 s |
+| hantic | restart | 1 | 1.625 us | 552 s | 990 s | 464 s |
+| hantic | races | 1 | 1.04 us | 380 s | 619 s | 323 s |
+| hantic | timeout | 1 | 0.885 us | 300 s | 514 s | 265 s |
+| hantic | power | 1 | 0.5 us | 155 s | 299 s | 151 s |
+| hantic | cells (cellcharge deck) | 9 | 1.02 us | 35 to 39 s | 54 to 75 s | 73 to 81 s |
+| hantic | hold | 3 | 1.14 us | 35 to 37 s | 61 to 65 s | 80 to 98 s |
+| hantic | repeat | 3 | block bench | 35 to 43 s | | |
+| hantic | model (three block decks at once, fit, model) | 3 | | 263 to 302 s | 181 to 188 s | 87 to 106 s |
+| hantic | flow (OpenROAD, two threads) | 1 | | 172 s | 252 s | 143 s |
+| hantic | meta | 3 | 48 short runs | 57 to 59 s | 108 to 117 s | 53 to 60 s |
+| hantic | noise, xloop, logic | 3, 3, 1 | | under 10 s | under 16 s | under 10 s |
+| hantic | fault_wgen, fault_model, fault_logic, fault_history | 3, 3, 1, 1 | | 608 s for the four (the faults check) | 378 s for the first three | |
+| isrc | charge | 9 | 0.76 us | 25 to 44 s | 48 to 70 s | 57 to 74 s |
 
-The CI of 70f0649, on the same machine with the read path, the two-stage comparator and the repeat bench and its fault added, stopped after the converter's configuration (model_agreement failed, so the current source's configuration did not run) at 58.2 minutes and 364.4 CPU minutes. The CI of f4ae646 exited 0 in 60.4 minutes of wall time and 351.9 CPU minutes (user and system, from `/usr/bin/time`). The meta, model and flow benches did not change between the two CIs, and took 1.76 (flow), 1.91 (model) and 1.99 (meta) times as long in this one, taking the middle of each range, so this machine runs about half as fast. Scaled by those ratios, the CI would have taken 177 to 200 CPU minutes and 30 to 34 minutes on the machine of dd14d0a, against 212 CPU minutes and 35 minutes there before. That is an estimate, not a run: on this machine the CI is over the limit of 200 CPU minutes and the aim of 30 minutes, and ci_time stays in signoff/pending.
+The CI of b8a7d52 exited 0 in 41.5 minutes of wall time and 226.5 CPU minutes (user and system, from `/usr/bin/time`), on the faster machine: its whole-converter runs took about as long as in the CI of dd14d0a (212.0 CPU minutes and 35.4 minutes there). Since then the repeat bench and fault_history were added, and the model bench's cells deck now runs the width generator with CLKTS, which took it from about 1.5 to 3.7 minutes on scratch runs and the model bench to 263 to 302 s. With CLKCNT running as well it took 5.4 minutes, so CLKCNT is held low in that deck (design notes, "Model agreement after the read path"). The CI is still over the limit of 200 CPU minutes and the aim of 30 minutes, and ci_time stays in signoff/pending.
+
+The CI of 70f0649, on the machine of f4ae646 with the read path, the two-stage comparator and the repeat bench and its fault added, stopped after the converter's configuration (model_agreement failed, so the current source's configuration did not run) at 58.2 minutes and 364.4 CPU minutes. The CI of f4ae646 exited 0 in 60.4 minutes of wall time and 351.9 CPU minutes (user and system, from `/usr/bin/time`). The meta, model and flow benches did not change between the two CIs, and took 1.76 (flow), 1.91 (model) and 1.99 (meta) times as long in this one, taking the middle of each range, so this machine runs about half as fast. Scaled by those ratios, the CI would have taken 177 to 200 CPU minutes and 30 to 34 minutes on the machine of dd14d0a, against 212 CPU minutes and 35 minutes there before. That is an estimate, not a run: on this machine the CI is over the limit of 200 CPU minutes and the aim of 30 minutes, and ci_time stays in signoff/pending.
 
 The cuts since dd14d0a, each checked against a control started at the same moment (design notes, "Bench run time against CI time"):
 
