@@ -595,7 +595,7 @@ the nine sweep intervals at tt (1.20 at 3.07 ns), against 0.13 to 0.51 LSB in
 the CI of f4ae646, and its LSB was 62.62 ps against the transistors' 62.17 ps.
 We traced it on `signoff sim signoff/hantic.toml agreement --corner tt` of
 86ea8d4 (error 1.2028 LSB, as in that CI), with R added to the cells deck's
-saved nodes, by taking the model's pieces one at a time against cell 0's
+saved nodes for the trace only, by taking the model's pieces one at a time against cell 0's
 waveform in the sweep:
 
 - The model's written level was 2.2 to 2.9 mV above the cell's held level in
@@ -674,6 +674,13 @@ Bench slips of the read-path change
   Fix (70f0649): the timeline follows the logic's shortest times, from
   rtl/hantic_ctrl.sv (16-cycle clear, 16 cycles from WSEL to ARM, the clear
   before the next read).
+
+- The first clean-clone CI of the cell spread change (b571003) stopped
+  after the array's configuration, SIGNOFF FAIL, because the array's
+  cell_spread row was met while its pending row still stood. Cause: the
+  pending list was not updated after the helper's array runs. Fix
+  (b8a7d52): the converter's cells bench was run at the three corners
+  (0.22 to 0.60 LSB) and both cell_spread rows were removed.
 
 Two-stage comparator
 --------------------

@@ -103,7 +103,7 @@ def run_all(folders, jobs=JOBS):
 
 def fit_cells(folder, vdd, vddd, cmp_offset):
     """Every cell, slope and step parameter from model/cells.sp."""
-    names = ["p", "run", "cmp", "rbus", "vref", "vrst", "vclr", "c0", "c1", "c2", "c3", "r"]
+    names = ["p", "run", "cmp", "rbus", "vref", "vrst", "vclr", "c0", "c1", "c2", "c3"]
     waves = load(folder / "cells.txt", names)
     t = waves["time"]
     p_rises = fit.edges(t, waves["p"], vddd / 2, "rise", 5)
@@ -160,8 +160,8 @@ def fit_cells(folder, vdd, vddd, cmp_offset):
     intercept = bus_rundown["start"] - gain * held[0]
 
     # RBUS LAG AT THE TRIP
-    # RBUS runs down through the sense switch behind the cell, about 0.8 mV above the pair at
-    # tt, and the comparator trips on RBUS. The pair level at which RBUS reaches the trip level
+    # RBUS runs down through the sense switch behind the cell, about 0.4 mV above the pair near
+    # the trip at tt, and the comparator trips on RBUS. The pair level at which RBUS reaches the trip level
     # is the one that the referred scale puts at the trip level.
     crossing = fit.first_after(fit.crossings(t, waves["rbus"] - trip, 0.0, "fall"), run_rises[0] + 8e-9)
     if crossing is None:
@@ -303,6 +303,7 @@ def body():
     print(f"fit_rundown_rms_uv = {check['rundown_rms_v'] * 1e6:.3f}")
     print(f"cmp_in_place_ns = {check['cmp_in_place_ns']:.4f}")
     print(f"bus_gain = {check['bus_gain']:.5f}")
+    print(f"rbus_lag_mv = {check['rbus_lag_v'] * 1e3:.4f}")
     print(f"ramp_sw0_v_per_ns = {check['ramp_sw0'] * 1e-9:.5f}")
 
     # MODEL SWEEP

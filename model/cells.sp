@@ -90,9 +90,9 @@ XBRSEL3 rsel3 rsel3_src vddd 0 sg13g2_buf_2
 .options method=gear reltol=1e-4
 .tran 100p 700n
 .control
-save p run cmp rbus vref vrst vclr xarray.c0 xarray.c1 xarray.c2 xarray.c3 xarray.r
+save p run cmp rbus vref vrst vclr xarray.c0 xarray.c1 xarray.c2 xarray.c3
 run
 wrdata cells.txt v(p) v(run) v(cmp) v(rbus) v(vref) v(vrst) v(vclr)
-+ v(xarray.c0) v(xarray.c1) v(xarray.c2) v(xarray.c3) v(xarray.r)
++ v(xarray.c0) v(xarray.c1) v(xarray.c2) v(xarray.c3)
 .endc
 .end

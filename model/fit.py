@@ -93,8 +93,8 @@ def mean_level(time, value, start, stop):
 def fit_write(time, cell, p_rise, p_fall, v_rst, skip_s=2.0e-9):
     """sw0, sw1, sw2 and the offset of the cell's voltage from the ramp, fitted during one long P.
 
-    The first skip_s of the write holds the cascode's turn-on and the hold switch letting go
-    after TAKEN, which the offset takes up.
+    The first skip_s of the write holds the cascode's turn-on and the hold switch letting go,
+    which the offset takes up.
     """
     t, v = window(time, cell, p_rise + skip_s, p_fall - 20e-12, least=10)
     width = t - p_rise
