@@ -12,9 +12,9 @@ layout and the model against the specification gave W-1 to W-5. The converter
 with its current source and array drawn (commit 2ae6499) was reviewed by a
 clean-clone CI run, probed runs of the cellcharge bench and of a power-up deck,
 and one reading of the design for faults between its parts, which gave RV-9 to
-RV-14. RV-9 and RV-12 are below; RV-10, RV-11, RV-13 and RV-14 (STOP's timing,
-power-up, the benches' interval range and the datasheet's limits) are the next
-issue's.
+RV-14. RV-9 and RV-12 are below. RV-10, RV-11, RV-13 and RV-14 (STOP's timing,
+power-up, the benches' interval range and the datasheet's limits) are not
+built yet (signoff/pending).
 
 .. list-table::
    :header-rows: 1

@@ -22,7 +22,7 @@ A current I charges one of four cap_cmim storage cells for the length of the int
 
 ## Results
 
-The figures below come from the clean-clone CI run of commit b8a7d52 on 2026-12-23 (`bash .ci/run` with an empty HOME and ../shared beside the clone, which runs `signoff run` on signoff/array.toml, signoff/hantic.toml and signoff/isrc.toml). It exited 0, and all three configurations ended SIGNOFF PASS. Transistor figures have the current source and the storage array extracted from their drawn layouts and the bias, comparator and width generator on their schematics with estimated wire loads, which is why signoff writes "met on the schematic" for the converter's rows. Model figures come from the real-number model fitted at the same corner, and logic figures from the RTL in Icarus and the stock OpenROAD flow. Rows with mismatch give the range over three fixed-seed samples at each corner.
+The figures below come from the clean-clone CI run of commit b8a7d52 on 2026-12-23 (`bash .ci/run` with an empty HOME and ../shared beside the clone, which runs `signoff run` on signoff/array.toml, signoff/hantic.toml and signoff/isrc.toml). It exited 0, and all three configurations ended SIGNOFF PASS. The clean-clone CI of bffa044, which changed only what the model bench prints and saves and the docs, exited 0 with every figure the same. Transistor figures have the current source and the storage array extracted from their drawn layouts and the bias, comparator and width generator on their schematics with estimated wire loads, which is why signoff writes "met on the schematic" for the converter's rows. Model figures come from the real-number model fitted at the same corner, and logic figures from the RTL in Icarus and the stock OpenROAD flow. Rows with mismatch give the range over three fixed-seed samples at each corner.
 
 | Row | Limit | tt | ss_cold | ff_hot | Status |
 |---|---|---|---|---|---|
@@ -162,7 +162,7 @@ Times per run in the clean-clone CI runs of commits b8a7d52 and f4ae646 on 2026-
 | hantic | fault_wgen, fault_model, fault_logic, fault_history | 3, 3, 1, 1 | | 608 s for the four (the faults check) | 378 s for the first three | |
 | isrc | charge | 9 | 0.76 us | 25 to 44 s | 48 to 70 s | 57 to 74 s |
 
-The CI of b8a7d52 exited 0 in 41.5 minutes of wall time and 226.5 CPU minutes (user and system, from `/usr/bin/time`), on the faster machine: its whole-converter runs took about as long as in the CI of dd14d0a (212.0 CPU minutes and 35.4 minutes there). Since then the repeat bench and fault_history were added, and the model bench's cells deck now runs the width generator with CLKTS, which took it from about 1.5 to 3.7 minutes and the model bench to 263 to 302 s. With CLKCNT running as well it took 5.4 minutes (scratch copies of the deck at tt, several at a time, while this change was made; not kept), so CLKCNT is held low in that deck (design notes, "Model agreement after the read path"). The CI is still over the limit of 200 CPU minutes and the aim of 30 minutes, and ci_time stays in signoff/pending.
+The CI of b8a7d52 exited 0 in 41.5 minutes of wall time and 226.5 CPU minutes (user and system, from `/usr/bin/time`), on the faster machine: its whole-converter runs took about as long as in the CI of dd14d0a (212.0 CPU minutes and 35.4 minutes there). Since then the repeat bench and fault_history were added, and the model bench's cells deck now runs the width generator with CLKTS, which took it from about 1.5 to 3.7 minutes and the model bench to 263 to 302 s. With CLKCNT running as well it took 5.4 minutes (scratch copies of the deck at tt, several at a time, while this change was made; not kept), so CLKCNT is held low in that deck (design notes, "Model agreement after the read path"). The clean-clone CI of bffa044, on the same benches, took 34.3 minutes and 190.0 CPU minutes. The two runs differ by 36 CPU minutes with nothing changed in what they simulate, so the 200 CPU minutes are met only in some runs, and 30 minutes in none. ci_time stays in signoff/pending.
 
 The CI of 70f0649, on the machine of f4ae646 with the read path, the two-stage comparator and the repeat bench and its fault added, stopped after the converter's configuration (model_agreement failed, so the current source's configuration did not run) at 58.2 minutes and 364.4 CPU minutes. The CI of f4ae646 exited 0 in 60.4 minutes of wall time and 351.9 CPU minutes (user and system, from `/usr/bin/time`). The meta, model and flow benches did not change between the two CIs, and took 1.76 (flow), 1.91 (model) and 1.99 (meta) times as long in this one, taking the middle of each range, so this machine runs about half as fast. Scaled by those ratios, the CI would have taken 177 to 200 CPU minutes and 30 to 34 minutes on the machine of dd14d0a, against 212 CPU minutes and 35 minutes there before. That is an estimate, not a run: on this machine the CI is over the limit of 200 CPU minutes and the aim of 30 minutes, and ci_time stays in signoff/pending.
 
