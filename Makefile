@@ -2,7 +2,7 @@ PYTHON ?= python3
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all test pytest signoff convert sizing layout layout-plots datasheet-plots crossings $(CROSSING_RUNS) clean
+.PHONY: all test pytest signoff convert sizing layout layout-plots datasheet-plots crossings crossings-lsb $(CROSSING_RUNS) clean
 
 all: rtl
 
@@ -54,11 +54,15 @@ datasheet-plots: rtl layout
 # CROSSINGS
 # Each block's shortest bench once at each crossing, outside CI (make -j4 crossings). Every
 # run's figures land in build/crossings/BENCH-CORNER/spec/values.csv for doc/crossings.rst.
-CROSSING_CORNERS := ss_cold_hv ff_hot_lv ss_cold_bcs ff_hot_wcs
-CROSSING_BENCHES := cmp charge cellcharge xloop meta
+CROSSING_CORNERS := ss_cold_hv ff_hot_lv ss_cold_bcs ff_hot_wcs ff_hot_lv_bcs ff_cold_hv_bcs
+CROSSING_BENCHES := cmp charge cellcharge xloop mirror meta
 CROSSING_RUNS := $(foreach bench,$(CROSSING_BENCHES),$(foreach corner,$(CROSSING_CORNERS),crossing-$(bench)-$(corner)))
 
 crossings: $(CROSSING_RUNS)
+
+# The whole converter's LSB row at the two crossings, three samples each (about 45 CPU minutes)
+crossings-lsb: rtl layout
+	signoff run crossings/crossings.toml -j $(SIGNOFF_JOBS)
 
 $(CROSSING_RUNS): crossing-%: rtl layout
 	@mkdir -p build/crossings

@@ -93,13 +93,13 @@ end
 let spread_lsb = high-low
 
 * DROOP
-* Each cell's change from the end of its write to its read, in codes of 2.78 mV.
+* Each cell's change from the end of its write to its read, in codes of 2.08 mV.
 meas tran w0 find v(xarray.c0) at=60n
 meas tran s0 find v(xarray.c0) at=259n
 meas tran w3 find v(xarray.c3) at=240n
 meas tran s3 find v(xarray.c3) at=859n
-let droop0_lsb = (w0-s0)/2.78e-3
-let droop3_lsb = (w3-s3)/2.78e-3
+let droop0_lsb = (w0-s0)/2.08e-3
+let droop3_lsb = (w3-s3)/2.08e-3
 
 * READ LINES
 * Each rundown's slope over 20 to 100 ns of its read, and VBNC, NIN and VREF 1 ns before it starts.

@@ -28,15 +28,15 @@ XLOAD outd out vddd 0 sg13g2_buf_1
 CLOAD outd 0 5f
 
 * STORAGE CELLS
-* Cell A starts 0.30 V above VREF and is run down by one unit of current; cell B
-* starts 89 mV above VREF, the smallest interval (2 ns of 80 uA), and is run down
+* Cell A starts 0.23 V above VREF, full scale with capacitors bcs, and is run down by one unit; cell B
+* starts 67 mV above VREF, the smallest interval (2 ns of 80 uA), and is run down
 * by two units, so the delay is also seen on a ramp twice as steep.
-XCA cella 0 cap_cmim w=34.6u l=34.6u
-XCB cellb 0 cap_cmim w=34.6u l=34.6u
+XCA cella 0 cap_cmim w=40u l=40u
+XCB cellb 0 cap_cmim w=40u l=40u
 EPA pa 0 vref 0 1
-VPA pa2 pa 0.30
+VPA pa2 pa 0.23
 EPB pb 0 vref 0 1
-VPB pb2 pb 0.089
+VPB pb2 pb 0.067
 .model preset sw vt=0.5 vh=0 ron=100 roff=1e12
 VPRE pre 0 pwl(0 1 5n 1 5.1n 0)
 SPA cella pa2 pre 0 preset

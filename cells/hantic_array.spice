@@ -1,6 +1,8 @@
 .subckt hantic_cell VDDA VSSA C X R VGW VRST VCLR RBUS P TB RUN WSEL CLR RSEL
-* 34.6 um square, 1.8 pF: 0.267 V at 6 ns of 80 uA leaves 80 mV to the write cascode at ss_cold
-XC C VSSA cap_cmim w=34.6u l=34.6u
+* 40 um square, 2.4 pF: 0.2 V at 6 ns of 80 uA (0.23 V with capacitors bcs), so the write
+* cascode keeps 0.29 V at the top of a full-scale write at ff, 1.08 V, 85 C. With 1.8 pF it
+* kept 0.14 V there, and the LSB rose 1.4% from 1.32 V to 1.08 V.
+XC C VSSA cap_cmim w=40u l=40u
 
 * WRITE
 * gm/ID 16 at 80 uA and short, so its gate swings fast; the same part at every cell and in the dummy keeps X still
@@ -78,6 +80,35 @@ XIRN RB RUN VSSA VSSA sg13_lv_nmos w=0.3u l=0.13u
 XSBN RBUS BRST VCLR VSSA sg13_lv_nmos w=1u l=0.13u
 XSBP RBUS BB VCLR VDDA sg13_lv_pmos w=2u l=0.13u
 
+* GATE PRE-RAIL
+* A cell's write cascode gate brings 40 fC down from VDDA as P rises. VGL, the low rail of
+* the four gate drivers, is on VGP until PD follows P, so that charge lands on VGP's 2 pF
+* and the light VGW sees only what is left once the gate has settled. While idle VGP is tied
+* back to VGW.
+XPDAP PD1 P VDDA VDDA sg13_lv_pmos w=0.6u l=0.3u
+XPDAN PD1 P VSSA VSSA sg13_lv_nmos w=0.3u l=0.3u
+XPDBP PD2 PD1 VDDA VDDA sg13_lv_pmos w=0.6u l=0.3u
+XPDBN PD2 PD1 VSSA VSSA sg13_lv_nmos w=0.3u l=0.3u
+XPDCP PD3 PD2 VDDA VDDA sg13_lv_pmos w=0.6u l=0.3u
+XPDCN PD3 PD2 VSSA VSSA sg13_lv_nmos w=0.3u l=0.3u
+XPDDP PD PD3 VDDA VDDA sg13_lv_pmos w=0.6u l=0.3u  $ PD follows P by 0.6 to 1.2 ns on the drawn blocks, once the gate has about settled
+XPDDN PD PD3 VSSA VSSA sg13_lv_nmos w=0.3u l=0.3u
+XGNP1 NPD P VDDA VDDA sg13_lv_pmos w=0.6u l=0.13u
+XGNP2 NPD PD VDDA VDDA sg13_lv_pmos w=0.6u l=0.13u
+XGNN1 NPD P GNA VSSA sg13_lv_nmos w=0.6u l=0.13u
+XGNN2 GNA PD VSSA VSSA sg13_lv_nmos w=0.6u l=0.13u
+XGAP APD NPD VDDA VDDA sg13_lv_pmos w=0.6u l=0.13u
+XGAN APD NPD VSSA VSSA sg13_lv_nmos w=0.3u l=0.13u
+XGIP1 GIA P VDDA VDDA sg13_lv_pmos w=1.2u l=0.13u
+XGIP2 IDL PD GIA VDDA sg13_lv_pmos w=1.2u l=0.13u
+XGIN1 IDL P VSSA VSSA sg13_lv_nmos w=0.3u l=0.13u
+XGIN2 IDL PD VSSA VSSA sg13_lv_nmos w=0.3u l=0.13u
+XSGP VGL NPD VGP VSSA sg13_lv_nmos w=8u l=0.13u  $ with XWDN the gate reaches VGP within 0.5 ns
+XSGW VGL APD VGW VSSA sg13_lv_nmos w=4u l=0.13u
+XRGP VGP VGR VSSA rppd w=0.5u l=6u b=0
+XSGR VGR IDL VGW VSSA sg13_lv_nmos w=4u l=0.13u  $ 10 ns with XCGP; a slower tie left VGP 2 mV up for a cell written 60 ns later
+XCGP VGP VSSA cap_cmim w=36u l=36u  $ 2 pF, the gate's charge lifts it 20 mV
+
 * READ CASCODE
 * gm/ID 20 at 2.5 uA. Its gate stays on VBNC and it always conducts, so neither VBNC, Y
 * nor the sink mirror sees a read begin or end.
@@ -92,8 +123,8 @@ XDSN R RB VRD VSSA sg13_lv_nmos w=1u l=0.13u
 XDSP R RUN VRD VDDA sg13_lv_pmos w=2u l=0.13u
 
 * STORAGE CELLS
-XCELL0 VDDA VSSA C0 X R VGW VRST VCLR RBUS P TB RUN WSEL0 CLR0 RSEL0 hantic_cell
-XCELL1 VDDA VSSA C1 X R VGW VRST VCLR RBUS P TB RUN WSEL1 CLR1 RSEL1 hantic_cell
-XCELL2 VDDA VSSA C2 X R VGW VRST VCLR RBUS P TB RUN WSEL2 CLR2 RSEL2 hantic_cell
-XCELL3 VDDA VSSA C3 X R VGW VRST VCLR RBUS P TB RUN WSEL3 CLR3 RSEL3 hantic_cell
+XCELL0 VDDA VSSA C0 X R VGL VRST VCLR RBUS P TB RUN WSEL0 CLR0 RSEL0 hantic_cell
+XCELL1 VDDA VSSA C1 X R VGL VRST VCLR RBUS P TB RUN WSEL1 CLR1 RSEL1 hantic_cell
+XCELL2 VDDA VSSA C2 X R VGL VRST VCLR RBUS P TB RUN WSEL2 CLR2 RSEL2 hantic_cell
+XCELL3 VDDA VSSA C3 X R VGL VRST VCLR RBUS P TB RUN WSEL3 CLR3 RSEL3 hantic_cell
 .ends

@@ -16,12 +16,14 @@ XMPU NBP VBP VDDA VDDA sg13_lv_pmos w=19u l=8u ng=2
 XMPUC VBP VBPC NBP VDDA sg13_lv_pmos w=1u l=0.13u
 
 * PMOS CASCODE GATE VBPC
-* Self-cascode replica at the cascodes' current density. The long device runs in triode
-* and its VSD (0.23 V at ss_cold, 0.34 V at ff_hot) is the VSD that the units get.
-* One unit of current is enough, because VBPC now drives only unit 33's cascode and the
-* replica gates: under 0.1 fC a write or read, 0.08 mV on the old 3.75 pF.
+* The units' VSD is the drop across XRPC and the triode device (0.18 V at ss_cold, 0.22 V at
+* tt, 0.24 to 0.26 V at ff and 85 C). A triode device alone (3u) gave 0.31 V at ff and hot, which
+* left the write cascode 0.14 V at the top of a full-scale write; the resistor's share does
+* not grow with temperature. One unit of current, since VBPC drives only unit 33's cascode
+* and the replica gates.
 XMNBC VBPC G1 VSSA VSSA sg13_lv_nmos w=8u l=8u ng=1
-XMPCT NBC VBPC VDDA VDDA sg13_lv_pmos w=3u l=8u ng=1
+XRPC VDDA NBR VSSA rppd w=0.5u l=108u b=0
+XMPCT NBC VBPC NBR VDDA sg13_lv_pmos w=16u l=8u ng=1
 XMPCB VBPC VBPC NBC VDDA sg13_lv_pmos w=1u l=0.13u
 * 1 pF to VDDA keeps a 0.3 fC kick under 0.3 mV, and a mV on VBPC moves the sink by 0.02%
 XCBPC VDDA VBPC cap_cmim w=26u l=26u

@@ -1,4 +1,4 @@
-"""Layout of hantic_array: four placements of the storage cell hantic_cell between two edge columns."""
+"""Layout of hantic_array: four placements of the storage cell hantic_cell between two edge columns, and the gate pre-rail."""
 
 import sys
 from pathlib import Path
@@ -6,11 +6,11 @@ from pathlib import Path
 import gdstk
 
 sys.path.insert(0, str(Path(__file__).parent))
-from prims import METAL2, METAL3, METAL5, TOPMETAL1, TOPVIA1, TOPVIA_SIZE, Rows, cmim, cut, label, rect, via_stack
+from prims import METAL2, METAL3, METAL5, TOPMETAL1, TOPVIA1, TOPVIA_SIZE, Rows, cmim, cut, label, rect, rppd, via_stack
 
 # SIZES
 CELLS = 4
-CAP_SIZE = 34.6
+CAP_SIZE = 40.0
 WRITE_CASCODE_W = 32.0
 WRITE_CASCODE_L = 0.13
 WRITE_CASCODE_FINGERS = 4
@@ -21,9 +21,11 @@ SHIELD_WIDTH = 1.64
 RIGHT_GAP = 2.6                 # last cell's edge to the right dummy's MIM, whose top plate reaches its MIM edge
 DUMMY_CAP_WIDTH = 10.0
 EDGE_WIDTH = 15.0               # left column, wide enough for the shared devices left of the dummy's plate tabs
-RIGHT_WIDTH = 13.0
+RIGHT_MARGIN = 1.8              # last MIM edge to the block's edge
 RESERVED_WIDTH = 6.0            # pins and the plate column right of each cell's devices
-READ_GAP = 1.0                  # extra space right of the read switch, so its gates stay off X and VGW
+RAIL_CAP_SIZE = 36.0            # XCGP
+RGP_W, RGP_L = 0.5, 6.0
+READ_GAP = 1.0                  # extra space right of the read switch, so its gates stay off X and VGL
 TRACK_PITCH = 0.5
 M3_WIDTH = 0.20
 
@@ -32,17 +34,17 @@ M3_WIDTH = 0.20
 # C strip leaves its device away from the channel, onto a bus above the pmos row or below the
 # nmos row, and both buses meet the plate column right of the devices.
 TRACKS = ["VSSA", "RA", "VSSA", "HA", "VSSA", "R", "VSSA", "RUN", "ER", "NR", "SB", "RSEL", "VSSA", "RBUS", "VSSA",
-          "VCLR", "CB", "CLR", "VSSA", "VRST", "VSSA", "EH", "HP", "NH", "TB", "WSEL", "P", "WA", "NW", "EW", "VGW", "GW",
+          "VCLR", "CB", "CLR", "VSSA", "VRST", "VSSA", "EH", "HP", "NH", "TB", "WSEL", "P", "WA", "NW", "EW", "VGL", "GW",
           "VSSA", "X", "VSSA"]
 GROUNDS = [index for index, net in enumerate(TRACKS) if net == "VSSA"]
-GLOBAL_NETS = {"VSSA", "X", "R", "RBUS", "RUN", "VCLR", "VRST", "TB", "P", "VGW"}
+GLOBAL_NETS = {"VSSA", "X", "R", "RBUS", "RUN", "VCLR", "VRST", "TB", "P", "VGL"}
 
 # The left column's own nets take the heights of cell nets, which do not reach it. Y and VBNC
 # sit where only grounded tracks are beside them, and VRD beside a grounded track and a gap.
 EDGE_TRACKS = {"Y": TRACKS.index("RA"), "VBNC": TRACKS.index("HA"), "RB": TRACKS.index("ER"),
                "TAKEN": TRACKS.index("NR"), "BB": TRACKS.index("SB"), "BRST": TRACKS.index("RSEL"),
                "VRD": TRACKS.index("EH")}
-PORTS = ["X", "VGW", "VRST", "VCLR", "RBUS", "P", "RUN"]
+PORTS = ["X", "VRST", "VCLR", "RBUS", "P", "RUN"]
 EDGE_PORTS = ["Y", "VBNC", "VRD"]
 
 # DEVICES: name, width, length, fingers, nets of the strips left to right, gate net
@@ -69,7 +71,7 @@ CELL_PMOS = [
 ]
 CELL_NMOS = [
     ("RSN", 1.0, 0.13, 1, ["R", "C"], "ER"),
-    ("WDN", WRITE_DRIVER_W, 0.13, 1, ["VGW", "GW"], "EW"),
+    ("WDN", WRITE_DRIVER_W, 0.13, 1, ["VGL", "GW"], "EW"),
     ("WIN", 2.0, 0.13, 1, ["VSSA", "EW"], "NW"),
     ("WAN2", 1.4, 0.13, 1, ["VSSA", "WA"], "WSEL"),
     ("WAN1", 1.4, 0.13, 1, ["WA", "NW"], "P"),
@@ -111,15 +113,55 @@ EDGE_NMOS = [
     ("ITN", 0.3, 0.13, 1, ["VSSA", "TB"], "TAKEN"),
 ]
 
+# GATE PRE-RAIL, RIGHT OF THE LAST CELL
+# The switches come first, so VGL ends just past the last cell and VGW joins two neighbouring
+# strips. The switch gates take the lowest slots between grounded tracks, so a gate column runs
+# beside a VGL or VGW strip for 2 um only. With the gate tracks above VGW, APD's column rose
+# between both VGW strips and took 1.9 fF of VGW. The logic sits right of XCGP's plate column.
+RAIL_TRACKS = {"NPD": TRACKS.index("RA"), "APD": TRACKS.index("HA"), "IDL": TRACKS.index("R"),
+               "PD1": TRACKS.index("RUN"), "PD2": TRACKS.index("ER"), "PD3": TRACKS.index("NR"),
+               "GNA": TRACKS.index("SB"), "GIA": TRACKS.index("RSEL"), "VGP": TRACKS.index("RBUS"),
+               "VGR": TRACKS.index("CB"), "VGW": TRACKS.index("VRST"), "PD": TRACKS.index("TB")}
+RAIL_SWITCHES = [
+    ("SGP", 8.0, 0.13, 1, ["VGP", "VGL"], "NPD"),
+    ("SGW", 4.0, 0.13, 1, ["VGL", "VGW"], "APD"),
+    ("SGR", 4.0, 0.13, 1, ["VGW", "VGR"], "IDL"),
+]
+RAIL_PMOS = [
+    ("GAP", 0.6, 0.13, 1, ["VDDA", "APD"], "NPD"),
+    ("GNP1", 0.6, 0.13, 1, ["VDDA", "NPD"], "P"),
+    ("GNP2", 0.6, 0.13, 1, ["VDDA", "NPD"], "PD"),
+    ("GIP1", 1.2, 0.13, 1, ["VDDA", "GIA"], "P"),
+    ("GIP2", 1.2, 0.13, 1, ["GIA", "IDL"], "PD"),
+    ("PDDP", 0.6, 0.3, 1, ["VDDA", "PD"], "PD3"),
+    ("PDCP", 0.6, 0.3, 1, ["VDDA", "PD3"], "PD2"),
+    ("PDBP", 0.6, 0.3, 1, ["VDDA", "PD2"], "PD1"),
+    ("PDAP", 0.6, 0.3, 1, ["VDDA", "PD1"], "P"),
+]
+RAIL_NMOS = [
+    ("GAN", 0.3, 0.13, 1, ["VSSA", "APD"], "NPD"),
+    ("GNN1", 0.6, 0.13, 1, ["NPD", "GNA"], "P"),
+    ("GNN2", 0.6, 0.13, 1, ["GNA", "VSSA"], "PD"),
+    ("GIN1", 0.3, 0.13, 1, ["VSSA", "IDL"], "P"),
+    ("GIN2", 0.3, 0.13, 1, ["VSSA", "IDL"], "PD"),
+    ("PDDN", 0.3, 0.3, 1, ["VSSA", "PD"], "PD3"),
+    ("PDCN", 0.3, 0.3, 1, ["VSSA", "PD3"], "PD2"),
+    ("PDBN", 0.3, 0.3, 1, ["VSSA", "PD2"], "PD1"),
+    ("PDAN", 0.3, 0.3, 1, ["VSSA", "PD1"], "P"),
+]
+
 # HEIGHTS
 PMOS_HEIGHT = max(WRITE_CASCODE_W / WRITE_CASCODE_FINGERS, 2.0)
 TOP_TRACK = len(TRACKS) - 1
 
 LOGIC_WIDTH = max(Rows.width(CELL_PMOS), Rows.width(CELL_NMOS)) + 0.5
 CELL_PITCH = max(CAP_SIZE + CELL_GAP, LOGIC_WIDTH + RESERVED_WIDTH)
-PLATE_X = CELL_GAP / 2 + CAP_SIZE - 1.6
+# The plate column stays beside the devices rather than at the MIM's right edge, which keeps
+# C's buses and the pin tracks short.
+PLATE_X = 35.2
 RESERVED_X = PLATE_X - 3.2
-WIDTH = EDGE_WIDTH + CELLS * CELL_PITCH + RIGHT_WIDTH + RIGHT_GAP - CAP_GAP / 2
+RAIL_CAP_X = EDGE_WIDTH + CELLS * CELL_PITCH + RIGHT_GAP + DUMMY_CAP_WIDTH + CAP_GAP
+WIDTH = RAIL_CAP_X + RAIL_CAP_SIZE + RIGHT_MARGIN
 
 
 def new_rows():
@@ -179,10 +221,12 @@ def shield(cell, x):
         y += 2.0
 
 
-def capacitor(cell, x, width):
-    """A cap_cmim with its left MIM edge at x, its plate tab and ground tab near its right edge."""
+def capacitor(cell, x, width, plate_x=None):
+    """A cap_cmim with its left MIM edge at x, its plate tab near its right edge unless given, and
+    its ground tab left of the plate tab."""
     cmim(cell, x, Y_PLATE + 0.6, width, CAP_SIZE)
-    return x + width - 1.6, x + width - 3.8
+    plate_x = x + width - 1.6 if plate_x is None else plate_x
+    return plate_x, plate_x - 2.2
 
 
 def ground_column(cell, x):
@@ -213,8 +257,7 @@ def storage_cell(library):
         cut(cell, x, y, 2)
         rows.reach(("cell", net), x)
 
-    plate_x, tab_x = capacitor(cell, CELL_GAP / 2, CAP_SIZE)
-    assert abs(plate_x - PLATE_X) < 1e-9
+    _, tab_x = capacitor(cell, CELL_GAP / 2, CAP_SIZE, PLATE_X)
     cell_plate(cell, rows)
     ground_tab(cell, tab_x, rows.track_y(TOP_TRACK))
     guard_column(cell, rows, CELL_PITCH - 0.8)
@@ -223,13 +266,51 @@ def storage_cell(library):
     for (where, net), (low, high) in rows.spans.items():
         if where == "cell":
             rows.track(cell, TRACKS.index(net), low - 0.2, high + 0.2)
-    return cell
+    return cell, rows
+
+
+def pre_rail(cell, right):
+    """The gate pre-rail under the right dummy and XCGP, with its own tracks."""
+    track_of = lambda net: RAIL_TRACKS.get(net, TRACKS.index(net) if net in TRACKS else None)
+    scope = lambda net: "all" if net in GLOBAL_NETS else "rail"
+    after = ROWS.place(cell, RAIL_SWITCHES, right + 1.0, "nmos", scope, track_of)
+
+    # XRGP beside XSGR: its upper head rises to VGP, its lower head climbs to VGR on Metal3
+    x = after + 0.5
+    bottom_head, top_head = rppd(cell, x, ROWS.y_nmos - 0.5 - RGP_L, RGP_W, RGP_L)
+    centre = x + RGP_W / 2
+    ROWS.rise(cell, centre, top_head[3], ROWS.track_y(track_of("VGP")))
+    y_head, y_track = (bottom_head[1] + bottom_head[3]) / 2, ROWS.track_y(track_of("VGR"))
+    via_stack(cell, centre, y_head, 1, 3)
+    rect(cell, METAL3, centre - M3_WIDTH / 2, y_head, centre + M3_WIDTH / 2, y_track + 0.145)
+    cut(cell, centre, y_track, 2)
+    ROWS.reach(("rail", "VGP"), centre)
+    ROWS.reach(("rail", "VGR"), centre)
+
+    # XCGP, top plate down to VGP
+    cap_x = RAIL_CAP_X
+    cmim(cell, cap_x, Y_PLATE + 0.6, RAIL_CAP_SIZE, RAIL_CAP_SIZE)
+    plate_x = cap_x + 1.6
+    plate_stack(cell, plate_x, ROWS.track_y(track_of("VGP")))
+    ROWS.reach(("rail", "VGP"), plate_x)
+    ground_tab(cell, cap_x + RAIL_CAP_SIZE - 1.6, ROWS.track_y(TOP_TRACK))
+
+    # LOGIC
+    end = max(ROWS.place(cell, RAIL_PMOS, plate_x + 1.0, "pmos", scope, track_of),
+              ROWS.place(cell, RAIL_NMOS, plate_x + 1.0, "nmos", scope, track_of))
+    assert end < cap_x + RAIL_CAP_SIZE - 2.6, "pre-rail logic reaches XCGP's ground tab"
+
+    for (where, net), (low, high) in ROWS.spans.items():
+        if where == "rail":
+            ROWS.track(cell, track_of(net), low - 0.2, high + 0.2)
+    low, high = ROWS.spans[("rail", "VGW")]
+    label(cell, 2, "VGW", (low + high) / 2, ROWS.track_y(track_of("VGW")))
 
 
 def build():
     library = gdstk.Library("hantic_array", unit=1e-6, precision=1e-9)
     top = library.new_cell("hantic_array")
-    cell = storage_cell(library)
+    cell, cell_rows = storage_cell(library)
 
     # LEFT EDGE: SHARED INVERTERS, RBUS RESET, READ CASCODE AND READ DUMMY
     edge_track = lambda net: EDGE_TRACKS.get(net, TRACKS.index(net) if net in TRACKS else None)
@@ -254,23 +335,29 @@ def build():
             rect(top, METAL3, x - M3_WIDTH / 2, 0.0, x + M3_WIDTH / 2, 0.6)
             label(top, 3, f"{net}{index}", x, 0.3)
 
-    # RIGHT EDGE: DUMMY CAPACITOR
+    # RIGHT EDGE: DUMMY CAPACITOR AND GATE PRE-RAIL
     right = EDGE_WIDTH + CELLS * CELL_PITCH
     plate_x, tab_x = capacitor(top, right + RIGHT_GAP, DUMMY_CAP_WIDTH)
     plate_stack(top, plate_x, ROWS.track_y(TOP_TRACK))
     ground_tab(top, tab_x, ROWS.track_y(TOP_TRACK))
+    pre_rail(top, right)
     ground_column(top, WIDTH - 0.6)
 
     # TRACKS
     # R runs from the read cascode to the right side of the last cell, so every cell sees it alike.
-    # The other shared tracks span the array.
+    # The other shared tracks end there too, as the pre-rail reuses their heights, but P and the
+    # grounds go on into it. VGL starts at the first cell's XWDN.
+    ends = {"VSSA": WIDTH - 0.3, "P": ROWS.spans[("all", "P")][1] + 0.2}
     for index, net in enumerate(TRACKS):
-        if net in GLOBAL_NETS and net != "R":
-            ROWS.track(top, index, 0.3, WIDTH - 0.3)
-            if net in PORTS:
-                label(top, 2, net, 0.9, ROWS.track_y(index))
+        if net not in GLOBAL_NETS or net in ("R", "VGL"):
+            continue
+        ROWS.track(top, index, 0.3, ends.get(net, right))
+        if net in PORTS:
+            label(top, 2, net, 0.9, ROWS.track_y(index))
     low, _ = ROWS.spans[("all", "R")]
     ROWS.track(top, TRACKS.index("R"), low - 0.2, right)
+    low = EDGE_WIDTH + cell_rows.spans[("all", "VGL")][0]
+    ROWS.track(top, TRACKS.index("VGL"), low - 0.2, ROWS.spans[("all", "VGL")][1] + 0.2)
     for (scope, net), (low, high) in ROWS.spans.items():
         if scope != "edge":
             continue

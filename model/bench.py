@@ -295,7 +295,7 @@ def body():
     print(f"sw1_per_v = {parameters['sw1']:.4f}")
     print(f"sr1_per_v = {parameters['sr1']:.4f}")
     print(f"cmp_offset_mv = {parameters['cmp_offset'] * 1e3:.4f}")
-    print(f"cmp_delay_ns = {(parameters['cmp_delay_a'] + parameters['cmp_delay_b'] / 1.39e6) * 1e9:.4f}")
+    print(f"cmp_delay_ns = {(parameters['cmp_delay_a'] + parameters['cmp_delay_b'] / 1.04e6) * 1e9:.4f}")
     print(f"wgen_d_ps = {parameters['wgen_d'] * 1e12:.2f}")
     print(f"rstep0_mv = {parameters['rstep0'] * 1e3:.4f}")
     print(f"wstep0_mv = {parameters['wstep0'] * 1e3:.4f}")

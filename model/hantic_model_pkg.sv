@@ -56,16 +56,16 @@ package hantic_model_pkg;
     real v_ref       = 0.36;
     real cmp_offset  = 0.0;
     real cmp_delay_a = 5e-9;
-    real cmp_delay_b = 3e-9 * (80e-6 / 1.8e-12 / 32.0);  // 3 ns more at 1.39 mV/ns
+    real cmp_delay_b = 3e-9 * (80e-6 / 2.4e-12 / 32.0);  // 3 ns more at 1.04 mV/ns
     real wgen_start  = 150e-12;
     real wgen_stop   = 150e-12;
     real wgen_d      = 80e-12;
     real test_start  = 150e-12;
     real test_stop   = 150e-12;
-    real sw0         = 80e-6 / 1.8e-12;
+    real sw0         = 80e-6 / 2.4e-12;
     real sw1         = 0.0;
     real sw2         = 0.0;
-    real sr0         = 80e-6 / 1.8e-12 / 32.0;
+    real sr0         = 80e-6 / 2.4e-12 / 32.0;
     real sr1         = 0.0;
     real sr2         = 0.0;
     real wstep0 = 0.0, wstep1 = 0.0, wstep2 = 0.0, wstep3 = 0.0;
