@@ -103,7 +103,7 @@ XGIP1 GIA P VDDA VDDA sg13_lv_pmos w=1.2u l=0.13u
 XGIP2 IDL PD GIA VDDA sg13_lv_pmos w=1.2u l=0.13u
 XGIN1 IDL P VSSA VSSA sg13_lv_nmos w=0.3u l=0.13u
 XGIN2 IDL PD VSSA VSSA sg13_lv_nmos w=0.3u l=0.13u
-XSGP VGL NPD VGP VSSA sg13_lv_nmos w=8u l=0.13u  $ with XWDN the gate reaches VGP within 0.5 ns
+XSGP VGL NPD VGP VSSA sg13_lv_nmos w=8u l=0.13u  $ with XWDN the gate is within 20 mV of VGP 0.6 to 0.9 ns after P on the drawn array
 XSGW VGL APD VGW VSSA sg13_lv_nmos w=4u l=0.13u
 XRGP VGP VGR VSSA rppd w=0.5u l=6u b=0
 XSGR VGR IDL VGW VSSA sg13_lv_nmos w=4u l=0.13u  $ 10 ns with XCGP; a slower tie left VGP 2 mV up for a cell written 60 ns later

@@ -47,8 +47,8 @@ XMC33 NG VBPC U33 VDDA sg13_lv_pmos w=1u l=0.13u
 * the mirror gate from its own drain: there it kept 26 mV, sat in triode, and the sink ran
 * 1.8% high. The follower lifts NG one VGS above NIN instead.
 XMCI NG VBNC NA VSSA sg13_lv_nmos w=2u l=0.5u
-XMLS VDDA NG NIN VSSA sg13_lv_nmos w=8u l=8u  $ long and wide for a low VGS, so XMC33 keeps 0.19 V at ss_cold
-XMLB NIN NAB VSSA VSSA sg13_lv_nmos w=6u l=2u  $ 3.75 uA; at 2.5 uA the follower's pole on the mirror gates cost 15 degrees at ff_hot
+XMLS VDDA NG NIN VSSA sg13_lv_nmos w=8u l=8u  $ long and wide for a low VGS, so XMC33 keeps about 0.2 V at ss_cold
+XMLB NIN NAB VSSA VSSA sg13_lv_nmos w=6u l=2u  $ 3.75 uA, so the follower's pole on the mirror gates stays well above the crossover
 * NG is the loop's integrating node and NIN (about 17 pF of gates) its second pole; the
 * zero from XRNG gives 70 to 79 degrees over the corners and crossings (mirror bench)
 XRNG NG NGZ VSSA rppd w=0.5u l=100u b=0
@@ -103,7 +103,7 @@ XGON2 OPD PD VSSA VSSA sg13_lv_nmos w=0.3u l=0.13u
 XGOP NOPD OPD VDDA VDDA sg13_lv_pmos w=0.6u l=0.13u
 XGON NOPD OPD VSSA VSSA sg13_lv_nmos w=0.3u l=0.13u
 XSDP VGLD NOPD VGPD VSSA sg13_lv_nmos w=8u l=0.13u
-XSDW VGLD OPD VGW VSSA sg13_lv_nmos w=4u l=0.13u  $ at 2u the switch's kick on VGW moved the LSB by 2%
+XSDW VGLD OPD VGW VSSA sg13_lv_nmos w=4u l=0.13u  $ at 2u the switch's kick on VGW moved the LSB by up to 1.6% and bent it by 0.3 LSB
 XRGP VGPD VGW VSSA rppd w=0.5u l=6u b=0  $ 10 ns with XCGP, so VGPD has settled before the next write
 XCGP VGPD VSSA cap_cmim w=36u l=36u  $ 2 pF, the gate's charge lifts it 20 mV
 
@@ -123,7 +123,7 @@ XRZ O1 NZ VSSA rppd w=0.5u l=3u b=0  $ about 1/gm of XMA6, moves the right-half-
 * No load capacitor: the gate pre-rails keep the steering charge off VGW, so the loop can
 * settle X within 2 ns of a write's start. With 1 pF and 0.3 pF of Miller it had 26 MHz,
 * and X was still falling from the gate's kick at the end of a 6 ns write.
-XCC NZ VGW cap_cmim w=8u l=8u  $ 0.1 pF, 46 to 77 MHz unity gain and 47 to 57 degrees with X in the loop
+XCC NZ VGW cap_cmim w=8u l=8u  $ 0.1 pF, 29 to 47 MHz unity gain and 47 to 54 degrees with X in the loop
 
 * WRITE FEEDFORWARD
 * The cascode needs VSG to grow as the cell rises, so VGW must ramp down through a write.

@@ -7,7 +7,7 @@ a frame-start edge and the 250 MHz timestamp clock CLKTS and returns a code of
 62.5 ps a step, which gives the timestamp unit's coarse count sub-clock
 precision.
 
-A current I charges one of four 1.8 pF cap_cmim cells for the interval. The
+A current I charges one of four 2.4 pF cap_cmim cells for the interval. The
 logic later connects the cell to a sink of I/32 and counts the 500 MHz
 counter clock CLKCNT until the comparator sees the cell back at its start
 level. The LSB is Tcnt x (I/32) / I = 2 ns / 32, a current ratio, so neither
@@ -130,7 +130,7 @@ Operating conditions
 Electrical characteristics
 --------------------------
 
-Figures from the clean-clone CI run of commit b8a7d52 on 2026-12-23 (SIGNOFF
+Figures from the clean-clone CI run of commit 4656fd0 on 2026-12-24 (SIGNOFF
 PASS on every configuration), with the current source and the storage array
 extracted and the other blocks on their schematics.
 
@@ -144,29 +144,29 @@ extracted and the other blocks on their schematics.
      - ff_hot
    * - LSB, from a line through three intervals (gain)
      - 61.25 to 63.75 ps
-     - 61.90 to 62.30
-     - 62.44 to 62.59
-     - 62.62 to 63.03
+     - 62.16 to 62.38
+     - 62.23 to 62.44
+     - 61.82 to 62.17
    * - INL, nine intervals 2.15 to 5.85 ns (sweep)
      - 1 LSB
-     - 0.06 to 0.19
+     - 0.17 to 0.26
      -
      -
    * - Cell spread, four cells for one interval (cells)
      - 1 LSB
-     - 0.24 to 0.47
-     - 0.22 to 0.60
-     - 0.24 to 0.51
+     - 0.41 to 0.65
+     - 0.21 to 0.64
+     - 0.53 to 0.68
    * - Test-mode difference against the gain line (gain)
      - 1 LSB
-     - 0.12 to 0.20
-     - 0.08 to 0.59
-     - 0.01 to 0.13
+     - 0.12 to 0.17
+     - 0.06 to 0.27
+     - 0.07 to 0.20
    * - Full-scale conversion, interval start to VALID (gain)
      - 250 ns
      - 228.4 to 230.4
-     - 234.4 to 236.4
-     - 224.3 to 226.3
+     - 228.4 to 230.4
+     - 230.4 to 232.4
    * - Metastable window of the width generator (meta)
      - 15 ps
      - 3e-8
@@ -179,31 +179,34 @@ extracted and the other blocks on their schematics.
      - 54 ps
    * - Droop, fourth cell of a full-scale burst (hold)
      - 0.25 LSB
-     - 0.020
+     - 0.023
      - 0.021
-     - -0.014 (a rise)
+     - -0.022 (a rise)
    * - Single-shot noise, .noise estimate (noise)
      - 0.4 LSB rms
-     - 0.112
-     - 0.109
-     - 0.119
+     - 0.147
+     - 0.147
+     - 0.154
    * - Whole converter, five frames against 16 codes/ns (convert)
      - 2 LSB
-     - 0.44
+     - 0.56
+     - 0.34
      - 0.16
-     - 0.44
    * - One interval after a quiet spell, during writes, after a full-scale
        read (repeat)
      - 0.25 LSB
-     - 0.092
-     - 0.084
-     - 0.089
+     - 0.128
+     - 0.179
+     - 0.105
 
 The cell spread is what mismatch leaves between the four cells' writes, with
 their hold switches opened by the write path ahead of the write and the write
 ended on matched devices. A system that needs better than 0.6 LSB across
-cells should use hold mode, in which every code comes from one cell. The
-noise figure is
+cells should use hold mode, in which every code comes from one cell. The LSB
+also holds at the crossings of supply and temperature that the three corners
+leave out: 62.05 to 62.32 ps at ff, 1.08 V, 85 C and 62.08 to 62.46 ps at ff,
+1.32 V, -20 C (passives bcs, charge bench of the drawn current source, same
+CI run). The noise figure is
 an estimate from .noise of the integrator and the comparator, because
 ngspice has no periodic noise analysis and its devices are silent in a
 transient.
@@ -218,11 +221,11 @@ Timing
      - Value
      - Source
    * - FRAME to VALID
-     - 34.6 ns + 32.0 x interval at tt, 222 ns at 5.85 ns
-     - sweep at tt, run datasheet_sweep of d1762fe (Plots)
+     - 34.9 ns + 32.2 x interval at tt, 223 ns at 5.85 ns
+     - sweep at tt, run datasheet_sweep of 4656fd0 (Plots)
    * - Full-scale conversion, interval start to VALID
-     - 230.4 ns at tt, 236.4 ns at ss_cold, 226.3 ns at ff_hot (worst sample)
-     - gain, CI of b8a7d52
+     - 230.4 ns at tt, 230.4 ns at ss_cold, 232.4 ns at ff_hot (worst sample)
+     - gain, CI of 4656fd0
    * - STOP after the CLKTS edge that ended the interval
      - 3 CLKCNT cycles
      - RTL, logic bench
@@ -259,8 +262,8 @@ Power and area
 --------------
 
 Analog supply power at one million conversions a second, one full-scale
-conversion in each microsecond: 0.296 mW at tt (limit 0.5 mW, power bench,
-CI of b8a7d52). IREF's own 10 uA is supplied from outside and is not counted.
+conversion in each microsecond: 0.303 mW at tt (limit 0.5 mW, power bench,
+CI of 4656fd0). IREF's own 10 uA is supplied from outside and is not counted.
 
 .. list-table::
    :header-rows: 1
@@ -269,10 +272,10 @@ CI of b8a7d52). IREF's own 10 uA is supplied from outside and is not counted.
      - Area
      - How
    * - hantic_isrc
-     - 171.2 x 168.3 um
+     - 171.2 x 169.5 um
      - drawn
    * - hantic_array
-     - 185.4 x 78.3 um
+     - 245.4 x 83.7 um
      - drawn
    * - hantic_bias
      - about 0.040 mm2, most of it 44 pF of MIM decoupling
@@ -289,7 +292,7 @@ analog core as the logic sees it. Its parameters are fitted at each corner
 from block benches of the same netlists (current source and array with the
 bias and comparator, the comparator alone, the width generator alone), and
 it runs around the RTL in Icarus. Figures from the clean-clone CI run of
-commit b8a7d52.
+commit 4656fd0.
 
 .. list-table::
    :header-rows: 1
@@ -301,28 +304,28 @@ commit b8a7d52.
      - ff_hot
    * - Model INL, nine intervals (model)
      - 1 LSB
-     - 0.173
-     - 0.199
-     - 0.104
+     - 0.141
+     - 0.116
+     - 0.138
    * - Model LSB (model)
      -
-     - 62.08 ps
-     - 62.57 ps
-     - 62.84 ps
+     - 62.47 ps
+     - 62.83 ps
+     - 62.06 ps
    * - Model against transistors, nine intervals (agreement)
      - 1 LSB
-     - 0.46
+     - 0.137
      -
      -
    * - DNL, code density of 4096 intervals, nominal fit (model, stretch)
      - 0.2 LSB
-     - 0.060
-     - 0.049
-     - 0.049
+     - 0.046
+     - 0.059
+     - 0.067
 
-The model reads 0.16 to 0.47 LSB below the transistors over the nine
-intervals at tt, and its LSB lies within 0.2% of the transistors' (62.17 ps
-in the same agreement run). The DNL comes from the nominal fit at each corner. Mismatch fitted from the
+The model reads within 0.14 LSB of the transistors over the nine intervals at
+tt, and its LSB lies within 0.04% of the transistors' (62.50 ps in the same
+agreement run). The DNL comes from the nominal fit at each corner. Mismatch fitted from the
 samples is not built, so it holds no cell-to-cell or sample-to-sample
 spread.
 
@@ -330,7 +333,7 @@ Logic
 -----
 
 hantic_ctrl runs on CLKCNT. Its self-checking bench around the model gave 0
-failures and its reset test 0 unknown outputs (logic bench, CI of b8a7d52).
+failures and its reset test 0 unknown outputs (logic bench, CI of 4656fd0).
 The kit's stock OpenROAD flow, timed after routing at its slow (1.08 V,
 125 C) and fast (1.32 V, -40 C) corners with a 5% derate, gave a worst setup
 slack of 0.051 ns, a worst hold slack of 0.107 ns and no
@@ -339,7 +342,7 @@ violations (flow bench, same run).
 Plots
 -----
 
-Made by ``make datasheet-plots`` (doc/plots.py) at commit d1762fe, from the
+Made by ``make datasheet-plots`` (doc/plots.py) at commit 4656fd0, from the
 sweep at tt and the cells bench at each corner without mismatch, on
 extracted netlists.
 
@@ -355,7 +358,8 @@ Conversion time from the frame edge to VALID against the interval.
 .. image:: cell_spread.png
 
 The four cells' codes for one 4.1 ns interval, less their mean, without
-mismatch. The codes fall with the order of writing and reading.
+mismatch. They agree within 0.05 LSB; the spread of the cell spread row comes
+from mismatch.
 
 .. image:: hantic_isrc.png
 

@@ -12,7 +12,8 @@ layout and the model against the specification gave W-1 to W-5. The converter
 with its current source and array drawn (commit 2ae6499) was reviewed by a
 clean-clone CI run, probed runs of the cellcharge bench and of a power-up deck,
 and one reading of the design for faults between its parts, which gave RV-9 to
-RV-14. RV-9 and RV-12 are below. RV-10, RV-11, RV-13 and RV-14 (STOP's timing,
+RV-14, and a later reading of the read side gave RV-15. RV-9, RV-12 and RV-15
+are below. RV-10, RV-11, RV-13 and RV-14 (STOP's timing,
 power-up, the benches' interval range and the datasheet's limits) are not
 built yet (signoff/pending).
 
@@ -262,6 +263,13 @@ built yet (signoff/pending).
        notes, "Two-stage comparator").
      - the cmp and cmp_offset benches; conversion_time, noise and
        cell_spread; the model refits from it
+   * - RV-15
+     - LSB 64.1 ps at ff, 1.08 V, 85 C and 60.9 ps at 1.32 V,
+       -20 C.
+     - high
+     - Mirror input follower, resistor in the VSD replica, 2.4 pF cells,
+       gate pre-rails, faster X loop (design notes).
+     - lsb_crossings and lsb_crossings_gain
    * - W-1
      - New locked limits for the drawn current source and array fail every
        configuration's lock check until the project copies them.

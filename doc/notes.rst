@@ -769,8 +769,12 @@ Pmos terminals drop to their track on Metal3 and nmos terminals rise on Metal1,
 so the two rows never cross.
 
 In the array the storage cell is one gdstk cell, hantic_cell, placed four
-times at a 39 um pitch, with a 10 um dummy MIM at each end whose plates are
-both on VSSA and a grounded TopMetal1 shield between neighbouring cells. The
+times at a 44.4 um pitch around its 40 um MIM, with a dummy MIM at each end
+whose plates are both on VSSA and a grounded TopMetal1 shield between
+neighbouring cells. The gate pre-rail (its switches, XRGP, the PD chain and
+gates) sits right of the last cell, with XCGP beside the right dummy, so VGL
+runs from cell 0's gate driver to the first switch and VGW only within that
+group (5 fF of wiring). The
 left edge column holds the read cascode, the read dummy, the shared TAKEN, BRST
 and RUN inverters and the RBUS reset gate, and Y and VBNC stay inside it on
 short tracks with ground on both sides. R, RBUS, VRST and X each run between
@@ -782,13 +786,14 @@ In the current source the 33 units fill a 5 by 7 core with unit 33 in the middle
 and the right spare core site and a one-site ring as dummies (gate, drain and
 source on VDDA). The sink mirror
 is two rows of three-device strings, input and output cross-coupled between the
-rows, with a dummy string at each row end. The block is 171.2 by 169.8 um
-(29,068 um2). It was 163.8 um tall before the amplifier went in: the logic nmos
-row is 2 um deeper for XMDD's 10 um fingers and the track channel holds eight
-more tracks.
+rows, with a dummy string at each row end. The mirror's follower, its bias sink,
+XMCI and XMC33 sit at the far left, so NG is an 11 um track between grounded
+tracks, and XRNG lies in its own strip between the mirror and the logic. XCNG
+(60 by 60 um) covers the middle mirror strings and both rows alike, and the
+amplifier's pair. The block is 171.2 by 169.5 um (29,017 um2).
 
-The regulation amplifier sits in the logic rows right of the cascode logic
-(x 20.6 to 86.5 um, y 33.4 to 69.4 um):
+The regulation amplifier sits in the logic rows right of the cascode logic and
+the dummy's pre-rail group (x 43.0 to 119.0 um):
 
 - XMA1 and XMA2 are two-finger segments in the order A B B A, with a one-finger
   dummy of the same size on VSSA at each end. Their sources (T1) are the outer
@@ -799,17 +804,16 @@ The regulation amplifier sits in the logic rows right of the cascode logic
   every respect. Its drain NAB comes down to the logic rows on Metal3.
 - XMA7, XMABN and XMA5 fill the nmos row left of XRZ and the pair, with XMA6
   above XMA7. XMDD is directly below the write dummy cascode.
-- XCL and XCC lie over the output stage. Their VGW plates meet in the gap between
-  them over the VGW track, and XCC's top plate comes down on XRZ's lower head.
+- XCC, XRZ and XMA6 sit just right of XCNG. The feedforward pair XFS1 and XFS2
+  and XFF sit next to the load and share one short FS track, so P and PB stay
+  off O1 (under 0.07 fF each).
 
 The amplifier inputs U33 and X each run between two grounded tracks, and each
 gate of the pair rises straight from its segment to its track. VGW also runs
-between grounded tracks. XDWN is the last logic nmos, so the VGW track leaves it
-towards the amplifier without passing any P or PB gate. The read dummy, which
-stood beside it with a RUN gate behind a grounded Metal1 column, has left the
-block with its tracks (GRD, RB and RUN), and VBNC now runs between a VSSA and a
-VDDA track. The only switching gate next to
-VGW is PB on XDWN itself, at 0.10 fF.
+between grounded tracks. XDWN's source is VGLD, which reaches VGW only through
+XSDW, and VGW passes no P, PB or PD gate on its way to the amplifier. VBNC runs
+between a VSSA and a VDDA track. The only switching gate next to VGW is OPD on
+XSDW itself, at 0.38 fF.
 
 We draw XRZ after the kit's rppd PCell with b=0, one square contact in each head
 instead of the contact bar, and EXTBlock over the body and both heads.
@@ -835,9 +839,9 @@ isrc NIN              252.2 fF (196.7 fF)    20 fF
 
 The end cells' C nodes read 0.16 fF above the inner ones.
 
-The first drawing of the amplifier failed DRC once: TopMetal1 of XCL and XCC
-stood 1.64 um apart, under the kit's TopMetal1 spacing. The gap between the two
-capacitors was widened to 4.4 um, and DRC has been clean since.
+The first drawing of the amplifier failed DRC once: TopMetal1 of its load
+capacitor (since removed) and XCC stood 1.64 um apart, under the kit's TopMetal1
+spacing. The gap was widened to 4.4 um.
 
 Bias decoupling
 ---------------
@@ -1203,3 +1207,152 @@ benches, which are the project's own rows, last. Their end sets the wall time
 of the converter's configuration, and eight runs at once leave fewer of them
 waiting. The flow took 6 minutes here beside seven simulations, over its time
 limit of 5, and now has 15; the model bench, three decks in one job, has 12.
+
+LSB at the crossings of supply and temperature
+----------------------------------------------
+
+Three samples of the charge bench on the crossings configuration at commit
+2b7f325 (current source and array extracted) read an LSB of 63.57 to 63.85 ps
+at ff, 1.08 V, 85 C and 61.36 to 61.76 ps at ff, 1.32 V, -20 C, both with
+passives bcs, against 61.25 to 63.75 ps. Whole-converter runs read up to 64.12
+ps and down to 60.90 ps there. The three sign-off corners pair 1.08 V with cold
+and 1.32 V with hot, where the shifts with supply and with temperature partly
+cancel.
+
+Trace
+~~~~~
+
+We probed the schematic with scratch decks, not kept: an operating point with
+cell 0 held by a source, written with P high and read with RUN and RSEL0 high,
+and copies of the charge bench that wrote out X, U33, VGW and the cell, at tt,
+ss_cold, ff_hot and five crossings. Three causes stood out.
+
+- The static ratio. At ff and 85 C the sink mirror's gate NIN rests only
+  0.207 V up, because the long mirror devices have a VT of about 0.2 V. The
+  input cascode took the gate from its own drain and kept 26 mV across
+  itself, in triode, so NA sat at 0.181 V while Y, under the read cascode,
+  sat at 0.250 V. The sink ran 1.8% high, and two nanoseconds of read current
+  against the write current gave 63.64 ps. Even at tt, where XMCI is
+  saturated, NA lay 14 mV under Y.
+- The write cascode's headroom. VBPC's self-cascode replica put the units'
+  VSD at 0.205 V at ss_cold but 0.313 V at ff, 1.08 V, 85 C, so X rested
+  0.767 V up there and the write cascode kept 0.14 V at the top of a
+  full-scale write. The LSB rose 1.4% from 1.32 V to 1.08 V at ff and hot
+  with the static ratio unchanged.
+- The write's dynamic error. As a write began, the cell cascode's gate
+  brought about 40 fC onto VGW's 1 pF and lifted it by 34 to 38 mV. X
+  followed by about 17 mV and fell back through the write on the 26 MHz
+  loop, 1.35 mV/ns at tt and 2.8 mV/ns at ff, 1.32 V, -20 C. X's 0.7 pF
+  then gave 1 to 2.7% more charge to the cell than the units delivered, most
+  at high supply and cold.
+
+Two diagnostic runs with ideal elements (not a design) split the dynamic part.
+With VGW driven by an ideal buffer from the amplifier's output the kick went,
+but X then rose 2.2 mV/ns through the write, because the 0.13 um cascode
+needs more VSG as its drain rises (gds/ID about 1/V) and the loop did not
+follow within 6 ns: the LSB read 1.7 to 2.5% above the static ratio. With a
+fast proportional term added around X and U33, X stayed within 0.4 mV and the
+LSB read 0.5 to 0.7% above the static ratio at every corner, with a bend
+under 0.02 LSB. Charge probes put what is left in the cell node's own
+capacitance, which is larger while the write cascode conducts than in the read,
+and in the read's marginal current at the top of the swing.
+
+Fix
+~~~
+
+- The sink mirror's input cascode and unit 33's cascode now meet at NG, and
+  a follower (XMLS, 8u/8u) drives the mirror gates NIN one VGS below it, so
+  XMCI keeps 0.2 V or more. NA and Y agree within 0 to 14 mV, and the static
+  ratio gives 62.38 to 62.49 ps over tt, ss_cold, ff_hot and five crossings.
+  NG is a second integrating node in the mirror's loop, with NIN's 17 pF of
+  gates behind the follower, so XRNG and XCNG (56 kOhm, 5.4 pF) put a zero
+  under the crossover.
+- VBPC's replica now drops part of the units' VSD across an rppd (XRPC,
+  0.1 V) and the rest across a wider triode device, 0.18 V at ss_cold to
+  0.26 V at ff_hot. The cells are 2.4 pF, so a full-scale write swings 0.2 V.
+  The write cascode keeps 0.29 V at the top of a 6.15 ns write at ff, 1.08 V,
+  85 C, 0.33 V at ss_cold and 0.41 V at tt.
+- The gate drivers land the steering charge on a pre-rail. In the array,
+  the four drivers' low rail VGL is on VGP (2 pF) from P until PD follows
+  it, and then on VGW; VGP is tied back to VGW while idle. The dummy's driver
+  has its own VGLD and VGPD, on VGW only while P and PD are both low. VGW has
+  no load capacitor, and with 0.1 pF of Miller the X loop runs at 35 to 37
+  MHz with 51 to 58 degrees.
+- While P is high an eighth of a unit moves from D2 to O1 (XFF, XFS1, XFS2),
+  which ramps VGW down at about the rate the cascode's VSG needs, so X stays
+  flat through the write.
+
+What we tried
+~~~~~~~~~~~~~
+
+Every trial below ran the charge bench on the schematic, in scratch copies of
+the cells, at tt, ss_cold, ff_hot and the crossings, unless it says otherwise.
+
+- Pre-rail first cut: 2u rail switches and a PD chain of minimum inverters.
+  PD rose 0.1 to 0.2 ns after P, before the gate had fallen, so the gate's
+  charge went to VGW after all and VGW jumped 0.1 V: LSB 56 to 60 ps with a
+  bend of 2 to 3.4 LSB. A 1u pre-rail switch stalled the gate at 0.95 V for
+  1 ns (LSB 48 to 51 ps).
+- One switch each way, driven from NAND and NOR of P and PD: bends within 0.1
+  LSB and the LSB 0.6 to 1.4% above the static ratio. With the mirror,
+  replica and cell changes added, a 2u dummy rail switch put the bends at
+  -0.2 to -0.33 LSB; at 4u they were within 0.07 LSB.
+- Residual ramp: X still climbed 1.2 mV/ns at ss_cold (1% on the LSB). A
+  current into O1 during P, first from an ideal source (0.1 to 0.3 uA) and
+  then steered from XFF, removed it; XFF went from 1.2u to 2.4u to centre the
+  three corners.
+- Ties: VGP always tied to VGW through 24 kOhm drained the cell's kick into
+  VGW during the write. Tied only while idle, it was still 2 mV up for a cell
+  written 60 ns later, and the first of four back-to-back cells read 0.15 LSB
+  low at ss_cold; at 3 kOhm with a 4u switch the four agreed within 0.025
+  LSB. The dummy's tie, switched off as P rose, put its own charge on VGW at
+  the start of the write (VGW -70 mV): three samples at tt then spread the
+  LSB over 1.2 ps, against 0.75 ps without that switch.
+- Compensating half-size switches beside the rail switches, 4 to 8 pF of pmos
+  gate on the pre-rails, 1 pF on T1 and 1 pF on U33 each moved the LSB by 1
+  to 3% one way or the other, and were dropped.
+- The mirror loop's first compensation (2.9 pF, 82 kOhm of rhigh) read 68 to
+  76 degrees with the loop broken at NG by an inductor, but 45 degrees at
+  ss_cold by Blackman's rule: the break had taken the follower's gate off NG.
+  The mirror bench uses Blackman's rule.
+- PD chain on the drawn blocks: with l=0.6u the chain's 6 to 10 fF of wiring
+  a node put PD 2.2 ns after P at ss_cold, after a 2.2 ns write had ended,
+  and the bend reached 1 LSB. At l=0.3u PD follows P by 0.55 to 1.24 ns and
+  the gate settles within 20 mV of VGP in 0.59 to 0.88 ns. At l=0.4u ss_cold
+  failed again (bend -0.84 LSB), so the margin at the slow corner is narrow.
+
+Results
+~~~~~~~
+
+The clean-clone CI of 4656fd0 (SIGNOFF PASS on all three configurations) read
+the LSB below. Every bench there has the current source and array extracted.
+
+==============================  ===============  ===============  ===============
+Bench, three samples            tt               ss_cold          ff_hot
+==============================  ===============  ===============  ===============
+gain (whole converter)          62.16 to 62.38   62.23 to 62.44   61.82 to 62.17
+charge (before, CI of b8a7d52)  61.96 to 62.24   62.22 to 62.44   62.72 to 63.04
+charge                          62.21 to 62.40   62.50 to 62.66   61.85 to 62.23
+==============================  ===============  ===============  ===============
+
+At the crossings, charge read 62.05 to 62.32 ps at ff, 1.08 V, 85 C and 62.08
+to 62.46 ps at ff, 1.32 V, -20 C (row lsb_crossings, same CI). The whole
+converter's row there is in doc/crossings.rst. The charge bench's bend reads
+0.03 to 0.12 LSB at the corners and 0.01 to 0.15 LSB at the crossings (0.10 to
+0.21 LSB at the crossings on ab6df2b), and the model now agrees with the
+transistors within 0.14 LSB (0.46 before).
+
+What is left
+~~~~~~~~~~~~
+
+- X is not held within 2 mV through the write (signoff/pending,
+  x_hold_in_write). It dips by up to 49 mV at ss_cold as the gate hands over
+  and recovers within about 2 ns; after that it no longer drifts with the
+  cell.
+- The PD chain's delay must fall between the gate's settling on the pre-rail
+  and the end of the shortest write. On the drawn blocks it does at every
+  corner and crossing run, but with little margin at ss (l=0.4u failed there).
+- The cell spread with mismatch reads up to 0.71 LSB at ff_hot (0.51 before).
+- The noise estimate rose from 0.11 to 0.15 LSB: the faster X loop lets more
+  of the amplifier's noise into the write, and the follower adds to the sink.
+- A whole-converter run takes about 8% longer (ci_time).

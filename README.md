@@ -2,7 +2,7 @@
 
 HANTIC is a time-to-charge interval converter for the packet-timestamp unit of an Ethernet switch on IHP SG13G2. It measures the interval between a port's frame-start edge and the 250 MHz timestamp clock with a 62.5 ps LSB, which gives the coarse counter sub-clock precision.
 
-A current I charges one of four cap_cmim storage cells for the length of the interval. The cell is later run down by I/32 while the 500 MHz counter clock is counted, until a comparator sees the cell back at its start level. The LSB is Tcnt × (I/32) / I = 2 ns / 32, so it is set by a current ratio, and neither the capacitor nor the absolute current enters it. Four cells let frames arrive while an earlier one is still being read. Every cell is run down through one shared cascode whose gate stays on its bias, the cell chosen by a switch at the cascode's drain, so a read leaves the lines that set the next conversion where they were. The gain holds only if the 32 units see the same drain voltage as unit 33, which sets the sink, so an amplifier in the current source drives the gate of whichever write cascode conducts and holds their common drain X on unit 33's drain. Every analog block is hand-written SPICE on sg13_lv devices and the kit's cap_cmim, and the control logic is synthesisable SystemVerilog that runs inside ngspice through d_cosim. The current source and the storage array are drawn with gdstk, and every bench simulates their extracted netlists.
+A current I charges one of four cap_cmim storage cells for the length of the interval. The cell is later run down by I/32 while the 500 MHz counter clock is counted, until a comparator sees the cell back at its start level. The LSB is Tcnt × (I/32) / I = 2 ns / 32, so it is set by a current ratio, and neither the capacitor nor the absolute current enters it. Four cells let frames arrive while an earlier one is still being read. Every cell is run down through one shared cascode whose gate stays on its bias, the cell chosen by a switch at the cascode's drain, so a read leaves the lines that set the next conversion where they were. The gain holds only if the 32 units see the same drain voltage as unit 33, which sets the sink, so an amplifier in the current source drives the gate of whichever write cascode conducts and holds their common drain X on unit 33's drain. Each write cascode's gate first falls onto a pre-rail that takes its charge, and is handed to the amplifier once it has settled, and a small feedforward current ramps the amplifier's output through the write, so X stays put while the cell rises. The sink mirror takes its gate from a follower, so its input cascode stays saturated at fast and hot corners. Every analog block is hand-written SPICE on sg13_lv devices and the kit's cap_cmim, and the control logic is synthesisable SystemVerilog that runs inside ngspice through d_cosim. The current source and the storage array are drawn with gdstk, and every bench simulates their extracted netlists.
 
 ```
   IREF -> [hantic_bias] --VBP,VBPC--> [hantic_isrc] 32 units --X--> write cascodes --+
@@ -11,7 +11,7 @@ A current I charges one of four cap_cmim storage cells for the length of the int
                 |         --VBNC----->     unit 33 -> NMOS 1:1 --Y--> read cascode --R--+
                 |--VREF (quiet)-------------------------------------+    (gate on VBNC) |
                 |--VRST (armed cell only)-------------+             |       [hantic_array]
-                |--VCLR (takes reset charge)----------+             |       4 x 1.8 pF cells
+                |--VCLR (takes reset charge)----------+             |       4 x 2.4 pF cells
                 |--VRD (holds R between reads)--------+             |
   FRAME, CLKTS, CLKCNT, WRST -> [hantic_wgen] --P, TAKEN--> isrc, array            |
                                                                     +--[hantic_cmp]<-RBUS
@@ -22,52 +22,54 @@ A current I charges one of four cap_cmim storage cells for the length of the int
 
 ## Results
 
-The figures below come from the clean-clone CI run of commit b8a7d52 on 2026-12-23 (`bash .ci/run` with an empty HOME and ../shared beside the clone, which runs `signoff run` on signoff/array.toml, signoff/hantic.toml and signoff/isrc.toml). It exited 0, and all three configurations ended SIGNOFF PASS. The clean-clone CI of bffa044, which changed only what the model bench prints and saves and the docs, exited 0 with every figure the same. Transistor figures have the current source and the storage array extracted from their drawn layouts and the bias, comparator and width generator on their schematics with estimated wire loads, which is why signoff writes "met on the schematic" for the converter's rows. Model figures come from the real-number model fitted at the same corner, and logic figures from the RTL in Icarus and the stock OpenROAD flow. Rows with mismatch give the range over three fixed-seed samples at each corner.
+The figures below come from the clean-clone CI run of commit 4656fd0 on 2026-12-24 (`bash .ci/run` with an empty HOME and ../shared beside the clone, which runs `signoff run` on signoff/array.toml, signoff/hantic.toml and signoff/isrc.toml). It exited 0, and all three configurations ended SIGNOFF PASS. Transistor figures have the current source and the storage array extracted from their drawn layouts and the bias, comparator and width generator on their schematics with estimated wire loads, which is why signoff writes "met on the schematic" for the converter's rows. Model figures come from the real-number model fitted at the same corner, and logic figures from the RTL in Icarus and the stock OpenROAD flow. Rows with mismatch give the range over three fixed-seed samples at each corner.
 
 | Row | Limit | tt | ss_cold | ff_hot | Status |
 |---|---|---|---|---|---|
-| LSB, whole converter (gain) | 61.25 to 63.75 ps | 61.90 to 62.30 | 62.44 to 62.59 | 62.62 to 63.03 | met |
-| LSB, drawn current source (isrc, charge) | 61.25 to 63.75 ps | 61.96 to 62.24 | 62.22 to 62.44 | 62.72 to 63.04 | met |
-| Cell spread (cells, per-cell charge and rundown, from the operating point's quiet spell) | at most 1 LSB | 0.24 to 0.47 | 0.22 to 0.60 | 0.24 to 0.51 | met |
-| Cell spread, drawn array (array, cellcharge) | at most 1 LSB | 0.28 to 0.46 | 0.25 to 0.62 | 0.25 to 0.50 | met |
-| INL, 2.15 to 5.85 ns (sweep: one held cell, conversions 184 to 288 ns apart and no writes during reads) | at most 1 LSB | 0.06 to 0.19 | | | met |
-| INL of the model, nine intervals (model) | at most 1 LSB | 0.173 | 0.199 | 0.104 | met |
-| Model against transistors, nine intervals (agreement) | at most 1 LSB | 0.46 | | | met |
+| LSB, whole converter (gain) | 61.25 to 63.75 ps | 62.16 to 62.38 | 62.23 to 62.44 | 61.82 to 62.17 | met |
+| LSB, drawn current source (isrc, charge) | 61.25 to 63.75 ps | 62.21 to 62.40 | 62.50 to 62.66 | 61.85 to 62.23 | met |
+| LSB at ff, 1.08 V, 85 C and ff, 1.32 V, -20 C, passives bcs (isrc, charge, lsb_crossings, own row) | 61.25 to 63.75 ps | 62.05 to 62.32 at 1.08 V, 85 C | 62.08 to 62.46 at 1.32 V, -20 C | | met |
+| Cell spread (cells, per-cell charge and rundown, from the operating point's quiet spell) | at most 1 LSB | 0.41 to 0.65 | 0.21 to 0.64 | 0.53 to 0.68 | met |
+| Cell spread, drawn array (array, cellcharge) | at most 1 LSB | 0.37 to 0.60 | 0.33 to 0.66 | 0.51 to 0.71 | met |
+| INL, 2.15 to 5.85 ns (sweep: one held cell, conversions 184 to 288 ns apart and no writes during reads) | at most 1 LSB | 0.17 to 0.26 | | | met |
+| INL of the model, nine intervals (model) | at most 1 LSB | 0.141 | 0.116 | 0.138 | met |
+| Model against transistors, nine intervals (agreement) | at most 1 LSB | 0.137 | | | met |
 | Metastable window (meta) | at most 15 ps | 3e-8 ps | 0.012 ps | 4e-13 ps, extrapolated | met |
 | Decision offset D (meta, model) | budget 100 ps | 72 ps | 112 ps | 54 ps | over budget at ss_cold, inside the benches' 150 ps keep-out |
-| Full-scale conversion (gain) | at most 250 ns | 228.4 to 230.4 | 234.4 to 236.4 | 224.3 to 226.3 | met |
-| Test-mode difference (gain) | at most 1 LSB | 0.12 to 0.20 | 0.08 to 0.59 | 0.01 to 0.13 | met |
-| Analog power at 1 MS/s (power) | at most 0.5 mW | 0.296 mW | | | met |
-| Whole converter, five frames (convert) | at most 2 LSB | 0.44 | 0.16 | 0.44 | met |
+| Full-scale conversion (gain) | at most 250 ns | 228.4 to 230.4 | 228.4 to 230.4 | 230.4 to 232.4 | met |
+| Test-mode difference (gain) | at most 1 LSB | 0.12 to 0.17 | 0.06 to 0.27 | 0.07 to 0.20 | met |
+| Analog power at 1 MS/s (power) | at most 0.5 mW | 0.303 mW | | | met |
+| Whole converter, five frames (convert) | at most 2 LSB | 0.56 | 0.34 | 0.16 | met |
 | Logic bench failures around the model (logic) | 0 | 0 | | | met |
 | Logic outputs unknown after reset (logic) | 0 | 0 | | | met |
 | Worst setup slack after routing, slow and fast corners, 5% derate (flow) | at least 0 ns | 0.051 | | | met |
 | Worst hold slack after routing, slow and fast corners, 5% derate (flow) | at least 0 ns | 0.107 | | | met |
 | Routing and antenna violations (flow) | 0 | 0 | | | met |
-| DNL from a code density of the model, nominal fit (model, stretch) | at most 0.2 LSB | 0.060 | 0.049 | 0.049 | met, without fitted mismatch |
-| Single-shot noise, .noise estimate (noise, stretch) | at most 0.4 LSB | 0.112 | 0.109 | 0.119 | met |
-| Droop of the fourth cell of a full-scale burst (hold, own row) | at most 0.25 LSB | 0.020 | 0.021 | -0.014 (a rise) | met |
-| One interval after a quiet spell, during writes and after a full-scale read (repeat, own row) | at most 0.25 LSB | 0.092 | 0.084 | 0.089 | met |
-| Phase margin of the X loop (xloop, own row) | at least 45 degrees | 53.9 | 55.0 | 52.9 | met |
+| DNL from a code density of the model, nominal fit (model, stretch) | at most 0.2 LSB | 0.046 | 0.059 | 0.067 | met, without fitted mismatch |
+| Single-shot noise, .noise estimate (noise, stretch) | at most 0.4 LSB | 0.147 | 0.147 | 0.154 | met |
+| Droop of the fourth cell of a full-scale burst (hold, own row) | at most 0.25 LSB | 0.023 | 0.021 | -0.022 (a rise) | met |
+| One interval after a quiet spell, during writes and after a full-scale read (repeat, own row) | at most 0.25 LSB | 0.128 | 0.179 | 0.105 | met |
+| Phase margin of the X loop (xloop, own row) | at least 45 degrees | 50.9 | 54.4 | 46.8 | met |
+| Phase margin of the sink mirror's follower loop (mirror, own row) | at least 45 degrees | 74.4 | 71.9 | 69.2 | met |
 | STOP and code from different decisions (races, stop_edge, own row) | 0 | 0 | | | met |
 | Frames racing ARM with a wrong code (races, arm_race, own row) | 0 | 0 | | | met |
-| Frame after a 16-cycle reset with four full cells (restart, own row) | at most 1 LSB | 0.50 | | | met |
+| Frame after a 16-cycle reset with four full cells (restart, own row) | at most 1 LSB | 0.0 | | | met |
 | Frame after a read timed out with CMP held high (timeout, convert_timeout, own row) | at most 1 LSB | 0.0 | | | met |
 
-The four planted faults of the converter's configuration (fault_wgen, fault_logic, fault_model and fault_history) each failed their row, and the array's layout fault failed lvs. The restart row compares integer codes, which come in half counts, so its 0.50 is one half code (0.00 in the CI of 70f0649).
+The four planted faults of the converter's configuration (fault_wgen, fault_logic, fault_model and fault_history) each failed their row, and the array's layout fault failed lvs. The whole converter's LSB at the two crossings, three samples each, runs outside CI with `make crossings-lsb` (doc/crossings.rst gives its run).
 
-The model reads 0.16 to 0.47 LSB below the transistors over the nine intervals at tt, and its LSB is 62.08 ps against the transistors' 62.17 ps in the same run. After the read path of RV-9 it had read 0.69 to 1.20 LSB above them (CI of 70f0649). The model bench's cells deck drove P and TAKEN from kit buffers, which wrote the cells 2.5 mV higher than the width generator does in the converter, and cleared cells from mid-swing, which kicked VCLR and with it the next reads' RBUS. The deck now takes P and TAKEN from hantic_wgen, and the fit places the trip level where RBUS, not the cell, reaches it (design notes, "Model agreement after the read path"). The DNL row runs the nominal fit at each corner: mismatch fitted from the samples is not built, which signoff/pending lists. The datasheet (doc/datasheet.rst) gives the pins, timing and plots.
+The model reads within 0.14 LSB of the transistors over the nine intervals at tt, and its LSB is 62.47 ps against the transistors' 62.50 ps in the same run. The model bench's cells deck takes P and TAKEN from hantic_wgen, and the fit places the trip level where RBUS, not the cell, reaches it (design notes, "Model agreement after the read path"). The DNL row runs the nominal fit at each corner: mismatch fitted from the samples is not built, which signoff/pending lists. The datasheet (doc/datasheet.rst) gives the pins, timing and plots.
 
-The convert bench writes frames of 5.7, 2.3, 3.4 and 4.6 ns into the four cells while cell 0 is still being read, and a fifth of 3.8 ns into cell 0 soon after it is freed and armed again. Its figure is the worst distance of the integer codes from a line of 16 codes/ns with a free offset. At tt the unrounded codes, less the logic's latency of 2.5 counts, were 96.09, 41.18, 59.27, 78.58 and 65.66, and against a line through all five (16.14 codes/ns) their residuals were -0.15, -0.18, +0.15, +0.09 and +0.09 LSB. The meta window is femtoseconds because the synchroniser regenerates with a time constant of 27 to 98 ps. The timeout bench holds CMP high through one read of the held cell, as a comparator that never trips would, and checks the next frame into that cell against one before. A run ends as a timeout at count 127, just above full scale, because a longer run leaves the sink mirror in triode and the next read 2 LSB off (design notes, "Sink mirror memory after a timeout").
+The convert bench writes frames of 5.7, 2.3, 3.4 and 4.6 ns into the four cells while cell 0 is still being read, and a fifth of 3.8 ns into cell 0 soon after it is freed and armed again. Its figure is the worst distance of the integer codes from a line of 16 codes/ns with a free offset. At tt the unrounded codes were 98.16, 43.66, 61.16, 80.82 and 67.61, and against a line through all five (16.07 codes/ns) their residuals were -0.09, +0.06, -0.13, +0.25 and -0.10 LSB. The meta window is femtoseconds because the synchroniser regenerates with a time constant of 27 to 98 ps. The timeout bench holds CMP high through one read of the held cell, as a comparator that never trips would, and checks the next frame into that cell against one before. A run ends as a timeout at count 127, just above full scale, because a longer run leaves the sink mirror in triode and the next read 2 LSB off (design notes, "Sink mirror memory after a timeout").
 
-Every bench starts from an operating point, which is a quiet spell. Each cell is run down through one read cascode whose gate stays on VBNC, chosen by a switch at the cascode's drain, and R waits on its own follower between reads, so VBNC, NIN and VREF agree within 0.04 mV at the start of every read and the four rundown slopes within 0.03%. The repeat row converts one interval after a quiet spell, with other cells written during its read, and right after a full-scale read, at the logic's shortest times. With mismatch, each cell's hold switch used to open on TAKEN through minimum-size gates 0.8 ns into the write, and the charge each cell lost into VRST in that time spread the cells by up to 1.27 LSB. The write path's own inverter now opens it ahead of the write, and the write ends on a 2 um inverter and a 2u/0.5u gate pull-up (design notes, "Hold opening and write end"). The full-scale conversion came out 4 to 6 ns longer than in the CI of 70f0649 with that change. We take it to be the write charge that is no longer lost at the start, but that has not been traced. The LSB holds to 1% at every corner, but X is held within 1 mV of unit 33's drain only at rest, and each write still starts with a 10 to 18 mV excursion. doc/notes.rst gives the traces and trials, doc/crossings.rst the four crossings run outside CI, and signoff/pending every row and part that is still open.
+Every bench starts from an operating point, which is a quiet spell. Each cell is run down through one read cascode whose gate stays on VBNC, chosen by a switch at the cascode's drain, and R waits on its own follower between reads, so VBNC, NIN and VREF agree within 0.04 mV at the start of every read and the four rundown slopes within 0.03%. The repeat row converts one interval after a quiet spell, with other cells written during its read, and right after a full-scale read, at the logic's shortest times. With mismatch, each cell's hold switch used to open on TAKEN through minimum-size gates 0.8 ns into the write, and the charge each cell lost into VRST in that time spread the cells by up to 1.27 LSB. The write path's own inverter now opens it ahead of the write, and the write ends on a 2 um inverter and a 2u/0.5u gate pull-up (design notes, "Hold opening and write end"). The full-scale conversion came out 4 to 6 ns longer than in the CI of 70f0649 with that change. We take it to be the write charge that is no longer lost at the start, but that has not been traced. X still dips by 10 to 49 mV (most at ss_cold) and overshoots by up to 14 mV in the first 2 ns of each write, and ends a 5.8 ns write between 2.8 mV below and 7.4 mV above unit 33's drain (charge bench, CI of 4656fd0), but after those first 2 ns it no longer drifts with the cell, so the LSB holds at every corner and at the crossings (design notes, "LSB at the crossings of supply and temperature"). doc/notes.rst gives the traces and trials, doc/crossings.rst the crossings run outside CI, and signoff/pending every row and part that is still open.
 
 ## Area
 
 | Block | Area | How |
 |---|---|---|
-| hantic_isrc | 171.2 x 168.3 um (0.029 mm2) | drawn |
-| hantic_array | 185.4 x 78.3 um (0.0145 mm2) | drawn |
+| hantic_isrc | 171.2 x 169.5 um (0.029 mm2) | drawn |
+| hantic_array | 245.4 x 83.7 um (0.0205 mm2) | drawn |
 | hantic_bias | 0.030 mm2 of MIM (44 pF) and 2,000 um2 of gate, about 0.040 mm2 estimated | not drawn |
 | hantic_cmp | 146 um2 of gate, 12 transistors, two gain stages | not drawn |
 | hantic_wgen | 112 small devices | not drawn |
@@ -88,11 +90,12 @@ The block benches run without the counter clock and the logic, with P, RUN and t
 
 | Bench | Configuration | What it shows |
 |---|---|---|
-| charge | signoff/isrc.toml | three intervals into cell 0 and run down: LSB, bend, and X against unit 33's drain at rest and through the write |
+| charge | signoff/isrc.toml | three intervals into cell 0 and run down: LSB at the three corners and at ff, 1.08 V, 85 C and ff, 1.32 V, -20 C, bend, and X against unit 33's drain at rest and through the write |
 | cellcharge | signoff/array.toml | one 4.1 ns interval into each cell, written back to back and read in order: the four codes and their spread, each read's rundown slope, and VBNC, NIN and VREF before each read |
 | repeat | signoff/hantic.toml | one 3.3 ns interval into cell 0 after a quiet spell, with cells written during its read, and right after a full-scale read, at the logic's shortest times: the largest difference of the three codes |
 | hold | signoff/hantic.toml | four full-scale intervals, the fourth cell read behind three rundowns: its droop |
 | xloop | signoff/hantic.toml | loop gain, unity-gain frequency and phase margin of the X regulation amplifier |
+| mirror | signoff/hantic.toml | phase margin of the sink mirror's follower loop, and NA against Y |
 | cmp | signoff/hantic.toml | the comparator's delay on two rundown ramps, offset, recovery, power, and the bias voltages |
 | cmp_offset | signoff/hantic.toml | the comparator's offset spread over 30 copies (needs `--samples 2` or more) |
 
@@ -112,7 +115,7 @@ The logic bench (`make logic`, tests/rtl/tb_hantic_ctrl.sv) runs hantic_ctrl aro
 
 ## Other commands
 
-`make layout` draws the current source and the array into build/layout, and `make layout-plots` renders doc/hantic_isrc.png and doc/hantic_array.png from them. `make -j4 crossings` runs each block's shortest bench at the four crossings of doc/crossings.rst, outside CI. `make sizing` rebuilds the gm/ID and inverter delay tables.
+`make layout` draws the current source and the array into build/layout, and `make layout-plots` renders doc/hantic_isrc.png and doc/hantic_array.png from them. `make -j4 crossings` runs each block's shortest bench at the six crossings of doc/crossings.rst, outside CI, and `make crossings-lsb` runs the whole converter's LSB row at the two crossings where it once missed its limit, three samples each (about 45 CPU minutes). `make sizing` rebuilds the gm/ID and inverter delay tables.
 
 `signoff` is a tool that the project needs; it is installed on the machine and is not part of this repository. It judges the benches against the specification's limits over corners and mismatch, and its last line is its verdict. Only SIGNOFF PASS is signed off. Until then it ends SIGNOFF OPEN, and signoff/pending lists every row and part that is not met or not built yet, with its reason and best figure.
 
@@ -139,28 +142,31 @@ The logic bench (`make logic`, tests/rtl/tb_hantic_ctrl.sv) runs hantic_ctrl aro
 
 Each run is one ngspice thread. `make signoff` lets signoff run SIGNOFF_JOBS at a time (one a core, eight at most), and the three configurations run one after another (array, hantic, isrc). signoff starts the runs in the order of the specification's rows, so in the converter's configuration the agreement bench starts after about thirty other runs and the sequence benches (the project's own rows) last, and their ends set its wall time. The model bench runs its three block decks three at a time inside one signoff job. A whole-converter bench simulates about 530 transistors in the five blocks (the drawn two extracted, 74 of them the current source's dummies) and 58 more in the logic interface's 24 kit cells, with the clocks forcing about 25 time points a nanosecond. The block benches have no clocks and no logic.
 
-Times per run in the clean-clone CI runs of commits b8a7d52 and f4ae646 on 2026-12-23 and of dd14d0a before them, eight runs at a time, from each run folder's timestamps (start of the run to its last file). The CIs of b8a7d52 and dd14d0a ran on a machine about twice as fast as the one of f4ae646:
+Times per run in the clean-clone CI runs of commit 4656fd0 on 2026-12-24, of b8a7d52 and f4ae646 on 2026-12-23 and of dd14d0a before them, eight runs at a time, from each run folder's timestamps (start of the run to its last file). The CIs of b8a7d52 and dd14d0a ran on a machine about twice as fast as the one of f4ae646:
 
-| Configuration | Bench | Runs | Simulated | b8a7d52 | f4ae646 | dd14d0a |
-|---|---|---|---|---|---|---|
-| array | cellcharge | 9 | 1.02 us | 33 to 49 s | 61 to 77 s | 87 to 102 s |
-| hantic | gain | 9 | 1.27 us | 412 to 502 s | 800 to 857 s | 419 to 506 s |
-| hantic | sweep | 3 | 2.22 us | 738 to 754 s | 1289 to 1324 s | 713 to 740 s |
-| hantic | agreement (sweep deck, fit and model) | 1 | 2.22 us and the model bench | 764 s | 1367 s | 669 s |
-| hantic | convert | 3 | 1.035 us | 296 to 369 s | 572 to 635 s | 313 to 375 s |
-| hantic | restart | 1 | 1.625 us | 552 s | 990 s | 464 s |
-| hantic | races | 1 | 1.04 us | 380 s | 619 s | 323 s |
-| hantic | timeout | 1 | 0.885 us | 300 s | 514 s | 265 s |
-| hantic | power | 1 | 0.5 us | 155 s | 299 s | 151 s |
-| hantic | cells (cellcharge deck) | 9 | 1.02 us | 35 to 39 s | 54 to 75 s | 73 to 81 s |
-| hantic | hold | 3 | 1.14 us | 35 to 37 s | 61 to 65 s | 80 to 98 s |
-| hantic | repeat | 3 | block bench | 35 to 43 s | | |
-| hantic | model (three block decks at once, fit, model) | 3 | | 263 to 302 s | 181 to 188 s | 87 to 106 s |
-| hantic | flow (OpenROAD, two threads) | 1 | | 172 s | 252 s | 143 s |
-| hantic | meta | 3 | 48 short runs | 57 to 59 s | 108 to 117 s | 53 to 60 s |
-| hantic | noise, xloop, logic | 3, 3, 1 | | under 10 s | under 16 s | under 10 s |
-| hantic | fault_wgen, fault_model, fault_logic, fault_history | 3, 3, 1, 1 | | 608 s for the four (the faults check) | 378 s for the first three | |
-| isrc | charge | 9 | 0.76 us | 25 to 44 s | 48 to 70 s | 57 to 74 s |
+| Configuration | Bench | Runs | Simulated | 4656fd0 | b8a7d52 | f4ae646 | dd14d0a |
+|---|---|---|---|---|---|---|---|
+| array | cellcharge | 9 | 1.02 us | 63 to 94 s | 33 to 49 s | 61 to 77 s | 87 to 102 s |
+| hantic | gain | 9 | 1.27 us | 865 to 962 s | 412 to 502 s | 800 to 857 s | 419 to 506 s |
+| hantic | sweep | 3 | 2.22 us | 1522 to 1552 s | 738 to 754 s | 1289 to 1324 s | 713 to 740 s |
+| hantic | agreement (sweep deck, fit and model) | 1 | 2.22 us and the model bench | 1601 s | 764 s | 1367 s | 669 s |
+| hantic | convert | 3 | 1.035 us | 647 to 715 s | 296 to 369 s | 572 to 635 s | 313 to 375 s |
+| hantic | restart | 1 | 1.625 us | 1050 s | 552 s | 990 s | 464 s |
+| hantic | races | 1 | 1.04 us | 701 s | 380 s | 619 s | 323 s |
+| hantic | timeout | 1 | 0.885 us | 543 s | 300 s | 514 s | 265 s |
+| hantic | power | 1 | 0.5 us | 320 s | 155 s | 299 s | 151 s |
+| hantic | cells (cellcharge deck) | 9 | 1.02 us | 67 to 81 s | 35 to 39 s | 54 to 75 s | 73 to 81 s |
+| hantic | hold | 3 | 1.14 us | 86 to 97 s | 35 to 37 s | 61 to 65 s | 80 to 98 s |
+| hantic | repeat | 3 | block bench | 95 to 101 s | 35 to 43 s | | |
+| hantic | model (three block decks at once, fit, model) | 3 | | 559 to 611 s | 263 to 302 s | 181 to 188 s | 87 to 106 s |
+| hantic | flow (OpenROAD, two threads) | 1 | | 318 s | 172 s | 252 s | 143 s |
+| hantic | meta | 3 | 48 short runs | 92 to 105 s | 57 to 59 s | 108 to 117 s | 53 to 60 s |
+| hantic | noise, xloop, logic | 3, 3, 1 | | under 16 s | under 10 s | under 16 s | under 10 s |
+| hantic | fault_wgen, fault_model, fault_logic, fault_history | 3, 3, 1, 1 | | 971 s for the four (the faults check) | 608 s for the four (the faults check) | 378 s for the first three | |
+| isrc | charge | 9 | 0.76 us | 50 to 75 s (15 runs with the crossings) | 25 to 44 s | 48 to 70 s | 57 to 74 s |
+| hantic | mirror | 3 | .op and two .ac | 9 to 12 s | | | |
+
+The CI of 4656fd0 exited 0 in 78.5 minutes of wall time and 445.6 CPU minutes, on a machine that ran the flow and meta benches, which did not change, 1.85 and 1.7 times as long as the CI of b8a7d52, so it stands for about 240 to 260 CPU minutes there. Its circuit adds about 8% to a whole-converter run: a gain run at tt took 821 CPU s against 760 s for the circuit of 2b7f325, the two side by side on this machine. It also adds the mirror bench (under 12 s a run) and six charge runs at the crossings. ci_time stays in signoff/pending.
 
 The CI of b8a7d52 exited 0 in 41.5 minutes of wall time and 226.5 CPU minutes (user and system, from `/usr/bin/time`), on the faster machine: its whole-converter runs took about as long as in the CI of dd14d0a (212.0 CPU minutes and 35.4 minutes there). Since then the repeat bench and fault_history were added, and the model bench's cells deck now runs the width generator with CLKTS, which took it from about 1.5 to 3.7 minutes and the model bench to 263 to 302 s. With CLKCNT running as well it took 5.4 minutes (scratch copies of the deck at tt, several at a time, while this change was made; not kept), so CLKCNT is held low in that deck (design notes, "Model agreement after the read path"). The clean-clone CI of bffa044, on the same benches, took 34.3 minutes and 190.0 CPU minutes. The two runs differ by 36 CPU minutes with nothing changed in what they simulate, so the 200 CPU minutes are met only in some runs, and 30 minutes in none. ci_time stays in signoff/pending.
 
