@@ -50,7 +50,7 @@ XMCI NG VBNC NA VSSA sg13_lv_nmos w=2u l=0.5u
 XMLS VDDA NG NIN VSSA sg13_lv_nmos w=8u l=8u  $ long and wide for a low VGS, so XMC33 keeps about 0.2 V at ss_cold
 XMLB NIN NAB VSSA VSSA sg13_lv_nmos w=6u l=2u  $ 3.75 uA, so the follower's pole on the mirror gates stays well above the crossover
 * NG is the loop's integrating node and NIN (about 17 pF of gates) its second pole; the
-* zero from XRNG gives 70 to 79 degrees over the corners and crossings (mirror bench)
+* zero from XRNG gives 69 to 77 degrees over the corners and crossings (mirror bench)
 XRNG NG NGZ VSSA rppd w=0.5u l=100u b=0
 XCNG NGZ VSSA cap_cmim w=60u l=60u  $ 5.4 pF; the 2.9 pF first tried had 45 degrees at ss_cold
 XMI1 NA  NIN NI1 VSSA sg13_lv_nmos w=11u l=8.7u

@@ -1262,7 +1262,9 @@ Fix
 
 - The sink mirror's input cascode and unit 33's cascode now meet at NG, and
   a follower (XMLS, 8u/8u) drives the mirror gates NIN one VGS below it, so
-  XMCI keeps 0.2 V or more. NA and Y agree within 0 to 14 mV, and the static
+  XMCI keeps 0.2 V or more. NA and Y agree within 0 to 14 mV in the operating
+  point probe with the cell at 0.45 V (5 to 17 mV between reads, with R on VRD,
+  in the mirror bench at the crossings), and the static
   ratio gives 62.38 to 62.49 ps over tt, ss_cold, ff_hot and five crossings.
   NG is a second integrating node in the mirror's loop, with NIN's 17 pF of
   gates behind the follower, so XRNG and XCNG (56 kOhm, 5.4 pF) put a zero
@@ -1276,8 +1278,8 @@ Fix
   the four drivers' low rail VGL is on VGP (2 pF) from P until PD follows
   it, and then on VGW; VGP is tied back to VGW while idle. The dummy's driver
   has its own VGLD and VGPD, on VGW only while P and PD are both low. VGW has
-  no load capacitor, and with 0.1 pF of Miller the X loop runs at 35 to 37
-  MHz with 51 to 58 degrees.
+  no load capacitor, and with 0.1 pF of Miller the X loop runs at 29 to 47
+  MHz with 46.8 to 54.4 degrees (xloop, CI of 4656fd0 and the crossings run).
 - While P is high an eighth of a unit moves from D2 to O1 (XFF, XFS1, XFS2),
   which ramps VGW down at about the rate the cascode's VSG needs, so X stays
   flat through the write.

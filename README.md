@@ -95,7 +95,7 @@ The block benches run without the counter clock and the logic, with P, RUN and t
 | repeat | signoff/hantic.toml | one 3.3 ns interval into cell 0 after a quiet spell, with cells written during its read, and right after a full-scale read, at the logic's shortest times: the largest difference of the three codes |
 | hold | signoff/hantic.toml | four full-scale intervals, the fourth cell read behind three rundowns: its droop |
 | xloop | signoff/hantic.toml | loop gain, unity-gain frequency and phase margin of the X regulation amplifier |
-| mirror | signoff/hantic.toml | phase margin of the sink mirror's follower loop, and NA against Y |
+| mirror | signoff/hantic.toml | phase margin of the sink mirror's follower loop, and NA against Y, both between reads with R on VRD (a read, with R following the cell, is not measured) |
 | cmp | signoff/hantic.toml | the comparator's delay on two rundown ramps, offset, recovery, power, and the bias voltages |
 | cmp_offset | signoff/hantic.toml | the comparator's offset spread over 30 copies (needs `--samples 2` or more) |
 
