@@ -35,7 +35,13 @@ XCMPLOAD cmp_logic cmp vddd 0 sg13g2_buf_1
 * ns, during cell 1's read, and is read last. Its two levels give the share of the cell's swing
 * that reaches RBUS, since R, RBUS and the comparator's input add to the cell's capacitance
 * during a read.
-VCLKTS clkts_src 0 pulse(0 {vdd} 0.985n 30p 30p 1.97n 4n)
+* CLKTS runs in two bursts, to 211 ns for the four writes and from 497 to 519 ns for cell 0's
+* second, and is low through the reads: P and TAKEN do not move while no frame comes, and on the
+* ideal VDDA its toggling reaches no cell. Running throughout, it took the deck 73% longer at tt
+* (524 against 303 s, the two side by side), and the fit moved wstep by 25 uV (0.012 LSB) and
+* sw0 by 0.013% at tt, and by 75 uV (0.05 LSB) and 0.04% at ss_cold.
+VCLKTS clkts_src clkts_tail pulse(0 {vdd} 0.985n 30p 30p 1.97n 4n 53)
+VCLKTS2 clkts_tail 0 pulse(0 {vdd} 496.985n 30p 30p 1.97n 4n 6)
 RCLKTS clkts_src clkts 100
 * CLKCNT reaches the width generator only through its test launcher, which TMODE gates off,
 * so it is held low here; with it running the deck took 45% longer and the fit moved no sweep

@@ -105,7 +105,7 @@ Each runs alone with `signoff sim CONFIG BENCH --corner tt`.
 
 The real-number model (model/hantic_model.sv) stands for hantic_core as the logic sees it, and is written as its equations in model/hantic_model_pkg.sv. A cell charges from VRST at a slope sw(V) for the pulse width, takes a write step, droops while it waits and a read step as RBUS joins it, then runs down at sr(V) until RBUS crosses VREF plus the comparator's offset. CMP falls a delay a + b/slope after the crossing. The width generator ends P at the CLKTS rise after the first fall later than the frame plus D, with its start and stop delays. Both slopes are quadratics in the cell voltage, and every parameter comes from a file.
 
-The model bench (`signoff sim signoff/hantic.toml model --corner C`) runs three block decks on the corner's netlists (model/cells.sp for the drawn current source and array with the bias and comparator, model/cmp.sp, model/wgen.sp), fits the parameters (model/fit.py) and writes them to hantic.params in its run folder. It then runs hantic_ctrl around the model in Icarus through the nine sweep intervals in hold mode and prints model.inl_lsb and the model's LSB, and a code density of 4096 seeded intervals over 2 to 6 ns for the DNL. The density uses the nominal fit: mismatch fitted from the samples is not built, which signoff/pending lists. The agreement bench runs the sweep deck on transistors at tt beside the same fit and prints the worst difference of the unrounded codes.
+The model bench (`signoff sim signoff/hantic.toml model --corner C`) runs three block decks on the corner's netlists (model/cells.sp for the drawn current source and array with the bias, comparator and width generator, CLKTS running only around its writes; model/cmp.sp; model/wgen.sp), fits the parameters (model/fit.py) and writes them to hantic.params in its run folder. It then runs hantic_ctrl around the model in Icarus through the nine sweep intervals in hold mode and prints model.inl_lsb and the model's LSB, and a code density of 4096 seeded intervals over 2 to 6 ns for the DNL. The density uses the nominal fit: mismatch fitted from the samples is not built, which signoff/pending lists. The agreement bench runs the sweep deck on transistors at tt beside the same fit and prints the worst difference of the unrounded codes.
 
 The logic bench (`make logic`, tests/rtl/tb_hantic_ctrl.sv) runs hantic_ctrl around the model with the package's default parameters and checks every code twice: the count and half bit against the CMP edge that the logic saw, and the integer code against the model's own equations within one count. Its cases are normal frames into all four cells, a frame while TAKEN is high, a forced timeout (CMP held high by the bench), a full memory with lost frames, hold mode with and without a timeout, two test-mode pairs, STOP latency, the guard after ARM, frames back to back at the shortest dead time, a reset in mid-conversion and the saturation of LOST. The reset test (tests/rtl/tb_hantic_ctrl_reset.sv) fails on any unknown output. The model's own smoke test (`make model-smoke`) checks it against the package's equations, once with the defaults and once with tests/cases/model_smoke.params.
 
