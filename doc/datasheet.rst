@@ -130,9 +130,11 @@ Operating conditions
 Electrical characteristics
 --------------------------
 
-Figures from the clean-clone CI run of commit 4656fd0 on 2026-12-24 (SIGNOFF
+Figures from the clean-clone CI run of commit 43f4f6e on 2026-12-24 (SIGNOFF
 PASS on every configuration), with the current source and the storage array
-extracted and the other blocks on their schematics.
+extracted and the other blocks on their schematics. They equal those of the
+CI of 4656fd0, on the same circuit and seeds, except the model's, whose cells
+deck changed between the two.
 
 .. list-table::
    :header-rows: 1
@@ -292,7 +294,7 @@ analog core as the logic sees it. Its parameters are fitted at each corner
 from block benches of the same netlists (current source and array with the
 bias and comparator, the comparator alone, the width generator alone), and
 it runs around the RTL in Icarus. Figures from the clean-clone CI run of
-commit 4656fd0.
+commit 43f4f6e.
 
 .. list-table::
    :header-rows: 1
@@ -305,25 +307,25 @@ commit 4656fd0.
    * - Model INL, nine intervals (model)
      - 1 LSB
      - 0.141
-     - 0.116
+     - 0.113
      - 0.138
    * - Model LSB (model)
      -
      - 62.47 ps
-     - 62.83 ps
+     - 62.80 ps
      - 62.06 ps
    * - Model against transistors, nine intervals (agreement)
      - 1 LSB
-     - 0.137
+     - 0.141
      -
      -
    * - DNL, code density of 4096 intervals, nominal fit (model, stretch)
      - 0.2 LSB
-     - 0.046
-     - 0.059
+     - 0.048
+     - 0.050
      - 0.067
 
-The model reads within 0.14 LSB of the transistors over the nine intervals at
+The model reads within 0.141 LSB of the transistors over the nine intervals at
 tt, and its LSB lies within 0.04% of the transistors' (62.50 ps in the same
 agreement run). The DNL comes from the nominal fit at each corner. Mismatch fitted from the
 samples is not built, so it holds no cell-to-cell or sample-to-sample

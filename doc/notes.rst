@@ -1394,3 +1394,9 @@ the three run at once beside one scratch deck (``signoff sim ... model
 At tt the model's INL read 0.1412 LSB in both, its LSB 62.468 against 62.474
 ps and its DNL 0.0475 against 0.0464 LSB. At ss_cold and ff_hot the INL read
 0.113 and 0.138 LSB and the DNL 0.050 and 0.067 LSB.
+
+In the clean-clone CI of 43f4f6e (exit 0, SIGNOFF PASS on all three
+configurations, eight runs at once) the bench took 369 to 478 s, against 559 to
+611 s in the CI of 4656fd0, and read the model's INL 0.113 to 0.141 LSB, its
+DNL 0.048 to 0.067 LSB and the agreement 0.141 LSB (0.137 before). fault_model
+was caught again.

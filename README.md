@@ -22,7 +22,7 @@ A current I charges one of four cap_cmim storage cells for the length of the int
 
 ## Results
 
-The figures below come from the clean-clone CI run of commit 4656fd0 on 2026-12-24 (`bash .ci/run` with an empty HOME and ../shared beside the clone, which runs `signoff run` on signoff/array.toml, signoff/hantic.toml and signoff/isrc.toml). It exited 0, and all three configurations ended SIGNOFF PASS. Transistor figures have the current source and the storage array extracted from their drawn layouts and the bias, comparator and width generator on their schematics with estimated wire loads, which is why signoff writes "met on the schematic" for the converter's rows. Model figures come from the real-number model fitted at the same corner, and logic figures from the RTL in Icarus and the stock OpenROAD flow. Rows with mismatch give the range over three fixed-seed samples at each corner.
+The figures below come from the clean-clone CI run of commit 43f4f6e on 2026-12-24 (`bash .ci/run` with an empty HOME and ../shared beside the clone, which runs `signoff run` on signoff/array.toml, signoff/hantic.toml and signoff/isrc.toml). It exited 0, and all three configurations ended SIGNOFF PASS. Its figures equal those of the CI of 4656fd0, on the same circuit and seeds, except the model's, whose cells deck now runs CLKTS only around its writes. Transistor figures have the current source and the storage array extracted from their drawn layouts and the bias, comparator and width generator on their schematics with estimated wire loads, which is why signoff writes "met on the schematic" for the converter's rows. Model figures come from the real-number model fitted at the same corner, and logic figures from the RTL in Icarus and the stock OpenROAD flow. Rows with mismatch give the range over three fixed-seed samples at each corner.
 
 | Row | Limit | tt | ss_cold | ff_hot | Status |
 |---|---|---|---|---|---|
@@ -32,8 +32,8 @@ The figures below come from the clean-clone CI run of commit 4656fd0 on 2026-12-
 | Cell spread (cells, per-cell charge and rundown, from the operating point's quiet spell) | at most 1 LSB | 0.41 to 0.65 | 0.21 to 0.64 | 0.53 to 0.68 | met |
 | Cell spread, drawn array (array, cellcharge) | at most 1 LSB | 0.37 to 0.60 | 0.33 to 0.66 | 0.51 to 0.71 | met |
 | INL, 2.15 to 5.85 ns (sweep: one held cell, conversions 184 to 288 ns apart and no writes during reads) | at most 1 LSB | 0.17 to 0.26 | | | met |
-| INL of the model, nine intervals (model) | at most 1 LSB | 0.141 | 0.116 | 0.138 | met |
-| Model against transistors, nine intervals (agreement) | at most 1 LSB | 0.137 | | | met |
+| INL of the model, nine intervals (model) | at most 1 LSB | 0.141 | 0.113 | 0.138 | met |
+| Model against transistors, nine intervals (agreement) | at most 1 LSB | 0.141 | | | met |
 | Metastable window (meta) | at most 15 ps | 3e-8 ps | 0.012 ps | 4e-13 ps, extrapolated | met |
 | Decision offset D (meta, model) | budget 100 ps | 72 ps | 112 ps | 54 ps | over budget at ss_cold, inside the benches' 150 ps keep-out |
 | Full-scale conversion (gain) | at most 250 ns | 228.4 to 230.4 | 228.4 to 230.4 | 230.4 to 232.4 | met |
@@ -45,7 +45,7 @@ The figures below come from the clean-clone CI run of commit 4656fd0 on 2026-12-
 | Worst setup slack after routing, slow and fast corners, 5% derate (flow) | at least 0 ns | 0.051 | | | met |
 | Worst hold slack after routing, slow and fast corners, 5% derate (flow) | at least 0 ns | 0.107 | | | met |
 | Routing and antenna violations (flow) | 0 | 0 | | | met |
-| DNL from a code density of the model, nominal fit (model, stretch) | at most 0.2 LSB | 0.046 | 0.059 | 0.067 | met, without fitted mismatch |
+| DNL from a code density of the model, nominal fit (model, stretch) | at most 0.2 LSB | 0.048 | 0.050 | 0.067 | met, without fitted mismatch |
 | Single-shot noise, .noise estimate (noise, stretch) | at most 0.4 LSB | 0.147 | 0.147 | 0.154 | met |
 | Droop of the fourth cell of a full-scale burst (hold, own row) | at most 0.25 LSB | 0.023 | 0.021 | -0.022 (a rise) | met |
 | One interval after a quiet spell, during writes and after a full-scale read (repeat, own row) | at most 0.25 LSB | 0.128 | 0.179 | 0.105 | met |
@@ -58,7 +58,7 @@ The figures below come from the clean-clone CI run of commit 4656fd0 on 2026-12-
 
 The four planted faults of the converter's configuration (fault_wgen, fault_logic, fault_model and fault_history) each failed their row, and the array's layout fault failed lvs. The whole converter's LSB at the two crossings, three samples each, runs outside CI with `make crossings-lsb` (doc/crossings.rst gives its run).
 
-The model reads within 0.14 LSB of the transistors over the nine intervals at tt, and its LSB is 62.47 ps against the transistors' 62.50 ps in the same run. The model bench's cells deck takes P and TAKEN from hantic_wgen, and the fit places the trip level where RBUS, not the cell, reaches it (design notes, "Model agreement after the read path"). The DNL row runs the nominal fit at each corner: mismatch fitted from the samples is not built, which signoff/pending lists. The datasheet (doc/datasheet.rst) gives the pins, timing and plots.
+The model reads within 0.141 LSB of the transistors over the nine intervals at tt, and its LSB is 62.47 ps against the transistors' 62.50 ps in the same run. The model bench's cells deck takes P and TAKEN from hantic_wgen, and the fit places the trip level where RBUS, not the cell, reaches it (design notes, "Model agreement after the read path"). The DNL row runs the nominal fit at each corner: mismatch fitted from the samples is not built, which signoff/pending lists. The datasheet (doc/datasheet.rst) gives the pins, timing and plots.
 
 The convert bench writes frames of 5.7, 2.3, 3.4 and 4.6 ns into the four cells while cell 0 is still being read, and a fifth of 3.8 ns into cell 0 soon after it is freed and armed again. Its figure is the worst distance of the integer codes from a line of 16 codes/ns with a free offset. At tt the unrounded codes were 98.16, 43.66, 61.16, 80.82 and 67.61, and against a line through all five (16.07 codes/ns) their residuals were -0.09, +0.06, -0.13, +0.25 and -0.10 LSB. The meta window is femtoseconds because the synchroniser regenerates with a time constant of 27 to 98 ps. The timeout bench holds CMP high through one read of the held cell, as a comparator that never trips would, and checks the next frame into that cell against one before. A run ends as a timeout at count 127, just above full scale, because a longer run leaves the sink mirror in triode and the next read 2 LSB off (design notes, "Sink mirror memory after a timeout").
 
@@ -142,29 +142,31 @@ The logic bench (`make logic`, tests/rtl/tb_hantic_ctrl.sv) runs hantic_ctrl aro
 
 Each run is one ngspice thread. `make signoff` lets signoff run SIGNOFF_JOBS at a time (one a core, eight at most), and the three configurations run one after another (array, hantic, isrc). signoff starts the runs in the order of the specification's rows, so in the converter's configuration the agreement bench starts after about thirty other runs and the sequence benches (the project's own rows) last, and their ends set its wall time. The model bench runs its three block decks three at a time inside one signoff job. A whole-converter bench simulates about 530 transistors in the five blocks (the drawn two extracted, 74 of them the current source's dummies) and 58 more in the logic interface's 24 kit cells, with the clocks forcing about 25 time points a nanosecond. The block benches have no clocks and no logic.
 
-Times per run in the clean-clone CI runs of commit 4656fd0 on 2026-12-24, of b8a7d52 and f4ae646 on 2026-12-23 and of dd14d0a before them, eight runs at a time, from each run folder's timestamps (start of the run to its last file). The CIs of b8a7d52 and dd14d0a ran on a machine about twice as fast as the one of f4ae646:
+Times per run in the clean-clone CI runs of commits 43f4f6e and 4656fd0 on 2026-12-24 and of b8a7d52 and f4ae646 on 2026-12-23, eight runs at a time, from each run folder's timestamps (start of the run to its last file). The CIs of b8a7d52 and dd14d0a ran on a machine about twice as fast as the one of f4ae646:
 
-| Configuration | Bench | Runs | Simulated | 4656fd0 | b8a7d52 | f4ae646 | dd14d0a |
+| Configuration | Bench | Runs | Simulated | 43f4f6e | 4656fd0 | b8a7d52 | f4ae646 |
 |---|---|---|---|---|---|---|---|
-| array | cellcharge | 9 | 1.02 us | 63 to 94 s | 33 to 49 s | 61 to 77 s | 87 to 102 s |
-| hantic | gain | 9 | 1.27 us | 865 to 962 s | 412 to 502 s | 800 to 857 s | 419 to 506 s |
-| hantic | sweep | 3 | 2.22 us | 1522 to 1552 s | 738 to 754 s | 1289 to 1324 s | 713 to 740 s |
-| hantic | agreement (sweep deck, fit and model) | 1 | 2.22 us and the model bench | 1601 s | 764 s | 1367 s | 669 s |
-| hantic | convert | 3 | 1.035 us | 647 to 715 s | 296 to 369 s | 572 to 635 s | 313 to 375 s |
-| hantic | restart | 1 | 1.625 us | 1050 s | 552 s | 990 s | 464 s |
-| hantic | races | 1 | 1.04 us | 701 s | 380 s | 619 s | 323 s |
-| hantic | timeout | 1 | 0.885 us | 543 s | 300 s | 514 s | 265 s |
-| hantic | power | 1 | 0.5 us | 320 s | 155 s | 299 s | 151 s |
-| hantic | cells (cellcharge deck) | 9 | 1.02 us | 67 to 81 s | 35 to 39 s | 54 to 75 s | 73 to 81 s |
-| hantic | hold | 3 | 1.14 us | 86 to 97 s | 35 to 37 s | 61 to 65 s | 80 to 98 s |
-| hantic | repeat | 3 | block bench | 95 to 101 s | 35 to 43 s | | |
-| hantic | model (three block decks at once, fit, model) | 3 | | 559 to 611 s | 263 to 302 s | 181 to 188 s | 87 to 106 s |
-| hantic | flow (OpenROAD, two threads) | 1 | | 318 s | 172 s | 252 s | 143 s |
-| hantic | meta | 3 | 48 short runs | 92 to 105 s | 57 to 59 s | 108 to 117 s | 53 to 60 s |
-| hantic | noise, xloop, logic | 3, 3, 1 | | under 16 s | under 10 s | under 16 s | under 10 s |
-| hantic | fault_wgen, fault_model, fault_logic, fault_history | 3, 3, 1, 1 | | 971 s for the four (the faults check) | 608 s for the four (the faults check) | 378 s for the first three | |
-| isrc | charge | 9 | 0.76 us | 50 to 75 s (15 runs with the crossings) | 25 to 44 s | 48 to 70 s | 57 to 74 s |
-| hantic | mirror | 3 | .op and two .ac | 9 to 12 s | | | |
+| array | cellcharge | 9 | 1.02 us | 74 to 88 s | 63 to 94 s | 33 to 49 s | 61 to 77 s |
+| hantic | gain | 9 | 1.27 us | 952 to 1006 s | 865 to 962 s | 412 to 502 s | 800 to 857 s |
+| hantic | sweep | 3 | 2.22 us | 1732 to 1756 s | 1522 to 1552 s | 738 to 754 s | 1289 to 1324 s |
+| hantic | agreement (sweep deck, fit and model) | 1 | 2.22 us and the model bench | 1844 s | 1601 s | 764 s | 1367 s |
+| hantic | convert | 3 | 1.035 us | 706 to 837 s | 647 to 715 s | 296 to 369 s | 572 to 635 s |
+| hantic | restart | 1 | 1.625 us | 1345 s | 1050 s | 552 s | 990 s |
+| hantic | races | 1 | 1.04 us | 886 s | 701 s | 380 s | 619 s |
+| hantic | timeout | 1 | 0.885 us | 726 s | 543 s | 300 s | 514 s |
+| hantic | power | 1 | 0.5 us | 394 s | 320 s | 155 s | 299 s |
+| hantic | cells (cellcharge deck) | 9 | 1.02 us | 84 to 96 s | 67 to 81 s | 35 to 39 s | 54 to 75 s |
+| hantic | hold | 3 | 1.14 us | 79 to 97 s | 86 to 97 s | 35 to 37 s | 61 to 65 s |
+| hantic | repeat | 3 | block bench | 78 to 79 s | 95 to 101 s | 35 to 43 s |  |
+| hantic | model (three block decks at once, fit, model) | 3 |  | 369 to 478 s | 559 to 611 s | 263 to 302 s | 181 to 188 s |
+| hantic | flow (OpenROAD, two threads) | 1 |  | 327 s | 318 s | 172 s | 252 s |
+| hantic | meta | 3 | 48 short runs | 128 to 129 s | 92 to 105 s | 57 to 59 s | 108 to 117 s |
+| hantic | noise, xloop, logic | 3, 3, 1 |  | under 20 s | under 16 s | under 10 s | under 16 s |
+| hantic | fault_wgen, fault_model, fault_logic, fault_history | 3, 3, 1, 1 |  | 992 s for the four (the faults check) | 971 s for the four (the faults check) | 608 s for the four (the faults check) | 378 s for the first three |
+| isrc | charge | 9 | 0.76 us | 83 to 105 s (15 runs with the crossings) | 50 to 75 s (15 runs with the crossings) | 25 to 44 s | 48 to 70 s |
+| hantic | mirror | 3 | .op and two .ac | 10 to 13 s | 9 to 12 s |  |  |
+
+The CI of 43f4f6e exited 0 in 86.6 minutes of wall time, from the start and the end of its log; its CPU time was not recorded, as the line of `/usr/bin/time` did not reach the log. The durations of its runs, each from its start to its last file, add up to 530 minutes, with up to ten processes on eight cores. The benches that did not change took longer than in the CI of 4656fd0 (flow 327 against 318 s, meta 128 against 92 to 105 s, gain 952 to 1006 against 865 to 962 s on the same circuit), so the machine ran slower that day. The model bench, whose cells deck now runs CLKTS only around its writes, took 369 to 478 s against 559 to 611 s. The project's CI of 85fb69f had stopped it at its 12 minutes at all three corners (design notes, "Model bench time-out in the project's CI"). ci_time stays in signoff/pending.
 
 The CI of 4656fd0 exited 0 in 78.5 minutes of wall time and 445.6 CPU minutes, on a machine that ran the flow and meta benches, which did not change, 1.85 and 1.7 times as long as the CI of b8a7d52, so it stands for about 240 to 260 CPU minutes there. Its circuit adds about 8% to a whole-converter run: a gain run at tt took 821 CPU s against 760 s for the circuit of 2b7f325, the two side by side on this machine. It also adds the mirror bench (under 12 s a run) and six charge runs at the crossings. ci_time stays in signoff/pending.
 
