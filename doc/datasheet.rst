@@ -326,7 +326,7 @@ commit 43f4f6e.
      - 0.067
 
 The model reads within 0.141 LSB of the transistors over the nine intervals at
-tt, and its LSB lies within 0.04% of the transistors' (62.50 ps in the same
+tt, and its LSB lies within 0.05% of the transistors' (62.50 ps in the same
 agreement run). The DNL comes from the nominal fit at each corner. Mismatch fitted from the
 samples is not built, so it holds no cell-to-cell or sample-to-sample
 spread.
