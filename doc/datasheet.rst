@@ -292,7 +292,8 @@ Model
 A real-number SystemVerilog model (model/hantic_model.sv) stands for the
 analog core as the logic sees it. Its parameters are fitted at each corner
 from block benches of the same netlists (current source and array with the
-bias and comparator, the comparator alone, the width generator alone), and
+bias, comparator and width generator, CLKTS running only around the writes
+and CLKCNT held low; the comparator alone; the width generator alone), and
 it runs around the RTL in Icarus. Figures from the clean-clone CI run of
 commit 43f4f6e.
 

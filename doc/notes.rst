@@ -1366,14 +1366,14 @@ The project's CI of 85fb69f stopped after the converter's configuration: the
 model bench had not finished within its 12 minutes at any of its three corners,
 so model_inl and the stretch row dnl had no value and fault_model could prove
 nothing. The same bench had ended in 559 to 611 s in the clean-clone CI of
-4656fd0 here, eight runs at once, which leaves little room on a machine with
-fewer cores, where its three decks share them with the other runs.
+4656fd0 here, eight runs at once. The project's CI of bffa044 had passed it
+within the limit; that machine's core count and speed are not known here.
 
 Cause: the model's cells deck is the bench's long pole (524 s of it at tt on
-this machine, run alone), and most of its time went on CLKTS, which ran
-through all 700 ns although only the five writes use it. The 4656fd0 circuit
-made the deck about 9% slower than that of 2b7f325 (481 s there, side by
-side), which was enough to cross the time limit there.
+this machine, beside other scratch runs), and about 40% of its time went on
+CLKTS, which ran through all 700 ns although only the five writes use it. The
+4656fd0 circuit made the deck about 9% slower than that of 2b7f325 (481 s
+there, side by side), on a bench that had little room left.
 
 Fix: CLKTS runs in two bursts in that deck, up to 211 ns for the four writes
 and from 497 to 519 ns for cell 0's second write, and is low through the reads.
@@ -1390,7 +1390,7 @@ ss_cold    75 uV (0.05 LSB)      0.04%, 0.05%
 
 With the bursts the whole bench took 412 to 428 s at tt, ss_cold and ff_hot,
 the three run at once beside one scratch deck (``signoff sim ... model
---samples 0``), against 584 s at tt without them, run beside two other decks.
+--samples 0``), against 584 s at tt without them, beside other scratch runs.
 At tt the model's INL read 0.1412 LSB in both, its LSB 62.468 against 62.474
 ps and its DNL 0.0475 against 0.0464 LSB. At ss_cold and ff_hot the INL read
 0.113 and 0.138 LSB and the DNL 0.050 and 0.067 LSB.
