@@ -1399,4 +1399,5 @@ In the clean-clone CI of 43f4f6e (exit 0, SIGNOFF PASS on all three
 configurations, eight runs at once) the bench took 369 to 478 s, against 559 to
 611 s in the CI of 4656fd0, and read the model's INL 0.113 to 0.141 LSB, its
 DNL 0.048 to 0.067 LSB and the agreement 0.141 LSB (0.137 before). fault_model
-was caught again.
+was caught again. The clean-clone CI of 2b0e934 (docs only after it) gave the
+same figures, with the bench at 340 to 461 s.

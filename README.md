@@ -166,7 +166,7 @@ Times per run in the clean-clone CI runs of commits 43f4f6e and 4656fd0 on 2026-
 | isrc | charge | 9 | 0.76 us | 83 to 105 s (15 runs with the crossings) | 50 to 75 s (15 runs with the crossings) | 25 to 44 s | 48 to 70 s |
 | hantic | mirror | 3 | .op and two .ac | 10 to 13 s | 9 to 12 s |  |  |
 
-The CI of 43f4f6e exited 0 in 86.6 minutes of wall time, from the start and the end of its log; its CPU time was not recorded, as the line of `/usr/bin/time` did not reach the log. The durations of its runs, each from its start to its last file, add up to 530 minutes, with up to ten processes on eight cores. The benches that did not change took longer than in the CI of 4656fd0 (flow 327 against 318 s, meta 128 against 92 to 105 s, gain 952 to 1006 against 865 to 962 s on the same circuit), so the machine ran slower that day. The model bench, whose cells deck now runs CLKTS only around its writes, took 369 to 478 s against 559 to 611 s. The project's CI of 85fb69f had stopped it at its 12 minutes at all three corners (design notes, "Model bench time-out in the project's CI"). ci_time stays in signoff/pending.
+The CI of 43f4f6e exited 0 in 86.6 minutes of wall time, from the start and the end of its log; its CPU time was not recorded, as the line of `/usr/bin/time` did not reach the log. The durations of its runs, each from its start to its last file, add up to 530 minutes, with up to ten processes on eight cores. The benches that did not change took longer than in the CI of 4656fd0 (flow 327 against 318 s, meta 128 against 92 to 105 s, gain 952 to 1006 against 865 to 962 s on the same circuit), so the machine ran slower that day. The model bench, whose cells deck now runs CLKTS only around its writes, took 369 to 478 s against 559 to 611 s. The clean-clone CI of 2b0e934, which after 43f4f6e changes only docs, gave the same figures and exited 0 in 86.1 minutes of wall time and 502.9 CPU minutes (user and system, from `/usr/bin/time`), on a slower day still (flow 382 s, meta 151 to 159 s, model 340 to 461 s). The project's CI of 85fb69f had stopped it at its 12 minutes at all three corners (design notes, "Model bench time-out in the project's CI"). ci_time stays in signoff/pending.
 
 The CI of 4656fd0 exited 0 in 78.5 minutes of wall time and 445.6 CPU minutes, on a machine that ran the flow and meta benches, which did not change, 1.85 and 1.7 times as long as the CI of b8a7d52, so it stands for about 240 to 260 CPU minutes there. Its circuit adds about 8% to a whole-converter run: a gain run at tt took 821 CPU s against 760 s for the circuit of 2b7f325, the two side by side on this machine. It also adds the mirror bench (under 12 s a run) and six charge runs at the crossings. ci_time stays in signoff/pending.
 
