@@ -27,7 +27,8 @@ ff_cold_hv_bcs   ff     -20   1.32 V   bcs
 ===============  =====  ====  =======  =================
 
 Every block worked at every crossing, and no row of the specification was
-missed.
+missed: without mismatch at the six crossings, and with three samples of
+mismatch for the LSB at ff_hot_lv_bcs and ff_cold_hv_bcs.
 
 Whole converter (gain bench, three samples):
 
@@ -37,8 +38,6 @@ Crossing         LSB ps            Test-mode error LSB    Full scale ns
 ff_hot_lv_bcs    61.95 to 62.27    0.05 to 0.24           226.4 to 228.4
 ff_cold_hv_bcs   62.19 to 62.58    0.18 to 0.58           230.3 to 232.4
 ===============  ================  =====================  ====================
-
-On the commit before the fix these read up to 64.12 ps and down to 60.90 ps.
 
 Current source (charge bench, three intervals into cell 0). X less U33 is
 given at rest, at its lowest and highest in the 5.8 ns write, and at the end of
@@ -57,8 +56,7 @@ ff_cold_hv_bcs   62.37     0.13      3.2, -18.0, 9.5, -1.3
 
 X rests a few mV above U33 because the write feedforward's current sits in the
 amplifier's diode side while P is low. The low figure is the dip as the gate
-hands over, which is deepest at ss. On the commit before the fix (2b7f325),
-ff_hot_lv read 63.62 ps.
+hands over, which is deepest at ss.
 
 X regulation loop (xloop bench):
 

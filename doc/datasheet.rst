@@ -123,9 +123,9 @@ Operating conditions
      - 500 MHz, 250 MHz
      -
    * - Interval (set by the width generator)
-     - 2 ns
+     - 2 ns plus D
      -
-     - 6 ns
+     - 6 ns plus D
 
 Electrical characteristics
 --------------------------
@@ -174,7 +174,7 @@ deck changed between the two.
      - 3e-8
      - 0.012
      - 4e-13
-   * - Decision offset D (meta)
+   * - Decision offset D (meta bench, 30 ps edges through 100 ohm)
      -
      - 72 ps
      - 112 ps
@@ -213,6 +213,10 @@ an estimate from .noise of the integrator and the comparator, because
 ngspice has no periodic noise analysis and its devices are silent in a
 transient.
 
+D is referred to the FRAME and CLKTS pins as the meta bench drives them, with
+30 ps edges through 100 ohm. It has not been measured with other drives,
+such as kit buffers, whose slower edges can move it.
+
 Timing
 ------
 
@@ -247,10 +251,18 @@ Timing
      - 551 ns at tt
      - restart, CI of dd14d0a
 
+The 551 ns from reset to the first ARM holds once the bias has settled.
+After power-up VBP comes within 0.1 mV of its rest about 15 us after IREF,
+and VBNC, VREF, VRST and VCLR 16 to 18 us after it (power-up deck at tt on
+commit 2ae6499, design review RV-11). Codes taken before then are not
+accurate. The power-up time of the current circuit is not measured yet
+(signoff/pending, powerup).
+
 A frame is taken while ARM is high and TAKEN low. Its interval ends at the
 CLKTS rise that follows the first CLKTS fall later than the frame plus the
-decision offset D, so it lies between 2 ns and 6 ns. Frames that arrive while
-ARM is low (in the dead time, or with four full cells) are counted in LOST.
+decision offset D, so it lies between 2 ns plus D and 6 ns plus D. Frames
+that arrive while ARM is low (in the dead time, or with four full cells) are
+counted in LOST.
 The cells are read oldest first, and each read is followed by a 16-cycle
 clear.
 

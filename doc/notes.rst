@@ -1208,6 +1208,134 @@ of the converter's configuration, and eight runs at once leave fewer of them
 waiting. The flow took 6 minutes here beside seven simulations, over its time
 limit of 5, and now has 15; the model bench, three decks in one job, has 12.
 
+CI time over the commits
+------------------------
+
+Times per run in the clean-clone CI runs of commits 43f4f6e and 4656fd0 on
+2026-12-24 and of b8a7d52 and f4ae646 on 2026-12-23, eight runs at a time,
+from each run folder's timestamps (start of the run to its last file). The CIs
+of b8a7d52 and dd14d0a ran on a machine about twice as fast as the one of
+f4ae646:
+
+.. csv-table::
+   :header: "Configuration", "Bench", "Runs", "Simulated", "43f4f6e", "4656fd0", "b8a7d52", "f4ae646"
+
+   "array", "cellcharge", "9", "1.02 us", "74 to 88 s", "63 to 94 s", "33 to 49 s", "61 to 77 s"
+   "hantic", "gain", "9", "1.27 us", "952 to 1006 s", "865 to 962 s", "412 to 502 s", "800 to 857 s"
+   "hantic", "sweep", "3", "2.22 us", "1732 to 1756 s", "1522 to 1552 s", "738 to 754 s", "1289 to 1324 s"
+   "hantic", "agreement (sweep deck, fit and model)", "1", "2.22 us and the model bench", "1844 s", "1601 s", "764 s", "1367 s"
+   "hantic", "convert", "3", "1.035 us", "706 to 837 s", "647 to 715 s", "296 to 369 s", "572 to 635 s"
+   "hantic", "restart", "1", "1.625 us", "1345 s", "1050 s", "552 s", "990 s"
+   "hantic", "races", "1", "1.04 us", "886 s", "701 s", "380 s", "619 s"
+   "hantic", "timeout", "1", "0.885 us", "726 s", "543 s", "300 s", "514 s"
+   "hantic", "power", "1", "0.5 us", "394 s", "320 s", "155 s", "299 s"
+   "hantic", "cells (cellcharge deck)", "9", "1.02 us", "84 to 96 s", "67 to 81 s", "35 to 39 s", "54 to 75 s"
+   "hantic", "hold", "3", "1.14 us", "79 to 97 s", "86 to 97 s", "35 to 37 s", "61 to 65 s"
+   "hantic", "repeat", "3", "block bench", "78 to 79 s", "95 to 101 s", "35 to 43 s", ""
+   "hantic", "model (three block decks at once, fit, model)", "3", "", "369 to 478 s", "559 to 611 s", "263 to 302 s", "181 to 188 s"
+   "hantic", "flow (OpenROAD, two threads)", "1", "", "327 s", "318 s", "172 s", "252 s"
+   "hantic", "meta", "3", "48 short runs", "128 to 129 s", "92 to 105 s", "57 to 59 s", "108 to 117 s"
+   "hantic", "noise, xloop, logic", "3, 3, 1", "", "under 20 s", "under 16 s", "under 10 s", "under 16 s"
+   "hantic", "fault_wgen, fault_model, fault_logic, fault_history", "3, 3, 1, 1", "", "992 s for the four (the faults check)", "971 s for the four (the faults check)", "608 s for the four (the faults check)", "378 s for the first three"
+   "isrc", "charge", "9", "0.76 us", "83 to 105 s (15 runs with the crossings)", "50 to 75 s (15 runs with the crossings)", "25 to 44 s", "48 to 70 s"
+   "hantic", "mirror", "3", ".op and two .ac", "10 to 13 s", "9 to 12 s", "", ""
+
+The CI of 43f4f6e exited 0 in 86.6 minutes of wall time, from the start and
+the end of its log; its CPU time was not recorded, as the line of
+``/usr/bin/time`` did not reach the log. The durations of its runs, each from
+its start to its last file, add up to 530 minutes, with up to ten processes on
+eight cores. The benches that did not change took longer than in the CI of
+4656fd0 (flow 327 against 318 s, meta 128 against 92 to 105 s, gain 952 to
+1006 against 865 to 962 s on the same circuit), so the machine ran slower that
+day. The model bench, whose cells deck now runs CLKTS only around its writes,
+took 369 to 478 s against 559 to 611 s. The clean-clone CI of 2b0e934, which
+after 43f4f6e changes only docs, gave the same figures and exited 0 in 86.1
+minutes of wall time and 502.9 CPU minutes (user and system, from
+``/usr/bin/time``), on a slower day still (flow 382 s, meta 151 to 159 s,
+model 340 to 461 s). The project's CI of 85fb69f had stopped it at its 12
+minutes at all three corners (design notes, "Model bench time-out in the
+project's CI"). ci_time stays in signoff/pending.
+
+The CI of 4656fd0 exited 0 in 78.5 minutes of wall time and 445.6 CPU minutes,
+on a machine that ran the flow and meta benches, which did not change, 1.85
+and 1.7 times as long as the CI of b8a7d52, so it stands for about 240 to 260
+CPU minutes there. Its circuit adds about 8% to a whole-converter run: a gain
+run at tt took 821 CPU s against 760 s for the circuit of 2b7f325, the two
+side by side on this machine. It also adds the mirror bench (under 12 s a run)
+and six charge runs at the crossings. ci_time stays in signoff/pending.
+
+The CI of b8a7d52 exited 0 in 41.5 minutes of wall time and 226.5 CPU minutes
+(user and system, from ``/usr/bin/time``), on the faster machine: its
+whole-converter runs took about as long as in the CI of dd14d0a (212.0 CPU
+minutes and 35.4 minutes there). Since then the repeat bench and fault_history
+were added, and the model bench's cells deck now runs the width generator with
+CLKTS, which took it from about 1.5 to 3.7 minutes and the model bench to 263
+to 302 s. With CLKCNT running as well it took 5.4 minutes (scratch copies of
+the deck at tt, several at a time, while this change was made; not kept), so
+CLKCNT is held low in that deck (design notes, "Model agreement after the read
+path"). The clean-clone CI of bffa044, on the same benches, took 34.3 minutes
+and 190.0 CPU minutes. The two runs differ by 36 CPU minutes with nothing
+changed in what they simulate, so the 200 CPU minutes are met only in some
+runs, and 30 minutes in none. ci_time stays in signoff/pending.
+
+The CI of 70f0649, on the machine of f4ae646 with the read path, the two-stage
+comparator and the repeat bench and its fault added, stopped after the
+converter's configuration (model_agreement failed, so the current source's
+configuration did not run) at 58.2 minutes and 364.4 CPU minutes. The CI of
+f4ae646 exited 0 in 60.4 minutes of wall time and 351.9 CPU minutes (user and
+system, from ``/usr/bin/time``). The meta, model and flow benches did not
+change between the two CIs, and took 1.76 (flow), 1.91 (model) and 1.99 (meta)
+times as long in this one, taking the middle of each range, so this machine
+runs about half as fast. Scaled by those ratios, the CI would have taken 177
+to 200 CPU minutes and 30 to 34 minutes on the machine of dd14d0a, against 212
+CPU minutes and 35 minutes there before. That is an estimate, not a run: on
+this machine the CI is over the limit of 200 CPU minutes and the aim of 30
+minutes, and ci_time stays in signoff/pending.
+
+Each bench was timed once at tt without mismatch before (commit 1565b93) and
+after (commit 5db458d) the short start, on the first cut's circuit, with
+``signoff sim signoff/hantic.toml BENCH --corner tt --samples 0 -j 1``, three
+runs at a time. CPU time is the user and system time of the whole command,
+from ``/usr/bin/time``:
+
+.. csv-table::
+   :header: "Bench", "Simulated", "CPU s", "CPU s per us"
+
+   "gain, before", "2.1 us", "734", "349"
+   "gain, after", "1.588 us", "507", "319"
+   "sweep, before", "3.35 us", "1133", "338"
+   "sweep, after", "2.838 us", "806", "284"
+   "power, before", "1.6 us", "470", "294"
+   "power, after", "1.088 us", "298", "274"
+
+The figures moved by no more than about 0.015 LSB on one unrounded code, which
+is the integration noise of the time step.
+
+Since commit e601b07 the whole-converter decks solve with KLU and set
+``xtrtol=2`` ahead of ``run``, against the trtol of 1 that d_cosim forces. On
+a scratch copy of the gain deck cut to 500 ns (tt, no mismatch, three runs at
+once), Sparse 1.3 at trtol 1 took 196 CPU s, KLU 178 s and KLU with xtrtol 2
+144 s, with 15% fewer time points. KLU alone moved the second rundown crossing
+by 185 ps (0.09 LSB) against Sparse 1.3, which is the resolution that reltol
+1e-3 gives on the 1.39 mV/ns ramp (0.3 mV), so the shifts of 0.02 to 0.07 LSB
+that had kept xtrtol at 1 in an earlier trial are inside what the benches
+resolve. Checked with ``signoff sim`` on the new settings against runs of the
+same circuit before them:
+
+.. csv-table::
+   :header: "Bench", "Before", "After"
+
+   "gain, tt, no mismatch", "LSB 62.270 ps, test-mode error 0.264 LSB, full scale 226.386 ns", "62.254 ps, 0.247 LSB, 226.389 ns"
+   "gain, ss_cold, samples 1 to 3", "LSB 62.84, 62.75, 62.92 ps; test-mode error 0.35, 0.26, 0.43 LSB", "62.83, 62.62, 62.86 ps; 0.34, 0.12, 0.13 LSB"
+   "races, tt", "0 and 0", "0 and 0"
+   "timeout, tt", "0.0 LSB (unrounded 0.23)", "0.0 LSB (0.22)"
+   "restart, tt", "0.50 LSB", "0.50 LSB"
+   "convert, ff_hot", "0.46 LSB", "0.46 LSB"
+
+The block decks have no XSPICE device and keep trtol at its default. KLU gave
+the cells bench the same codes and the same time as Sparse 1.3, so they keep
+the default solver.
+
 LSB at the crossings of supply and temperature
 ----------------------------------------------
 

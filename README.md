@@ -22,7 +22,7 @@ A current I charges one of four cap_cmim storage cells for the length of the int
 
 ## Results
 
-The figures below come from the clean-clone CI run of commit 43f4f6e on 2026-12-24 (`bash .ci/run` with an empty HOME and ../shared beside the clone, which runs `signoff run` on signoff/array.toml, signoff/hantic.toml and signoff/isrc.toml). It exited 0, and all three configurations ended SIGNOFF PASS. Its figures equal those of the CI of 4656fd0, on the same circuit and seeds, except the model's, whose cells deck now runs CLKTS only around its writes. Transistor figures have the current source and the storage array extracted from their drawn layouts and the bias, comparator and width generator on their schematics with estimated wire loads, which is why signoff writes "met on the schematic" for the converter's rows. Model figures come from the real-number model fitted at the same corner, and logic figures from the RTL in Icarus and the stock OpenROAD flow. Rows with mismatch give the range over three fixed-seed samples at each corner.
+The figures below come from the clean-clone CI run of commit 43f4f6e on 2026-12-24 (`bash .ci/run` with an empty HOME and ../shared beside the clone, which runs `signoff run` on signoff/array.toml, signoff/hantic.toml and signoff/isrc.toml). It exited 0, and all three configurations ended SIGNOFF PASS. Transistor figures have the current source and the storage array extracted from their drawn layouts and the bias, comparator and width generator on their schematics with estimated wire loads, which is why signoff writes "met on the schematic" for the converter's rows. Model figures come from the real-number model fitted at the same corner, and logic figures from the RTL in Icarus and the stock OpenROAD flow. Rows with mismatch give the range over three fixed-seed samples at each corner.
 
 | Row | Limit | tt | ss_cold | ff_hot | Status |
 |---|---|---|---|---|---|
@@ -35,7 +35,7 @@ The figures below come from the clean-clone CI run of commit 43f4f6e on 2026-12-
 | INL of the model, nine intervals (model) | at most 1 LSB | 0.141 | 0.113 | 0.138 | met |
 | Model against transistors, nine intervals (agreement) | at most 1 LSB | 0.141 | | | met |
 | Metastable window (meta) | at most 15 ps | 3e-8 ps | 0.012 ps | 4e-13 ps, extrapolated | met |
-| Decision offset D (meta, model) | budget 100 ps | 72 ps | 112 ps | 54 ps | over budget at ss_cold, inside the benches' 150 ps keep-out |
+| Decision offset D, pins driven with 30 ps edges through 100 ohm (meta, model) | budget 100 ps | 72 ps | 112 ps | 54 ps | over budget at ss_cold, inside the benches' 150 ps keep-out |
 | Full-scale conversion (gain) | at most 250 ns | 228.4 to 230.4 | 228.4 to 230.4 | 230.4 to 232.4 | met |
 | Test-mode difference (gain) | at most 1 LSB | 0.12 to 0.17 | 0.06 to 0.27 | 0.07 to 0.20 | met |
 | Analog power at 1 MS/s (power) | at most 0.5 mW | 0.303 mW | | | met |
@@ -62,7 +62,7 @@ The model reads within 0.141 LSB of the transistors over the nine intervals at t
 
 The convert bench writes frames of 5.7, 2.3, 3.4 and 4.6 ns into the four cells while cell 0 is still being read, and a fifth of 3.8 ns into cell 0 soon after it is freed and armed again. Its figure is the worst distance of the integer codes from a line of 16 codes/ns with a free offset. At tt the unrounded codes were 98.16, 43.66, 61.16, 80.82 and 67.61, and against a line through all five (16.07 codes/ns) their residuals were -0.09, +0.06, -0.13, +0.25 and -0.10 LSB. The meta window is femtoseconds because the synchroniser regenerates with a time constant of 27 to 98 ps. The timeout bench holds CMP high through one read of the held cell, as a comparator that never trips would, and checks the next frame into that cell against one before. A run ends as a timeout at count 127, just above full scale, because a longer run leaves the sink mirror in triode and the next read 2 LSB off (design notes, "Sink mirror memory after a timeout").
 
-Every bench starts from an operating point, which is a quiet spell. Each cell is run down through one read cascode whose gate stays on VBNC, chosen by a switch at the cascode's drain, and R waits on its own follower between reads, so VBNC, NIN and VREF agree within 0.04 mV at the start of every read and the four rundown slopes within 0.03%. The repeat row converts one interval after a quiet spell, with other cells written during its read, and right after a full-scale read, at the logic's shortest times. With mismatch, each cell's hold switch used to open on TAKEN through minimum-size gates 0.8 ns into the write, and the charge each cell lost into VRST in that time spread the cells by up to 1.27 LSB. The write path's own inverter now opens it ahead of the write, and the write ends on a 2 um inverter and a 2u/0.5u gate pull-up (design notes, "Hold opening and write end"). The full-scale conversion came out 4 to 6 ns longer than in the CI of 70f0649 with that change. We take it to be the write charge that is no longer lost at the start, but that has not been traced. X still dips by 10 to 49 mV (most at ss_cold) and overshoots by up to 14 mV in the first 2 ns of each write, and ends a 5.8 ns write between 2.8 mV below and 7.4 mV above unit 33's drain (charge bench, CI of 4656fd0), but after those first 2 ns it no longer drifts with the cell, so the LSB holds at every corner and at the crossings (design notes, "LSB at the crossings of supply and temperature"). doc/notes.rst gives the traces and trials, doc/crossings.rst the crossings run outside CI, and signoff/pending every row and part that is still open.
+Every bench starts from an operating point, which is a quiet spell. Each cell is run down through one read cascode whose gate stays on VBNC, chosen by a switch at the cascode's drain, and R waits on its own follower between reads, so VBNC, NIN and VREF agree within 0.04 mV at the start of every read and the four rundown slopes within 0.03%. The repeat row converts one interval after a quiet spell, with other cells written during its read, and right after a full-scale read, at the logic's shortest times. Each cell's hold switch is opened by the write path's own inverter ahead of the write, and the write ends on a 2 um inverter and a 2u/0.5u gate pull-up, so mismatch spreads the cells by at most 0.71 LSB (design notes, "Hold opening and write end"). X dips by 10 to 49 mV (most at ss_cold) and overshoots by up to 14 mV in the first 2 ns of each write, and ends a 5.8 ns write between 2.8 mV below and 7.4 mV above unit 33's drain (charge bench, CI of 4656fd0), but after those first 2 ns it no longer drifts with the cell, so the LSB holds at every corner and at the crossings (design notes, "LSB at the crossings of supply and temperature"). doc/notes.rst gives the traces and trials, doc/crossings.rst the crossings run outside CI, and signoff/pending every row and part that is still open.
 
 ## Area
 
@@ -115,7 +115,7 @@ The logic bench (`make logic`, tests/rtl/tb_hantic_ctrl.sv) runs hantic_ctrl aro
 
 ## Other commands
 
-`make layout` draws the current source and the array into build/layout, and `make layout-plots` renders doc/hantic_isrc.png and doc/hantic_array.png from them. `make -j4 crossings` runs each block's shortest bench at the six crossings of doc/crossings.rst, outside CI, and `make crossings-lsb` runs the whole converter's LSB row at the two crossings where it once missed its limit, three samples each (about 45 CPU minutes). `make sizing` rebuilds the gm/ID and inverter delay tables.
+`make layout` draws the current source and the array into build/layout, and `make layout-plots` renders doc/hantic_isrc.png and doc/hantic_array.png from them. `make -j4 crossings` runs each block's shortest bench at the six crossings of doc/crossings.rst, outside CI, and `make crossings-lsb` runs the whole converter's LSB row at ff, 1.08 V, 85 C and ff, 1.32 V, -20 C with passives bcs, three samples each (about 45 CPU minutes). `make sizing` rebuilds the gm/ID and inverter delay tables.
 
 `signoff` is a tool that the project needs; it is installed on the machine and is not part of this repository. It judges the benches against the specification's limits over corners and mismatch, and its last line is its verdict. Only SIGNOFF PASS is signed off. Until then it ends SIGNOFF OPEN, and signoff/pending lists every row and part that is not met or not built yet, with its reason and best figure.
 
@@ -142,68 +142,29 @@ The logic bench (`make logic`, tests/rtl/tb_hantic_ctrl.sv) runs hantic_ctrl aro
 
 Each run is one ngspice thread. `make signoff` lets signoff run SIGNOFF_JOBS at a time (one a core, eight at most), and the three configurations run one after another (array, hantic, isrc). signoff starts the runs in the order of the specification's rows, so in the converter's configuration the agreement bench starts after about thirty other runs and the sequence benches (the project's own rows) last, and their ends set its wall time. The model bench runs its three block decks three at a time inside one signoff job. A whole-converter bench simulates about 530 transistors in the five blocks (the drawn two extracted, 74 of them the current source's dummies) and 58 more in the logic interface's 24 kit cells, with the clocks forcing about 25 time points a nanosecond. The block benches have no clocks and no logic.
 
-Times per run in the clean-clone CI runs of commits 43f4f6e and 4656fd0 on 2026-12-24 and of b8a7d52 and f4ae646 on 2026-12-23, eight runs at a time, from each run folder's timestamps (start of the run to its last file). The CIs of b8a7d52 and dd14d0a ran on a machine about twice as fast as the one of f4ae646:
+The whole-converter decks (gain, sweep, agreement, convert, restart, races, timeout, power) solve with KLU at `xtrtol=2`, save only the vectors that their posts read, and, except restart, start from a short sequence: an 8 ns reset and a second build of the logic, build/rtl/hantic_ctrl_short.vvp (`make rtl`), whose start-up clear lasts 16 cycles instead of 256. The operating point already holds the cells on VCLR, so the product's clear has nothing to do in a bench, and every event comes 512 ns earlier at the same phase of CLKTS; VBP, VBPC, VBNC, VREF and VRST at the first frame agree within 0.1 uV between the two sequences. The restart bench keeps the product's reset and 256-cycle clear, because that sequence is what it checks. The block decks (cellcharge, charge, hold) cap their time step at 1 ns and keep ngspice's default solver and truncation tolerance; the model's cells deck keeps a 100 ps cap, because its write fit reads the cell's samples during P. The design notes give the trials behind each setting ("Bench run time against CI time", "CI time over the commits").
 
-| Configuration | Bench | Runs | Simulated | 43f4f6e | 4656fd0 | b8a7d52 | f4ae646 |
-|---|---|---|---|---|---|---|---|
-| array | cellcharge | 9 | 1.02 us | 74 to 88 s | 63 to 94 s | 33 to 49 s | 61 to 77 s |
-| hantic | gain | 9 | 1.27 us | 952 to 1006 s | 865 to 962 s | 412 to 502 s | 800 to 857 s |
-| hantic | sweep | 3 | 2.22 us | 1732 to 1756 s | 1522 to 1552 s | 738 to 754 s | 1289 to 1324 s |
-| hantic | agreement (sweep deck, fit and model) | 1 | 2.22 us and the model bench | 1844 s | 1601 s | 764 s | 1367 s |
-| hantic | convert | 3 | 1.035 us | 706 to 837 s | 647 to 715 s | 296 to 369 s | 572 to 635 s |
-| hantic | restart | 1 | 1.625 us | 1345 s | 1050 s | 552 s | 990 s |
-| hantic | races | 1 | 1.04 us | 886 s | 701 s | 380 s | 619 s |
-| hantic | timeout | 1 | 0.885 us | 726 s | 543 s | 300 s | 514 s |
-| hantic | power | 1 | 0.5 us | 394 s | 320 s | 155 s | 299 s |
-| hantic | cells (cellcharge deck) | 9 | 1.02 us | 84 to 96 s | 67 to 81 s | 35 to 39 s | 54 to 75 s |
-| hantic | hold | 3 | 1.14 us | 79 to 97 s | 86 to 97 s | 35 to 37 s | 61 to 65 s |
-| hantic | repeat | 3 | block bench | 78 to 79 s | 95 to 101 s | 35 to 43 s |  |
-| hantic | model (three block decks at once, fit, model) | 3 |  | 369 to 478 s | 559 to 611 s | 263 to 302 s | 181 to 188 s |
-| hantic | flow (OpenROAD, two threads) | 1 |  | 327 s | 318 s | 172 s | 252 s |
-| hantic | meta | 3 | 48 short runs | 128 to 129 s | 92 to 105 s | 57 to 59 s | 108 to 117 s |
-| hantic | noise, xloop, logic | 3, 3, 1 |  | under 20 s | under 16 s | under 10 s | under 16 s |
-| hantic | fault_wgen, fault_model, fault_logic, fault_history | 3, 3, 1, 1 |  | 992 s for the four (the faults check) | 971 s for the four (the faults check) | 608 s for the four (the faults check) | 378 s for the first three |
-| isrc | charge | 9 | 0.76 us | 83 to 105 s (15 runs with the crossings) | 50 to 75 s (15 runs with the crossings) | 25 to 44 s | 48 to 70 s |
-| hantic | mirror | 3 | .op and two .ac | 10 to 13 s | 9 to 12 s |  |  |
+Times per run in the clean-clone CI of commit 2b0e934, eight runs at a time, each from its run folder's first log to its last file:
 
-The CI of 43f4f6e exited 0 in 86.6 minutes of wall time, from the start and the end of its log; its CPU time was not recorded, as the line of `/usr/bin/time` did not reach the log. The durations of its runs, each from its start to its last file, add up to 530 minutes, with up to ten processes on eight cores. The benches that did not change took longer than in the CI of 4656fd0 (flow 327 against 318 s, meta 128 against 92 to 105 s, gain 952 to 1006 against 865 to 962 s on the same circuit), so the machine ran slower that day. The model bench, whose cells deck now runs CLKTS only around its writes, took 369 to 478 s against 559 to 611 s. The clean-clone CI of 2b0e934, which after 43f4f6e changes only docs, gave the same figures and exited 0 in 86.1 minutes of wall time and 502.9 CPU minutes (user and system, from `/usr/bin/time`), on a slower day still (flow 382 s, meta 151 to 159 s, model 340 to 461 s). The project's CI of 85fb69f had stopped it at its 12 minutes at all three corners (design notes, "Model bench time-out in the project's CI"). ci_time stays in signoff/pending.
+| Configuration | Bench | Runs | Simulated | Time a run |
+|---|---|---|---|---|
+| array | cellcharge | 9 | 1.02 us | 104 to 128 s |
+| hantic | gain | 9 | 1.27 us | 1078 to 1314 s |
+| hantic | sweep | 3 | 2.22 us | 1731 to 1771 s |
+| hantic | agreement (sweep deck, fit and model) | 1 | 2.22 us and the model bench | 1717 s |
+| hantic | convert | 3 | 1.035 us | 715 to 762 s |
+| hantic | restart | 1 | 1.625 us | 1148 s |
+| hantic | races | 1 | 1.04 us | 883 s |
+| hantic | timeout | 1 | 0.885 us | 665 s |
+| hantic | power | 1 | 0.5 us | 419 s |
+| hantic | cells (cellcharge deck) | 9 | 1.02 us | 101 to 117 s |
+| hantic | hold | 3 | 1.14 us | 100 to 114 s |
+| hantic | repeat | 3 | block bench | 84 to 99 s |
+| hantic | model (three block decks at once, fit, model) | 3 |  | 340 to 461 s |
+| hantic | flow (OpenROAD, two threads) | 1 |  | 382 s |
+| hantic | meta | 3 | 48 short runs | 151 to 159 s |
+| hantic | noise, xloop, mirror, logic | 3, 3, 3, 1 |  | under 20 s |
+| hantic | fault_wgen, fault_model, fault_logic, fault_history | 3, 3, 1, 1 |  | 675 s for the four (the faults check) |
+| isrc | charge | 15 (nine at the corners, six at the crossings) | 0.76 us | 71 to 84 s |
 
-The CI of 4656fd0 exited 0 in 78.5 minutes of wall time and 445.6 CPU minutes, on a machine that ran the flow and meta benches, which did not change, 1.85 and 1.7 times as long as the CI of b8a7d52, so it stands for about 240 to 260 CPU minutes there. Its circuit adds about 8% to a whole-converter run: a gain run at tt took 821 CPU s against 760 s for the circuit of 2b7f325, the two side by side on this machine. It also adds the mirror bench (under 12 s a run) and six charge runs at the crossings. ci_time stays in signoff/pending.
-
-The CI of b8a7d52 exited 0 in 41.5 minutes of wall time and 226.5 CPU minutes (user and system, from `/usr/bin/time`), on the faster machine: its whole-converter runs took about as long as in the CI of dd14d0a (212.0 CPU minutes and 35.4 minutes there). Since then the repeat bench and fault_history were added, and the model bench's cells deck now runs the width generator with CLKTS, which took it from about 1.5 to 3.7 minutes and the model bench to 263 to 302 s. With CLKCNT running as well it took 5.4 minutes (scratch copies of the deck at tt, several at a time, while this change was made; not kept), so CLKCNT is held low in that deck (design notes, "Model agreement after the read path"). The clean-clone CI of bffa044, on the same benches, took 34.3 minutes and 190.0 CPU minutes. The two runs differ by 36 CPU minutes with nothing changed in what they simulate, so the 200 CPU minutes are met only in some runs, and 30 minutes in none. ci_time stays in signoff/pending.
-
-The CI of 70f0649, on the machine of f4ae646 with the read path, the two-stage comparator and the repeat bench and its fault added, stopped after the converter's configuration (model_agreement failed, so the current source's configuration did not run) at 58.2 minutes and 364.4 CPU minutes. The CI of f4ae646 exited 0 in 60.4 minutes of wall time and 351.9 CPU minutes (user and system, from `/usr/bin/time`). The meta, model and flow benches did not change between the two CIs, and took 1.76 (flow), 1.91 (model) and 1.99 (meta) times as long in this one, taking the middle of each range, so this machine runs about half as fast. Scaled by those ratios, the CI would have taken 177 to 200 CPU minutes and 30 to 34 minutes on the machine of dd14d0a, against 212 CPU minutes and 35 minutes there before. That is an estimate, not a run: on this machine the CI is over the limit of 200 CPU minutes and the aim of 30 minutes, and ci_time stays in signoff/pending.
-
-The cuts since dd14d0a, each checked against a control started at the same moment (design notes, "Bench run time against CI time"):
-
-- The whole-converter decks save only the vectors that their posts read, and every logic output reaches its block through one kit inverter fed by an inverting bridge, where 13 of them passed a two-stage buffer. Together about 9% off a gain run at tt (942.6 to 860.4 CPU s, six runs at once). At ss_cold sample 3 the inverters moved no unrounded code by more than 0.06 LSB.
-- The block decks (cellcharge, charge, hold) cap their time step at 1 ns instead of the 100 ps print step: 2 to 3 times faster, with no code moved by more than 0.05 LSB and the spread, LSB and droop within 0.0002 LSB, 0.012 ps and 0.0001 LSB. The model's cells deck keeps 100 ps, because its write fit reads the samples during P and its LSB moved by 0.14 ps with the coarser step.
-- xtrtol 3 on the whole-converter decks, the lead left by the last CI, took 9% off a gain run (12% fewer iterations) but moved the LSB at ss_cold sample 3 from 62.89 to 63.26 ps, against 62.82 ps with reltol 1e-4 and xtrtol 1, so the decks stay at xtrtol 2.
-
-The gain, sweep, convert, power and races benches start from a short sequence: an 8 ns reset and a second build of the logic, build/rtl/hantic_ctrl_short.vvp (`make rtl`), whose start-up clear lasts 16 cycles instead of 256. The operating point already holds the cells on VCLR, so the product's clear has nothing to do in a bench, and every event comes 512 ns earlier at the same phase of CLKTS. VBP, VBPC, VBNC, VREF and VRST at the first frame agreed within 0.1 uV between the two sequences. The restart bench keeps the product's reset and 256-cycle clear, because that sequence is what it checks.
-
-Each bench was timed once at tt without mismatch before (commit 1565b93) and after (commit 5db458d) the short start, on the first cut's circuit, with `signoff sim signoff/hantic.toml BENCH --corner tt --samples 0 -j 1`, three runs at a time. CPU time is the user and system time of the whole command, from `/usr/bin/time`:
-
-| Bench | Simulated | CPU s | CPU s per us |
-|---|---|---|---|
-| gain, before | 2.1 us | 734 | 349 |
-| gain, after | 1.588 us | 507 | 319 |
-| sweep, before | 3.35 us | 1133 | 338 |
-| sweep, after | 2.838 us | 806 | 284 |
-| power, before | 1.6 us | 470 | 294 |
-| power, after | 1.088 us | 298 | 274 |
-
-The figures moved by no more than about 0.015 LSB on one unrounded code, which is the integration noise of the time step.
-
-Since commit e601b07 the whole-converter decks solve with KLU and set `xtrtol=2` ahead of `run`, against the trtol of 1 that d_cosim forces. On a scratch copy of the gain deck cut to 500 ns (tt, no mismatch, three runs at once), Sparse 1.3 at trtol 1 took 196 CPU s, KLU 178 s and KLU with xtrtol 2 144 s, with 15% fewer time points. KLU alone moved the second rundown crossing by 185 ps (0.09 LSB) against Sparse 1.3, which is the resolution that reltol 1e-3 gives on the 1.39 mV/ns ramp (0.3 mV), so the shifts of 0.02 to 0.07 LSB that had kept xtrtol at 1 in an earlier trial are inside what the benches resolve. Checked with `signoff sim` on the new settings against runs of the same circuit before them:
-
-| Bench | Before | After |
-|---|---|---|
-| gain, tt, no mismatch | LSB 62.270 ps, test-mode error 0.264 LSB, full scale 226.386 ns | 62.254 ps, 0.247 LSB, 226.389 ns |
-| gain, ss_cold, samples 1 to 3 | LSB 62.84, 62.75, 62.92 ps; test-mode error 0.35, 0.26, 0.43 LSB | 62.83, 62.62, 62.86 ps; 0.34, 0.12, 0.13 LSB |
-| races, tt | 0 and 0 | 0 and 0 |
-| timeout, tt | 0.0 LSB (unrounded 0.23) | 0.0 LSB (0.22) |
-| restart, tt | 0.50 LSB | 0.50 LSB |
-| convert, ff_hot | 0.46 LSB | 0.46 LSB |
-
-The block decks have no XSPICE device and keep trtol at its default. KLU gave the cells bench the same codes and the same time as Sparse 1.3, so they keep the default solver.
+That CI exited 0 in 86.1 minutes of wall time and 502.9 CPU minutes (user and system, from `/usr/bin/time`), over the limit of 200 CPU minutes; the whole-converter runs take most of it. At this machine's speed the same CPU time on 2 cores would take over 120 minutes. ci_time stays in signoff/pending.
