@@ -130,11 +130,9 @@ Operating conditions
 Electrical characteristics
 --------------------------
 
-Figures from the clean-clone CI run of commit 43f4f6e on 2026-12-24 (SIGNOFF
+Figures from the clean-clone CI run of commit 61e8795 on 2026-12-25 (SIGNOFF
 PASS on every configuration), with the current source and the storage array
-extracted and the other blocks on their schematics. They equal those of the
-CI of 4656fd0, on the same circuit and seeds, except the model's, whose cells
-deck changed between the two.
+extracted and the other blocks on their schematics.
 
 .. list-table::
    :header-rows: 1
@@ -231,7 +229,7 @@ Timing
      - sweep at tt, run datasheet_sweep of 4656fd0 (Plots)
    * - Full-scale conversion, interval start to VALID
      - 230.4 ns at tt, 230.4 ns at ss_cold, 232.4 ns at ff_hot (worst sample)
-     - gain, CI of 4656fd0
+     - gain, CI of 61e8795
    * - STOP after the CLKTS edge that ended the interval
      - 3 CLKCNT cycles
      - RTL, logic bench
@@ -277,7 +275,7 @@ Power and area
 
 Analog supply power at one million conversions a second, one full-scale
 conversion in each microsecond: 0.303 mW at tt (limit 0.5 mW, power bench,
-CI of 4656fd0). IREF's own 10 uA is supplied from outside and is not counted.
+CI of 61e8795). IREF's own 10 uA is supplied from outside and is not counted.
 
 .. list-table::
    :header-rows: 1
@@ -307,7 +305,7 @@ from block benches of the same netlists (current source and array with the
 bias, comparator and width generator, CLKTS running only around the writes
 and CLKCNT held low; the comparator alone; the width generator alone), and
 it runs around the RTL in Icarus. Figures from the clean-clone CI run of
-commit 43f4f6e.
+commit 61e8795.
 
 .. list-table::
    :header-rows: 1
@@ -348,7 +346,7 @@ Logic
 -----
 
 hantic_ctrl runs on CLKCNT. Its self-checking bench around the model gave 0
-failures and its reset test 0 unknown outputs (logic bench, CI of 4656fd0).
+failures and its reset test 0 unknown outputs (logic bench, CI of 61e8795).
 The kit's stock OpenROAD flow, timed after routing at its slow (1.08 V,
 125 C) and fast (1.32 V, -40 C) corners with a 5% derate, gave a worst setup
 slack of 0.051 ns, a worst hold slack of 0.107 ns and no

@@ -215,8 +215,8 @@ built yet (signoff/pending).
        machine may have 2.
      - medium
      - The block rows run on benches without the counter clock and the
-       logic, and the whole-converter benches other than convert start from
-       a shorter clear (README, Speed).
+       logic, and the whole-converter benches other than restart start
+       from a shorter clear (README, Speed).
      - the README's speed table and the CI wall time
    * - RV-8
      - hantic_bias holds about 55 pF of MIM against 7.2 pF in the four
@@ -226,30 +226,13 @@ built yet (signoff/pending).
        resized yet.
      - the README's area table
    * - RV-9
-     - The code depends on the traffic before it. The cellcharge bench at tt
-       without mismatch read 69.38 to 68.71 codes in read order, the first
-       rundown 0.6% slow: every read's end pulled VBNC 23 mV down through
-       the read cascodes' switched gates and 34 fF of RUN wiring, and it
-       recovered with about 150 ns.
+     - The code depended on the traffic before it: cellcharge at tt read
+       69.38 to 68.71 codes in read order, each read's end pulling VBNC
+       23 mV down.
      - high
-     - One read cascode with its gate fixed on VBNC, each cell chosen by a
-       switch at its drain (R), and R held on a new follower, VRD, between
-       reads, so the sink never stops. Hold and clear switches of 4 um, so a
-       cell settles in the logic's shortest 32 ns, and a VREF follower at
-       20 uA. VBNC, NIN and VREF now agree within 0.04 mV at every read's
-       start, and the four slopes within 0.03% (design notes, "Read path
-       without history"). The array is drawn so that a cell couples 0.10
-       to 0.14 fF into another's read node (4.7 fF before), and repeat reads
-       0.08 to 0.14 LSB (CI of 70f0649). With mismatch the cells were then
-       spread by each hold switch opening late, on TAKEN through minimum-size
-       gates, and by the write end on minimum devices. The hold switch now
-       opens on the write path's own inverter and the write ends on a 2 um
-       inverter and a 2u/0.5u pull-up (design notes, "Hold opening and
-       write end"). In the CI of b8a7d52 the cell spread reads 0.22 to 0.60
-       LSB (converter) and 0.25 to 0.62 LSB (array), and repeat 0.08 to
-       0.09 LSB. model_agreement, which failed after the read path (1.20
-       LSB), was traced to the model bench's cells deck and reads 0.46 LSB
-       (design notes, "Model agreement after the read path").
+     - One read cascode on VBNC, each cell chosen by a switch at its drain,
+       R held on VRD between reads (design notes, "Read path without
+       history").
      - cell_spread at every corner with samples; repeat at every corner;
        fault_history; convert's residuals in make convert
    * - RV-12
@@ -301,17 +284,11 @@ built yet (signoff/pending).
      - The CI budget covered the corners work alone, and the model,
        agreement, logic and flow benches come after it.
      - medium
-     - The whole-converter decks solve with KLU and a time-step tolerance of
-       2, which took about a quarter off each run (README, Speed). With the
-       model, agreement, logic and flow benches added, CI took 212 CPU
-       minutes and 35 minutes eight runs at a time, and 207 CPU minutes and
-       57 minutes four at a time. The decks now save only what they read,
-       the logic drives its blocks through one kit inverter a line, and the
-       block decks take steps of up to 1 ns. The CI of f4ae646 took 352 CPU
-       minutes and 60 minutes on a machine about half as fast, an estimated
-       177 to 200 CPU minutes and 30 to 34 minutes on the earlier one, so
-       ci_time stays in signoff/pending (README, Speed).
-     - the README's speed table and the CI's CPU and wall time
+     - Whole-converter decks on KLU at xtrtol 2, saving only what they
+       read; block decks step up to 1 ns. CI is still over 200 CPU minutes
+       (signoff/pending, ci_time; design notes, "CI time over the
+       commits").
+     - the CI's CPU and wall time
    * - W-5
      - A hold check against the same interval read at once takes its
        reference in the condition of RV-2, so read history would count as

@@ -1240,6 +1240,15 @@ f4ae646:
    "isrc", "charge", "9", "0.76 us", "83 to 105 s (15 runs with the crossings)", "50 to 75 s (15 runs with the crossings)", "25 to 44 s", "48 to 70 s"
    "hantic", "mirror", "3", ".op and two .ac", "10 to 13 s", "9 to 12 s", "", ""
 
+The clean-clone CI of 2b0e934 (docs only after 43f4f6e) exited 0 in 86.1
+minutes of wall time and 502.9 CPU minutes, with gain 1078 to 1314 s a run,
+sweep 1731 to 1771 s, agreement 1717 s, restart 1148 s, flow 382 s and meta
+151 to 159 s. The clean-clone CI of 61e8795 (docs only after it) exited 0 in
+75.2 minutes and 436.5 CPU minutes, with gain 847 to 983 s, sweep 1458 to 1479
+s, agreement 1486 s, restart 1062 s, flow 313 s and meta 119 to 131 s: the
+same benches on the same circuit, so the machine's speed alone moved the total
+by 66 CPU minutes. The README, Speed, gives that CI's times per run.
+
 The CI of 43f4f6e exited 0 in 86.6 minutes of wall time, from the start and
 the end of its log; its CPU time was not recorded, as the line of
 ``/usr/bin/time`` did not reach the log. The durations of its runs, each from

@@ -22,7 +22,7 @@ A current I charges one of four cap_cmim storage cells for the length of the int
 
 ## Results
 
-The figures below come from the clean-clone CI run of commit 43f4f6e on 2026-12-24 (`bash .ci/run` with an empty HOME and ../shared beside the clone, which runs `signoff run` on signoff/array.toml, signoff/hantic.toml and signoff/isrc.toml). It exited 0, and all three configurations ended SIGNOFF PASS. Transistor figures have the current source and the storage array extracted from their drawn layouts and the bias, comparator and width generator on their schematics with estimated wire loads, which is why signoff writes "met on the schematic" for the converter's rows. Model figures come from the real-number model fitted at the same corner, and logic figures from the RTL in Icarus and the stock OpenROAD flow. Rows with mismatch give the range over three fixed-seed samples at each corner.
+The figures below come from the clean-clone CI run of commit 61e8795 on 2026-12-25 (`bash .ci/run` with an empty HOME and ../shared beside the clone, which runs `signoff run` on signoff/array.toml, signoff/hantic.toml and signoff/isrc.toml). It exited 0, and all three configurations ended SIGNOFF PASS. Transistor figures have the current source and the storage array extracted from their drawn layouts and the bias, comparator and width generator on their schematics with estimated wire loads, which is why signoff writes "met on the schematic" for the converter's rows. Model figures come from the real-number model fitted at the same corner, and logic figures from the RTL in Icarus and the stock OpenROAD flow. Rows with mismatch give the range over three fixed-seed samples at each corner.
 
 | Row | Limit | tt | ss_cold | ff_hot | Status |
 |---|---|---|---|---|---|
@@ -144,27 +144,27 @@ Each run is one ngspice thread. `make signoff` lets signoff run SIGNOFF_JOBS at 
 
 The whole-converter decks (gain, sweep, agreement, convert, restart, races, timeout, power) solve with KLU at `xtrtol=2`, save only the vectors that their posts read, and, except restart, start from a short sequence: an 8 ns reset and a second build of the logic, build/rtl/hantic_ctrl_short.vvp (`make rtl`), whose start-up clear lasts 16 cycles instead of 256. The operating point already holds the cells on VCLR, so the product's clear has nothing to do in a bench, and every event comes 512 ns earlier at the same phase of CLKTS; VBP, VBPC, VBNC, VREF and VRST at the first frame agree within 0.1 uV between the two sequences. The restart bench keeps the product's reset and 256-cycle clear, because that sequence is what it checks. The block decks (cellcharge, charge, hold) cap their time step at 1 ns and keep ngspice's default solver and truncation tolerance; the model's cells deck keeps a 100 ps cap, because its write fit reads the cell's samples during P. The design notes give the trials behind each setting ("Bench run time against CI time", "CI time over the commits").
 
-Times per run in the clean-clone CI of commit 2b0e934, eight runs at a time, each from its run folder's first log to its last file:
+Times per run in the clean-clone CI of commit 61e8795, eight runs at a time, each from its run folder's first log to its last file:
 
 | Configuration | Bench | Runs | Simulated | Time a run |
 |---|---|---|---|---|
-| array | cellcharge | 9 | 1.02 us | 104 to 128 s |
-| hantic | gain | 9 | 1.27 us | 1078 to 1314 s |
-| hantic | sweep | 3 | 2.22 us | 1731 to 1771 s |
-| hantic | agreement (sweep deck, fit and model) | 1 | 2.22 us and the model bench | 1717 s |
-| hantic | convert | 3 | 1.035 us | 715 to 762 s |
-| hantic | restart | 1 | 1.625 us | 1148 s |
-| hantic | races | 1 | 1.04 us | 883 s |
-| hantic | timeout | 1 | 0.885 us | 665 s |
-| hantic | power | 1 | 0.5 us | 419 s |
-| hantic | cells (cellcharge deck) | 9 | 1.02 us | 101 to 117 s |
-| hantic | hold | 3 | 1.14 us | 100 to 114 s |
-| hantic | repeat | 3 | block bench | 84 to 99 s |
-| hantic | model (three block decks at once, fit, model) | 3 |  | 340 to 461 s |
-| hantic | flow (OpenROAD, two threads) | 1 |  | 382 s |
-| hantic | meta | 3 | 48 short runs | 151 to 159 s |
+| array | cellcharge | 9 | 1.02 us | 98 to 101 s |
+| hantic | gain | 9 | 1.27 us | 847 to 983 s |
+| hantic | sweep | 3 | 2.22 us | 1458 to 1479 s |
+| hantic | agreement (sweep deck, fit and model) | 1 | 2.22 us and the model bench | 1486 s |
+| hantic | convert | 3 | 1.035 us | 613 to 710 s |
+| hantic | restart | 1 | 1.625 us | 1062 s |
+| hantic | races | 1 | 1.04 us | 689 s |
+| hantic | timeout | 1 | 0.885 us | 553 s |
+| hantic | power | 1 | 0.5 us | 285 s |
+| hantic | cells (cellcharge deck) | 9 | 1.02 us | 78 to 90 s |
+| hantic | hold | 3 | 1.14 us | 75 to 92 s |
+| hantic | repeat | 3 | block bench | 95 to 97 s |
+| hantic | model (three block decks at once, fit, model) | 3 |  | 350 to 409 s |
+| hantic | flow (OpenROAD, two threads) | 1 |  | 313 s |
+| hantic | meta | 3 | 48 short runs | 119 to 131 s |
 | hantic | noise, xloop, mirror, logic | 3, 3, 3, 1 |  | under 20 s |
-| hantic | fault_wgen, fault_model, fault_logic, fault_history | 3, 3, 1, 1 |  | 675 s for the four (the faults check) |
-| isrc | charge | 15 (nine at the corners, six at the crossings) | 0.76 us | 71 to 84 s |
+| hantic | fault_wgen, fault_model, fault_logic, fault_history | 3, 3, 1, 1 |  | 802 s for the four (the faults check) |
+| isrc | charge | 15 (nine at the corners, six at the crossings) | 0.76 us | 65 to 79 s |
 
-That CI exited 0 in 86.1 minutes of wall time and 502.9 CPU minutes (user and system, from `/usr/bin/time`), over the limit of 200 CPU minutes; the whole-converter runs take most of it. At this machine's speed the same CPU time on 2 cores would take over 120 minutes. ci_time stays in signoff/pending.
+That CI exited 0 in 75.2 minutes of wall time and 436.5 CPU minutes (user and system, from `/usr/bin/time`), over the limit of 200 CPU minutes; the whole-converter runs take most of it. At this machine's speed the same CPU time on 2 cores would take over 120 minutes. ci_time stays in signoff/pending.
