@@ -226,9 +226,9 @@ built yet (signoff/pending).
        resized yet.
      - the README's area table
    * - RV-9
-     - The code depended on the traffic before it: cellcharge at tt read
-       69.38 to 68.71 codes in read order, each read's end pulling VBNC
-       23 mV down.
+     - The code depended on the traffic before it: cellcharge at tt on
+       2ae6499 read 69.38 to 68.71 codes in read order, each read's end
+       pulling VBNC 23 mV down.
      - high
      - One read cascode on VBNC, each cell chosen by a switch at its drain,
        R held on VRD between reads (design notes, "Read path without

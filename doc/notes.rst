@@ -1240,14 +1240,13 @@ f4ae646:
    "isrc", "charge", "9", "0.76 us", "83 to 105 s (15 runs with the crossings)", "50 to 75 s (15 runs with the crossings)", "25 to 44 s", "48 to 70 s"
    "hantic", "mirror", "3", ".op and two .ac", "10 to 13 s", "9 to 12 s", "", ""
 
-The clean-clone CI of 2b0e934 (docs only after 43f4f6e) exited 0 in 86.1
-minutes of wall time and 502.9 CPU minutes, with gain 1078 to 1314 s a run,
-sweep 1731 to 1771 s, agreement 1717 s, restart 1148 s, flow 382 s and meta
-151 to 159 s. The clean-clone CI of 61e8795 (docs only after it) exited 0 in
-75.2 minutes and 436.5 CPU minutes, with gain 847 to 983 s, sweep 1458 to 1479
-s, agreement 1486 s, restart 1062 s, flow 313 s and meta 119 to 131 s: the
-same benches on the same circuit, so the machine's speed alone moved the total
-by 66 CPU minutes. The README, Speed, gives that CI's times per run.
+The clean-clone CIs of 61e8795 and 0cc6be6, both docs only after 2b0e934,
+exited 0 in 75.2 and 78.7 minutes of wall time and 436.5 and 464.0 CPU
+minutes, with gain 847 to 983 s a run, sweep 1458 to 1479 s, agreement 1486 s,
+restart 1062 s, flow 313 s and meta 119 to 131 s in the first. They ran the
+same benches on the same circuit as 2b0e934 (502.9 CPU minutes, below), so the
+machine's speed alone moves the total by about 66 CPU minutes. The README,
+Speed, gives the times per run of the CI of 61e8795.
 
 The CI of 43f4f6e exited 0 in 86.6 minutes of wall time, from the start and
 the end of its log; its CPU time was not recorded, as the line of
@@ -1263,7 +1262,7 @@ minutes of wall time and 502.9 CPU minutes (user and system, from
 ``/usr/bin/time``), on a slower day still (flow 382 s, meta 151 to 159 s,
 model 340 to 461 s). The project's CI of 85fb69f had stopped it at its 12
 minutes at all three corners (design notes, "Model bench time-out in the
-project's CI"). ci_time stays in signoff/pending.
+project's CI").
 
 The CI of 4656fd0 exited 0 in 78.5 minutes of wall time and 445.6 CPU minutes,
 on a machine that ran the flow and meta benches, which did not change, 1.85
@@ -1271,7 +1270,7 @@ and 1.7 times as long as the CI of b8a7d52, so it stands for about 240 to 260
 CPU minutes there. Its circuit adds about 8% to a whole-converter run: a gain
 run at tt took 821 CPU s against 760 s for the circuit of 2b7f325, the two
 side by side on this machine. It also adds the mirror bench (under 12 s a run)
-and six charge runs at the crossings. ci_time stays in signoff/pending.
+and six charge runs at the crossings.
 
 The CI of b8a7d52 exited 0 in 41.5 minutes of wall time and 226.5 CPU minutes
 (user and system, from ``/usr/bin/time``), on the faster machine: its
@@ -1285,7 +1284,7 @@ CLKCNT is held low in that deck (design notes, "Model agreement after the read
 path"). The clean-clone CI of bffa044, on the same benches, took 34.3 minutes
 and 190.0 CPU minutes. The two runs differ by 36 CPU minutes with nothing
 changed in what they simulate, so the 200 CPU minutes are met only in some
-runs, and 30 minutes in none. ci_time stays in signoff/pending.
+runs, and 30 minutes in none.
 
 The CI of 70f0649, on the machine of f4ae646 with the read path, the two-stage
 comparator and the repeat bench and its fault added, stopped after the
